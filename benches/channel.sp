@@ -1,0 +1,54 @@
+whole channel from the photodiode over three rows
+.include cells/atalum.spice
+.include benches/lib/supplies.spice
+.include benches/lib/phases.spice
+
+.param range_h=0
+vrng rng_drv 0 {range_h * vdd}
+rrng rng_drv rng 200 noisy=0
+iibn vdd ibn 1u
+
+* photodiode: junction capacitance and photocurrent. The kit's antenna diode is not used,
+* because its soft breakdown term leaks about 0.5 nA at 3 V, a dark current thousands of
+* times a pixel's that would move the reset level before it is sampled.
+.param cpd=16f
+.param exposure=7.6u
+.param pd_total={cpd + 2.5f}
+.param below_drop={(0.125 + 0.075 * range_h) / 0.83}
+.param full_drop=1.26
+cpd pd vss {cpd}
+
+* light only in the exposure windows, between SH opening and the end of the row; row 0 only
+* resets the pixel, row 1 is dark, row 2 lies below the knee and row 3 at full scale
+iphoto pd vss pwl(0 0 32.2u 0 32.21u {pd_total * below_drop / exposure} 39.8u {pd_total * below_drop / exposure}
++ 39.81u 0 52.2u 0 52.21u {pd_total * full_drop / exposure} 59.8u {pd_total * full_drop / exposure} 59.81u 0)
+
+xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xload vout vss cap_cmim w=36.5u l=36.5u
+cflag kflag vss 50f
+
+.control
+save v(col) v(vout) v(vref) v(kflag) v(pd)
+shell rm -f measures.txt
+tran 5n 79.85u
+foreach row 1 2 3
+  let start = $row * 20u
+  let at_signal = start + 3.95u
+  let at_reset = start + 11.95u
+  let at_early = start + 12.5u
+  let at_late = start + 19.8u
+  meas tran col_signal find v(col) at=$&at_signal
+  meas tran col_reset find v(col) at=$&at_reset
+  meas tran vout_early find v(vout) at=$&at_early
+  meas tran vout_late find v(vout) at=$&at_late
+  meas tran vref_level find v(vref) at=$&at_early
+  meas tran flag find v(kflag) at=$&at_early
+  echo "col_signal $&col_signal" >> measures.txt
+  echo "col_reset $&col_reset" >> measures.txt
+  echo "vout_early $&vout_early" >> measures.txt
+  echo "vout_late $&vout_late" >> measures.txt
+  echo "vref_level $&vref_level" >> measures.txt
+  echo "flag $&flag" >> measures.txt
+end
+.endc
+.end

@@ -1,0 +1,280 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    # range L then range H: first gain, second gain, knee at the column, output full scale
+    variable ranges {
+        0 {g1 4.0 g2 1.0 knee 0.25 fullscale 1.75}
+        1 {g1 2.0 g2 0.5 knee 0.40 fullscale 1.10}
+    }
+}
+
+proc measure::range {range_h key} {
+    variable ranges
+    set index [expr {int(round($range_h))}]
+    if {$index != $range_h || ![dict exists $ranges $index]} {
+        error "range_h must be 0 or 1, not '$range_h'"
+    }
+    return [dict get $ranges $index $key]
+}
+
+proc measure::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# key value lines written by a deck; a repeated key keeps every value in order
+proc measure::read_values {path} {
+    if {![file exists $path]} {
+        error "no measurement file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "unreadable line in $path: '$line'"
+        }
+        lassign $line key value
+        dict lappend values $key [number $value "$key in $path"]
+        incr count
+    }
+    if {$count == 0} {
+        error "empty measurement file $path"
+    }
+    return $values
+}
+
+proc measure::value {values key} {
+    if {![dict exists $values $key]} {
+        error "missing measurement '$key'"
+    }
+    set list [dict get $values $key]
+    if {[llength $list] != 1} {
+        error "measurement '$key' appears [llength $list] times"
+    }
+    return [lindex $list 0]
+}
+
+proc measure::series {values key} {
+    if {![dict exists $values $key]} {
+        error "missing measurement '$key'"
+    }
+    return [dict get $values $key]
+}
+
+# two-segment transfer, output swing for a column swing
+proc measure::ideal_swing {swing range_h} {
+    set g1 [range $range_h g1]
+    set g2 [range $range_h g2]
+    set knee [range $range_h knee]
+    if {$swing <= $knee} {
+        return [expr {$g1 * $swing}]
+    }
+    return [expr {$g1 * $knee + $g2 * ($swing - $knee)}]
+}
+
+# points: list of {column_swing output}; the point nearest zero swing sets the
+# output's zero, extended along the first segment to exactly zero swing
+proc measure::transfer_error {points range_h} {
+    if {[llength $points] < 2} {
+        error "a transfer needs a zero point and at least one more"
+    }
+    set zero ""
+    foreach point $points {
+        lassign $point swing output
+        if {$zero eq "" || abs($swing) < abs([lindex $zero 0])} {
+            set zero $point
+        }
+    }
+    lassign $zero zero_swing zero_output
+    if {abs($zero_swing) > 0.005} {
+        error "no zero-input point: nearest swing is $zero_swing V"
+    }
+    set reference [expr {$zero_output + [range $range_h g1] * $zero_swing}]
+    set fullscale [range $range_h fullscale]
+    set worst 0.0
+    foreach point $points {
+        lassign $point swing output
+        set error [expr {abs(($reference - $output) - [ideal_swing $swing $range_h])}]
+        set percent [expr {100.0 * $error / $fullscale}]
+        if {$percent > $worst} {
+            set worst $percent
+        }
+    }
+    return $worst
+}
+
+# last time the trace leaves final +- tolerance, counted from the step
+proc measure::settle_time {times values step final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "settling needs two equal lists of at least two samples"
+    }
+    if {$tolerance <= 0} {
+        error "settling tolerance must be positive"
+    }
+    set last $step
+    set previous ""
+    foreach time $times value $values {
+        if {$previous ne "" && $time < $previous} {
+            error "settling trace goes back in time at $time"
+        }
+        set previous $time
+        if {$time >= $step && abs($value - $final) > $tolerance} {
+            set last $time
+        }
+    }
+    if {$last >= [lindex $times end]} {
+        error "the trace never settles to $final +- $tolerance"
+    }
+    return [expr {$last - $step}]
+}
+
+# loop gain as frequency, magnitude (linear) and phase (degrees): phase margin at
+# the first crossing of unit gain from above
+proc measure::phase_margin {frequencies magnitudes phases} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $magnitudes] != $count || [llength $phases] != $count} {
+        error "phase margin needs three equal lists of at least two points"
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "loop gain is below one at the lowest frequency"
+    }
+    # a loop gain whose phase starts near 180 degrees has the wrong sign
+    set start [lindex $phases 0]
+    set start [expr {$start - 360.0 * round($start / 360.0)}]
+    if {$start < -135.0 || $start > 45.0} {
+        error "loop gain phase is $start degrees at the lowest frequency, not between -135 and 45"
+    }
+    # unwrap the phase so that a wrap at +-180 does not look like a jump
+    set unwrapped [list [lindex $phases 0]]
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $phases $i] - [lindex $phases [expr {$i - 1}]]}]
+        set step [expr {$step - 360.0 * round($step / 360.0)}]
+        lappend unwrapped [expr {[lindex $unwrapped end] + $step}]
+    }
+
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes [expr {$i - 1}]]
+        set m1 [lindex $magnitudes $i]
+        if {$m0 > 1.0 && $m1 <= 1.0} {
+            set f0 [expr {log10([lindex $frequencies [expr {$i - 1}]])}]
+            set f1 [expr {log10([lindex $frequencies $i])}]
+            set share [expr {(log10($m0)) / (log10($m0) - log10($m1))}]
+            set crossover [expr {pow(10.0, $f0 + $share * ($f1 - $f0))}]
+            set p0 [lindex $unwrapped [expr {$i - 1}]]
+            set p1 [lindex $unwrapped $i]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            set offset [expr {360.0 * round([lindex $unwrapped 0] / 360.0)}]
+            set margin [expr {180.0 + ($phase - $offset)}]
+            return [list $margin $crossover]
+        }
+    }
+    error "loop gain never crosses one"
+}
+
+# decisions: list of {column_swing flag}, in the order applied; the knee lies
+# halfway between the last decision of one kind and the first of the other
+proc measure::knee_crossing {decisions} {
+    if {[llength $decisions] < 2} {
+        error "a knee crossing needs at least two decisions"
+    }
+    set previous ""
+    set found ""
+    foreach decision $decisions {
+        lassign $decision swing flag
+        if {$flag ni {0 1}} {
+            error "decision flag must be 0 or 1, not '$flag'"
+        }
+        if {$previous ne "" && $flag != [lindex $previous 1]} {
+            if {$found ne ""} {
+                error "the decisions change more than once"
+            }
+            set found [expr {0.5 * ($swing + [lindex $previous 0])}]
+        }
+        set previous $decision
+    }
+    if {$found eq ""} {
+        error "the decisions never change"
+    }
+    return $found
+}
+
+proc measure::hysteresis_width {up down} {
+    set rising [knee_crossing $up]
+    set falling [knee_crossing $down]
+    if {[lindex $up 0 1] != 0 || [lindex $down 0 1] != 1} {
+        error "an up ramp must start below the knee and a down ramp above it"
+    }
+    return [expr {abs($rising - $falling)}]
+}
+
+# root of the sum of squares
+proc measure::total {contributions} {
+    if {[llength $contributions] == 0} {
+        error "no noise contributions"
+    }
+    set sum 0.0
+    foreach value $contributions {
+        if {$value < 0} {
+            error "negative noise contribution $value"
+        }
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+proc measure::kt_over_c {capacitance temperature_c} {
+    if {$capacitance <= 0} {
+        error "capacitance must be positive"
+    }
+    set boltzmann 1.380649e-23
+    return [expr {sqrt($boltzmann * ($temperature_c + 273.15) / $capacitance)}]
+}
+
+proc measure::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# kit capacitor corner as a factor on the nominal value
+proc measure::cap_factor {corner} {
+    switch -- $corner {
+        typ {return 1.0}
+        wcs {return 1.1}
+        bcs {return 0.9}
+    }
+    error "unknown capacitor corner '$corner'"
+}
+
+# each sampling event of range L referred to the column, in volts rms. The auto-zero
+# sample is frozen on the whole summing node, so it reaches the column through the
+# noise gain over the signal gain; the column is sampled twice, uncorrelated.
+proc measure::readout_events {values temperature cap_factor} {
+    set signal_gain [value $values signal_gain]
+    set noise_gain [value $values noise_gain]
+    if {$signal_gain <= 0 || $noise_gain < $signal_gain} {
+        error "signal gain $signal_gain and noise gain $noise_gain are not those of the core"
+    }
+    set sampling [expr {0.8e-12 * $cap_factor}]
+    set load [expr {2.0e-12 * $cap_factor}]
+    return [dict create \
+        az [expr {[value $values az_v] * $noise_gain / $signal_gain}] \
+        sh [kt_over_c $sampling $temperature] \
+        amplifier [expr {[value $values transfer_v] / $signal_gain}] \
+        column [expr {sqrt(2.0) * [value $values column_v]}] \
+        next_stage [expr {[kt_over_c $load $temperature] / $signal_gain}]]
+}
+
+# two uncorrelated hard resets of the photodiode through the follower
+proc measure::pd_reset_noise {values temperature} {
+    set capacitance [value $values pd_capacitance]
+    return [expr {[value $values follower_gain] * sqrt(2.0) * [kt_over_c $capacitance $temperature]}]
+}

@@ -1,0 +1,12 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set values [measure::read_values [file join $env(SIGNOFF_DIR) measures.txt]]
+set temperature $env(SIGNOFF_TEMP)
+set events [measure::readout_events $values $temperature [measure::cap_factor $env(SIGNOFF_CAP)]]
+
+puts "estimate from .noise plus kT/C, referred to the column in range L"
+dict for {event value} $events {
+    measure::print ${event}_uv [expr {1e6 * $value}]
+}
+measure::print readout_uv [expr {1e6 * [measure::total [dict values $events]]}]
+measure::print pd_reset_uv [expr {1e6 * [measure::pd_reset_noise $values $temperature]}]

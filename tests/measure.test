@@ -1,0 +1,228 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. benches post measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# two-segment transfer
+test ideal-low-l {first segment of range L} -body {
+    near [measure::ideal_swing 0.1 0] 0.4 1e-12
+} -result 1
+test ideal-high-l {second segment of range L} -body {
+    near [measure::ideal_swing 0.5 0] 1.25 1e-12
+} -result 1
+test ideal-high-h {second segment of range H reaches full scale} -body {
+    near [measure::ideal_swing 1.0 1] 1.10 1e-12
+} -result 1
+test ideal-bad-range {a range other than 0 or 1 fails} -body {
+    measure::ideal_swing 0.1 2
+} -returnCodes error -match glob -result {range_h must be*}
+
+# transfer error
+proc exact_points {range_h output_zero} {
+    set points {}
+    foreach swing {0.0 0.125 0.23 0.27 0.6 1.0} {
+        lappend points [list $swing [expr {$output_zero - [measure::ideal_swing $swing $range_h]}]]
+    }
+    return $points
+}
+test transfer-exact {an exact transfer has no error} -body {
+    near [measure::transfer_error [exact_points 0 2.351] 0] 0.0 1e-9
+} -result 1
+test transfer-one-percent {17.5 mV low at full scale in range L is 1 %} -body {
+    set points [exact_points 0 2.35]
+    lset points end 1 [expr {[lindex $points end 1] + 0.0175}]
+    near [measure::transfer_error $points 0] 1.0 1e-9
+} -result 1
+test transfer-worst-either-order {the larger error wins in both orders} -body {
+    set points [exact_points 1 2.35]
+    lset points 1 1 [expr {[lindex $points 1 1] - 0.0011}]
+    lset points 4 1 [expr {[lindex $points 4 1] + 0.0033}]
+    set forward [measure::transfer_error $points 1]
+    set backward [measure::transfer_error [lreverse $points] 1]
+    list [near $forward 0.3 1e-9] [near $backward 0.3 1e-9]
+} -result {1 1}
+test transfer-sign {an output that rises with swing is wrong by twice its swing} -body {
+    set points {{0.0 2.35} {0.1 2.75}}
+    near [measure::transfer_error $points 0] [expr {100.0 * 0.8 / 1.75}] 1e-9
+} -result 1
+test transfer-zero-offset {a zero point off by 2 mV of swing is extended along the first segment} -body {
+    set points {{0.002 2.342} {0.1 1.95}}
+    near [measure::transfer_error $points 0] 0.0 1e-9
+} -result 1
+test transfer-no-zero {a transfer without a zero point fails} -body {
+    measure::transfer_error {{0.1 1.95} {0.2 1.55}} 0
+} -returnCodes error -match glob -result {no zero-input point*}
+
+# settling
+proc exponential {tau step final span points} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set time [expr {$span * $i / double($points)}]
+        lappend times $time
+        if {$time < $step} {
+            lappend values 0.0
+        } else {
+            lappend values [expr {$final * (1.0 - exp(-($time - $step) / $tau))}]
+        }
+    }
+    return [list $times $values]
+}
+test settle-exponential {first-order step settles to 0.1 % in 6.91 tau} -body {
+    lassign [exponential 1e-6 4e-6 1.0 40e-6 40000] times values
+    near [measure::settle_time $times $values 4e-6 1.0 1e-3] 6.9078e-6 2e-9
+} -result 1
+test settle-from-step {time is counted from the step, not from zero} -body {
+    lassign [exponential 1e-6 2e-6 1.0 40e-6 40000] times values
+    set early [measure::settle_time $times $values 2e-6 1.0 1e-3]
+    lassign [exponential 1e-6 4e-6 1.0 40e-6 40000] times values
+    set late [measure::settle_time $times $values 4e-6 1.0 1e-3]
+    near $early $late 2e-9
+} -result 1
+test settle-tolerance {a doubled tolerance settles 0.69 tau sooner} -body {
+    lassign [exponential 1e-6 0.0 1.0 40e-6 40000] times values
+    set tight [measure::settle_time $times $values 0.0 1.0 1e-3]
+    set loose [measure::settle_time $times $values 0.0 1.0 2e-3]
+    near [expr {$tight - $loose}] [expr {log(2.0) * 1e-6}] 2e-9
+} -result 1
+test settle-never {a trace that never settles fails} -body {
+    lassign [exponential 1e-6 0.0 1.0 3e-6 300] times values
+    measure::settle_time $times $values 0.0 1.0 1e-3
+} -returnCodes error -match glob -result {*never settles*}
+test settle-unequal {unequal lists fail} -body {
+    measure::settle_time {0 1 2} {0 1} 0 1 1e-3
+} -returnCodes error -match glob -result {*equal lists*}
+
+# phase margin
+test margin-with-dc-gain {a two-pole loop with dc gain gives its analytic margin} -body {
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)), p1 = 1 kHz, p2 = 1 MHz
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set f [expr {pow(10.0, 1.0 + 7.0 * $i / 800.0)}]
+        lappend frequencies $f
+        lappend magnitudes [expr {1000.0 / sqrt((1 + pow($f / 1e3, 2)) * (1 + pow($f / 1e6, 2)))}]
+        lappend phases [expr {-(atan($f / 1e3) + atan($f / 1e6)) * 180.0 / acos(-1.0)}]
+    }
+    lassign [measure::phase_margin $frequencies $magnitudes $phases] margin crossover
+    # exact crossover from |T| = 1
+    set low 1e3
+    set high 1e7
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {1000.0 / sqrt((1 + pow($middle / 1e3, 2)) * (1 + pow($middle / 1e6, 2))) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set expected [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / acos(-1.0)}]
+    list [near $margin $expected 0.3] [near $crossover $low [expr {0.01 * $low}]]
+} -result {1 1}
+test margin-wrapped {a phase reported past -180 as +180 is unwrapped} -body {
+    set frequencies {1e3 1e4 1e5 1e6}
+    set magnitudes {100.0 10.0 2.0 0.5}
+    set phases {-10.0 -100.0 -170.0 170.0}
+    lassign [measure::phase_margin $frequencies $magnitudes $phases] margin crossover
+    expr {$margin < 10.0 && $margin > -30.0}
+} -result 1
+test margin-sign {a loop gain with the wrong sign fails} -body {
+    measure::phase_margin {1e3 1e6} {10.0 0.1} {180.0 90.0}
+} -returnCodes error -match glob -result {*not between*}
+test margin-integrator {a loop that starts at -90 degrees is accepted} -body {
+    lassign [measure::phase_margin {1e4 1e6 1e7} {100.0 1.0 0.1} {-90.0 -120.0 -150.0}] margin crossover
+    list [near $margin 60.0 1e-9] [near $crossover 1e6 1e-3]
+} -result {1 1}
+test margin-no-crossing {a loop gain that stays above one fails} -body {
+    measure::phase_margin {1e3 1e6} {10.0 2.0} {0.0 -90.0}
+} -returnCodes error -match glob -result {*never crosses*}
+
+# knee crossing and hysteresis
+test knee-up {the knee lies between the last 0 and the first 1} -body {
+    near [measure::knee_crossing {{0.247 0} {0.248 0} {0.249 1} {0.250 1}}] 0.2485 1e-12
+} -result 1
+test hysteresis-width {up and down crossings 2 mV apart} -body {
+    set up {{0.246 0} {0.247 0} {0.248 1} {0.249 1}}
+    set down {{0.252 1} {0.251 1} {0.250 0} {0.249 0}}
+    near [measure::hysteresis_width $up $down] 0.003 1e-12
+} -result 1
+test hysteresis-swapped {ramps given in the wrong roles fail} -body {
+    set up {{0.246 0} {0.247 1}}
+    set down {{0.250 1} {0.249 0}}
+    measure::hysteresis_width $down $up
+} -returnCodes error -match glob -result {*up ramp must start below*}
+test knee-no-change {decisions that never change fail} -body {
+    measure::knee_crossing {{0.1 0} {0.2 0}}
+} -returnCodes error -match glob -result {*never change*}
+test knee-chatter {decisions that change twice fail} -body {
+    measure::knee_crossing {{0.1 0} {0.2 1} {0.3 0}}
+} -returnCodes error -match glob -result {*more than once*}
+
+# noise
+test total-rss {3 and 4 give 5} -body {
+    near [measure::total {3.0 4.0}] 5.0 1e-12
+} -result 1
+test kt-over-c {kT/C of 1 pF at 27 C is 64.4 uV} -body {
+    near [measure::kt_over_c 1e-12 27.0] 64.36e-6 0.05e-6
+} -result 1
+test total-negative {a negative contribution fails} -body {
+    measure::total {1.0 -2.0}
+} -returnCodes error -match glob -result {negative*}
+
+# measurement files
+test read-good {a good file gives its values} -body {
+    set values [measure::read_values [file join $cases measures_good.txt]]
+    list [measure::value $values vout0] [measure::series $values swing]
+} -result {2.351 {0.0 0.125}}
+test read-garbled {a garbled line fails} -body {
+    measure::read_values [file join $cases measures_garbled.txt]
+} -returnCodes error -match glob -result {unreadable line*}
+test read-nan {a failed measure written as nan fails} -body {
+    measure::read_values [file join $cases measures_nan.txt]
+} -returnCodes error -match glob -result {*not a number*}
+test read-missing-file {a missing file fails} -body {
+    measure::read_values [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no measurement file*}
+test read-missing-key {a missing measurement fails} -body {
+    measure::value [measure::read_values [file join $cases measures_good.txt]] vout9
+} -returnCodes error -match glob -result {missing measurement*}
+
+
+# noise events
+proc noise_values {} {
+    dict create signal_gain {4.0} noise_gain {6.0} az_v {100e-6} transfer_v {200e-6} \
+        column_v {50e-6} pd_capacitance {16e-15} follower_gain {0.8}
+}
+test events-known {each event scales as designed} -body {
+    set events [measure::readout_events [noise_values] 27.0 1.0]
+    list [near [dict get $events az] 150e-6 1e-12] [near [dict get $events amplifier] 50e-6 1e-12] \
+        [near [dict get $events column] [expr {sqrt(2.0) * 50e-6}] 1e-12] \
+        [near [dict get $events sh] 71.96e-6 0.05e-6] [near [dict get $events next_stage] 11.38e-6 0.02e-6]
+} -result {1 1 1 1 1}
+test events-gains-swapped {noise gain below signal gain is refused} -body {
+    set values [noise_values]
+    dict set values noise_gain {3.0}
+    measure::readout_events $values 27.0 1.0
+} -returnCodes error -match glob -result {*not those of the core*}
+test events-missing {a missing event fails} -body {
+    set values [noise_values]
+    dict unset values az_v
+    measure::readout_events $values 27.0 1.0
+} -returnCodes error -match glob -result {missing measurement*}
+test pd-reset-known {16 fF, gain 0.8, two resets} -body {
+    near [measure::pd_reset_noise [noise_values] 27.0] [expr {0.8 * sqrt(2.0) * 508.8e-6}] 0.5e-6
+} -result 1
+test cap-corner {the kit's capacitor corners} -body {
+    list [measure::cap_factor typ] [measure::cap_factor wcs] [measure::cap_factor bcs]
+} -result {1.0 1.1 0.9}
+test cap-corner-unknown {an unknown corner fails} -body {
+    measure::cap_factor nokit
+} -returnCodes error -match glob -result {unknown capacitor corner*}
+
+cleanupTests
