@@ -31,7 +31,6 @@ xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss a
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
-.options method=gear reltol=1e-4
 .control
 save v(col) v(vout) v(kflag) v(vknl) v(vknh)
 shell rm -f measures.txt

@@ -20,9 +20,10 @@ xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss a
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
-* dc feedback that puts the output at 2 vcm - vbias; 10 Gohm is open at the crossover
-rfeedback vout inn 10G noisy=0
-rdcbias inn vbias 10G noisy=0
+* dc feedback that puts the output at 2 vcm - vbias. At 1 Gohm it is open at the crossover
+* and carries 20 times the simulator's shunt current at the summing node.
+rfeedback vout inn 1G noisy=0
+rdcbias inn vbias 1G noisy=0
 vbias vbias 0 1.0
 
 

@@ -32,13 +32,16 @@ xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss a
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
-.options method=gear reltol=1e-4
+* the simulator's shunt on each of the thirteen nodes at the summing node would draw about
+* 14 pA at 1e12 ohm, a drift of 70 uV/us on Cf that the 30 us hold would count as settling
+.options rshunt=1e13
+
 .control
 save v(vout) v(kflag)
 shell rm -f measures.txt trace_full.txt trace_below.txt
 
 * full-scale step
-tran 5n 39.2u
+tran 5n 39.25u
 meas tran final find v(vout) at=39.2u
 echo "final_full $&final" >> measures.txt
 wrdata trace_full.txt v(vout)
@@ -46,7 +49,7 @@ wrdata trace_full.txt v(vout)
 * step just below the knee
 alterparam below = 1
 reset
-tran 5n 39.2u
+tran 5n 39.25u
 meas tran final find v(vout) at=39.2u
 meas tran flag find v(kflag) at=9.2u
 echo "final_below $&final" >> measures.txt

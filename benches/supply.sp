@@ -5,15 +5,15 @@ supply current over one conversion of the whole channel
 
 vrng rng 0 0
 iibn vdd ibn 1u
-xpd vss pd dantenna w=3u l=3u
+* photodiode junction in the dark, as in the channel bench
+cpd pd vss 16f
 xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
-.options method=gear reltol=1e-4
 .control
 save i(vvdd)
-tran 5n 40u
+tran 5n 40.05u
 meas tran supply avg i(vvdd) from=20u to=40u
 let current_ua = -1e6 * supply
 echo "current_ua = $&current_ua"
