@@ -24,10 +24,6 @@ iphoto pd vss pwl(0 0 32.2u 0 32.21u {pd_total * below_drop / exposure} 39.8u {p
 + 39.81u 0 52.2u 0 52.21u {pd_total * full_drop / exposure} 59.8u {pd_total * full_drop / exposure} 59.81u 0)
 
 xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
-* start as if auto-zero were closed, because the op leaves the floating summing node near
-* ground and the output at the rail, and the first auto-zero from there is a recovery that
-* the simulator can fail on
-.ic v(xdut.inn)=1.0 v(vout)=1.0
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

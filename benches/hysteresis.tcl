@@ -34,7 +34,6 @@ proc write_deck {name column control} {
     puts $channel "vcol col_drv 0 pwl($column)"
     puts $channel "rcol col_drv col 20k noisy=0"
     puts $channel "xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core"
-    puts $channel ".ic v(inn)=1.0 v(vout)=1.0"
     puts $channel "xload vout vss cap_cmim w=36.5u l=36.5u"
     puts $channel "cflag kflag vss 50f"
     puts $channel ".control"

@@ -11,8 +11,8 @@ vrng rng_drv 0 {range_h * vdd}
 rrng rng_drv rng 200 noisy=0
 
 * phases up to the decision; the latch follows the comparator through the ramp and KN stays off
-vaz az_drv 0 pwl(0 0 0.1u 0 0.105u {vdd} 4.0u {vdd} 4.005u 0)
-vsh sh_drv 0 pwl(0 0 0.1u 0 0.105u {vdd})
+vaz az_drv 0 pwl(0 {vdd} 4.0u {vdd} 4.005u 0)
+vsh sh_drv 0 {vdd}
 vtr tr_drv 0 pwl(0 0 4.1u 0 4.105u {vdd})
 vstb stb_drv 0 pwl(0 0 5.0u 0 5.005u {vdd})
 vkn kn_drv 0 0
@@ -28,10 +28,6 @@ vcol col_drv 0 pwl(0 {signal_level} 4.2u {signal_level} 4.22u {signal_level + kn
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
-* start as if auto-zero were closed, because the op leaves the floating summing node near
-* ground and the output at the rail, and the first auto-zero from there is a recovery that
-* the simulator can fail on
-.ic v(inn)=1.0 v(vout)=1.0
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

@@ -19,6 +19,9 @@ vrstb rstb 0 {vdd}
 vcol col_drv 0 dc {vdd - 1.3} ac 0
 rcol col_drv col 20k noisy=0
 xcore col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
+* the transient benches' tighter tolerance stops the operating point of the switched network
+.options reltol=1e-4
+
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 rfeedback vout inn 10G noisy=0

@@ -13,8 +13,8 @@ rrng rng_drv rng 200 noisy=0
 
 * product phases from AZ to KN, then TR and KN held for the final value; SH stays closed
 * because its opening is a charge step that the transfer bench judges
-vaz az_drv 0 pwl(0 0 0.1u 0 0.105u {vdd} 4.0u {vdd} 4.005u 0)
-vsh sh_drv 0 pwl(0 0 0.1u 0 0.105u {vdd})
+vaz az_drv 0 pwl(0 {vdd} 4.0u {vdd} 4.005u 0)
+vsh sh_drv 0 {vdd}
 vtr tr_drv 0 pwl(0 0 4.1u 0 4.105u {vdd})
 vstb stb_drv 0 pwl(0 0 6.4u 0 6.405u {vdd} 6.8u {vdd} 6.805u 0)
 vkn kn_drv 0 pwl(0 0 7.0u 0 7.005u {vdd})
@@ -29,10 +29,6 @@ vcol col_drv 0 pwl(0 {reset_level - step} 4.2u {reset_level - step} 4.22u {reset
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
-* start as if auto-zero were closed, because the op leaves the floating summing node near
-* ground and the output at the rail, and the first auto-zero from there is a recovery that
-* the simulator can fail on
-.ic v(inn)=1.0 v(vout)=1.0
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

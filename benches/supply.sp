@@ -8,10 +8,6 @@ iibn vdd ibn 1u
 * photodiode junction in the dark, as in the channel bench
 cpd pd vss 16f
 xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
-* start as if auto-zero were closed, because the op leaves the floating summing node near
-* ground and the output at the rail, and the first auto-zero from there is a recovery that
-* the simulator can fail on
-.ic v(xdut.inn)=1.0 v(vout)=1.0
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

@@ -19,10 +19,6 @@ vcol col_drv 0 pwl(0 {reset_level - swing} 4.2u {reset_level - swing} 4.22u {res
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
-* start as if auto-zero were closed, because the op leaves the floating summing node near
-* ground and the output at the rail, and the first auto-zero from there is a recovery that
-* the simulator can fail on
-.ic v(inn)=1.0 v(vout)=1.0
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

@@ -7,7 +7,7 @@ configure -testdir $here -file *.test -singleproc 1
 set log [file join [pwd] build tests.log]
 file mkdir [file dirname $log]
 file delete $log
-configure -outfile $log
+configure -outfile $log -tmpdir [file dirname $log]
 runAllTests
 
 set channel [open $log r]

@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, its cause and its fix. Figures
+are from schematic simulations at tt unless a corner is named.
+
+Photodiode leakage of the kit's antenna diode
+---------------------------------------------
+
+The pixel was first simulated with the kit's ``dantenna`` as the photodiode. At 3 V of
+reverse bias its soft-breakdown term leaks about 0.5 nA, thousands of times a pixel's dark
+current, and the reset level moved before it was sampled. The channel and supply benches
+now model the photodiode as a 16 fF bench capacitor, about the capacitance of the kit's
+5 um antenna diode, with the photocurrent beside it.
+
+Pixel select device and column sink
+-----------------------------------
+
+The first select device ran saturated at the top of the column swing, and the follower's
+gain fell. The select device was widened to 4 um and the follower lengthened to 1 um. The
+first column sink was not flat over the swing, and its bottom device was made longer.
+
+Floating plates at the operating point
+--------------------------------------
+
+A switched-capacitor network has plates with no DC path when its switches are open, and the
+operating point failed on them. Every run now carries the simulator's shunt of 1e12 ohm to
+ground (``rshunt``), and every transient bench starts with AZ and SH already closed, so that
+no plate floats at the operating point. At ff_hot the operating point still failed with the
+shunt alone.
+
+The simulator's shunt as a leakage
+----------------------------------
+
+The kit's MIM capacitor has a series resistor and so an inner node, and the shunt sits on
+each. Thirteen such nodes at the summing node drew about 14 pA, a drift of 70 uV/us on Cf in
+range L. The settle bench read 9.9 us for a step just below the knee, because the drift
+moved the output out of tolerance over the 30 us hold. The settle bench now sets the shunt
+to 1e13 ohm, where the drift is a tenth as large (3.2 us). The loop bench's DC bias
+resistors were lowered from 10 Gohm to 1 Gohm for the same reason, since the shunt current
+had moved the output 0.14 V away from its set level.
+
+Timestep too small at fast edges
+--------------------------------
+
+The transient benches stopped now and then with "timestep too small", at the comparator's
+decision, at a column step or in the first auto-zero, in about one run in thirty of the
+mismatch run. The node that ngspice names is the first free node and says nothing about the
+cause. Trapezoidal integration, a smaller largest step, KLU and other decoupling on the
+references only moved the failures to other samples. With ``reltol=1e-5`` no run of 60
+failed. The loop and noise benches, which need only an operating point and a small-signal
+analysis, keep ``reltol=1e-4`` because the operating point of the switched network did not
+converge with the tighter tolerance at ss_cold and ff_hot.
+
+Loop gain of the switched network
+---------------------------------
+
+A loop gain taken by injecting current at the summing node read wrong, because the
+feedback capacitor and the switches carry part of the injected current. The loop bench now
+drives the amplifier's non-inverting input and takes T = v(inn) / (v(vcm) - v(inn)). This
+neglects the input pair's common-mode gain.
+
+Amplifier first cut
+-------------------
+
+The first amplifier drew more than its 22 uA budget, and its folding sinks added too much
+flicker noise. The sinks were made long (8 um) and the tail set to about 10.5 uA. Its first
+step bench applied the step too early and read the slew rate low. Its loop operating point
+needed the shunt described above.
+
+Photodiode noise at the operating point
+---------------------------------------
+
+The first noise run overstated the photodiode reset noise, because the photodiode node was
+held by the simulator's shunt alone. The noise bench biases it through 1 Gohm and takes the
+reset noise as kT/C of the photodiode through the follower's gain, for two uncorrelated
+resets.

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was read against the specification before design work began, and was read a
+second time later. Each fault below was shown with a failing case by hand calculation. The
+table gives the fix that the design carries now and the bench, bench point or run that
+covers it. Rows 14 to 17 come from the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - SH opened before KN while VOUT was clipped. In range L at 1.0 V of swing the summing
+       node sits 0.24 to 0.35 V above VCM, that charge stays on the floating Cs, and VOUT
+       ends 13 to 20 % of full scale high.
+     - The knee is decided and engaged with Cs still on the column (STB 6.4 us, KN 7.0 us to
+       the end of TR), and SH opens at 12.0 us once the loop has settled.
+     - transfer at 0.6 V and 1.0 V in range L at every corner; channel at full scale
+   * - 2
+     - serious
+     - The zero-input offset Voff shifts the lower segment but not the upper one, so points
+       above the knee are off by 0.75 Voff.
+     - Voff has its own line in the transfer budget (2.3 mV in L, 1.5 mV in H). The AZ switch
+       has a half-size dummy on the summing node, and the amplifier has about 84 dB of gain.
+     - transfer at E + 5 mV and E + 20 mV in both ranges at every corner, with voff_mv printed
+   * - 3
+     - serious
+     - The locked rows need about 300 conversions, which at 2 minutes each would take far
+       longer than the CI budget.
+     - Benches simulate only the phases that they measure. One conversion takes about 8 s at
+       ss_cold (channel bench, 4 conversions in 32 s). Each bench sets ``minutes``.
+     - CI wall time and each bench's run time, recorded in the datasheet
+   * - 4
+     - serious
+     - Settling against each phase's own end value reads a slow tail as settled.
+     - The final value is taken after a further 30 us hold, and time is counted from the
+       column step with the product timing after it.
+     - settle
+   * - 5
+     - serious
+     - TR opening on the same edge as AZ, SH and SEL closing lets the two level-shifter
+       outputs overlap and tie VREF to VOUT through the Cf plate switches.
+     - Gaps of at least 100 ns between phases that share a plate, across the row boundary
+       too, in every bench's phase sources.
+     - phase sources of every bench; the sequencer's logic bench is not built yet
+   * - 6
+     - serious
+     - The channel bench could not show full scale: steady light samples only part of the
+       swing, and the first row read a photodiode that was never reset.
+     - The photocurrent is on only in an exposure window, the pixel is reset in a prime row,
+       and the bench fails if the full-scale point samples less than 1 V of swing.
+     - channel at every corner
+   * - 7
+     - serious
+     - With Cs floating in the knee phase the loop margin falls to about 40 degrees, and the
+       AZ state, with the highest crossover, was not tested.
+     - Cs stays on the column through KN. The loop bench covers AZ, TR, KN and the hold after
+       SH opens.
+     - loop, lowest margin over five switch states
+   * - 8
+     - serious
+     - A comparator offset moves the trip point away from the level where Ck joins the
+       segments, a step of 0.75 times the offset on a mismatched channel.
+     - Comparator offset sigma at most 1.5 mV at the output, by input pair area (32 um2 a
+       device) in a well tied to the tail.
+     - knee, 30 samples a range at each corner, with comparator_offset_mv printed
+   * - 9
+     - serious
+     - A coarse ramp quantises hysteresis to about 4.3 mV, and a fast ramp reads its own lag
+       as hysteresis.
+     - A command bench finds the knee by bisection on partial conversions, then steps 1 mV up
+       and down across it, one conversion a step.
+     - hysteresis
+   * - 10
+     - minor
+     - KN opening as output valid began put the knee switch charge on Cf alone.
+     - KN stays on until TR ends.
+     - transfer above the knee
+   * - 11
+     - minor
+     - RNG was not held during a row.
+     - RNG must be stable from the start of AZ to the end of TR. See row 17.
+     - sequencer logic bench, not built yet
+   * - 12
+     - minor
+     - The noise budget left out the SH sample and undercounted the AZ sample.
+     - Ck is precharged off the summing node, and every sampling event is listed with its
+       gain to the column.
+     - noise, printing each event
+   * - 13
+     - minor
+     - A 1.5 MHz loop bandwidth needs a 35 to 40 uA amplifier.
+     - The budget is 0.7 MHz at about 22 uA.
+     - settle
+   * - 14
+     - serious
+     - Transfer and settling must both be shown on extracted transistors, but the drawn core
+       was planned with a single row of its own, so one of the two is never checked there. A
+       5 fF layout coupling across Cf moves G1 to 3.90 in range L, 1.3 % of full scale, while
+       the schematic row passes.
+     - The configuration of the drawn core must carry transfer_error and settling, each at
+       all three corners and in both ranges, on the extracted netlist.
+     - not built yet: the core has no layout, and the case stands in the pending list
+   * - 15
+     - serious
+     - The column steps when the pixel reset starts (RSTB falling), not when it ends, so
+       settling counted from the end of the reset was 1 us late and a printed 4.5 us hid a
+       5.5 us miss.
+     - The reset lasts 0.2 us (4.2 to 4.4 us), STB and KN come 0.8 us earlier (6.4 and
+       7.0 us), and the settle bench steps at 4.2 us and counts from there.
+     - settle; channel with the same timing
+   * - 16
+     - serious
+     - A comparator that trips 30 mV early in range H gives a 1.9 % error for a swing just
+       above the trip, while points 20 mV from the knee are right.
+     - Nominal transfer points at E - 5 mV and E + 5 mV in both ranges at every corner, with
+       the points 20 mV away kept.
+     - transfer
+   * - 17
+     - minor
+     - No block holds RNG during a row: a sequencer with no range input leaves the pin wired
+       straight to the core, and a change at 10 us switches Cf mid-conversion.
+     - The sequencer takes a range input and gives a registered RNG output, level-shifted
+       like the phases, that changes only between rows. Its logic bench changes the input
+       mid-row and checks that RNG holds.
+     - not built yet: the sequencer stands in the pending list with this rule
