@@ -39,11 +39,10 @@ xshsp COL shb CSB VDD sg13_hv_pmos w=1.2u l=0.4u
 xshdn CSB shb CSB VSS sg13_hv_nmos w=0.3u l=0.45u   ; half-size dummy takes back the channel charge
 xshdp CSB SH CSB VDD sg13_hv_pmos w=0.6u l=0.4u
 
-* auto-zero, inside the loop, so about 3 kohm
+* auto-zero, inside the loop. The summing node stays near VCM, so nmos alone conducts, and
+* no pmos drain sits on it: at ff_hot a pmos switch there leaks about 4 pA from its well.
 xazsn INN AZ OUT VSS sg13_hv_nmos w=1u l=0.45u
-xazsp INN azb OUT VDD sg13_hv_pmos w=2u l=0.4u
 xazdn INN azb INN VSS sg13_hv_nmos w=0.5u l=0.45u   ; half-size dummy on the summing node
-xazdp INN AZ INN VDD sg13_hv_pmos w=1u l=0.4u
 
 * feedback capacitor plates
 xfarn CFA AZ VREF VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -55,23 +54,20 @@ xfbrp CFB cfbrefb VREF VDD sg13_hv_pmos w=1.2u l=0.4u
 xfbon CFB trh OUT VSS sg13_hv_nmos w=1u l=0.45u
 xfbop CFB trhb OUT VDD sg13_hv_pmos w=2u l=0.4u
 
-* knee capacitor precharge, off the summing node
+* knee capacitor precharge, off the summing node; the summing plates sit near VCM, so
+* their switches are nmos alone
 xkaon KAS AZ OUT VSS sg13_hv_nmos w=0.6u l=0.45u
-xkaop KAS azb OUT VDD sg13_hv_pmos w=1.2u l=0.4u
 xkarn KAO AZ VKN VSS sg13_hv_nmos w=0.6u l=0.45u
 xkarp KAO azb VKN VDD sg13_hv_pmos w=1.2u l=0.4u
 xkbon KBS AZ OUT VSS sg13_hv_nmos w=0.6u l=0.45u
-xkbop KBS azb OUT VDD sg13_hv_pmos w=1.2u l=0.4u
 xkbrn KBO AZ VKN VSS sg13_hv_nmos w=0.6u l=0.45u
 xkbrp KBO azb VKN VDD sg13_hv_pmos w=1.2u l=0.4u
 
 * knee capacitor across the amplifier
-xkasn KAS KEN INN VSS sg13_hv_nmos w=1u l=0.45u   ; in the loop, about 3 kohm
-xkasp KAS kenb INN VDD sg13_hv_pmos w=2u l=0.4u
+xkasn KAS KEN INN VSS sg13_hv_nmos w=1u l=0.45u   ; nmos alone on the summing node, as the auto-zero switch
 xkaan KAO KEN OUT VSS sg13_hv_nmos w=1u l=0.45u
 xkaap KAO kenb OUT VDD sg13_hv_pmos w=2u l=0.4u
 xkbsn KBS kenh INN VSS sg13_hv_nmos w=1u l=0.45u
-xkbsp KBS kenhb INN VDD sg13_hv_pmos w=2u l=0.4u
 xkban KBO kenh OUT VSS sg13_hv_nmos w=1u l=0.45u
 xkbap KBO kenhb OUT VDD sg13_hv_pmos w=2u l=0.4u
 

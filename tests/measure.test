@@ -57,6 +57,12 @@ test transfer-zero-offset {a zero point off by 2 mV of swing is extended along t
 test transfer-no-zero {a transfer without a zero point fails} -body {
     measure::transfer_error {{0.1 1.95} {0.2 1.55}} 0
 } -returnCodes error -match glob -result {no zero-input point*}
+test transfer-no-zero-near {a nearest point just past 20 mV is not a zero point} -body {
+    measure::transfer_error {{0.021 2.266} {0.2 1.55}} 0
+} -returnCodes error -match glob -result {no zero-input point*}
+test transfer-dark-zero {a dark row 6 mV from zero is extended along the first segment} -body {
+    near [measure::transfer_error {{0.006 2.326} {0.2 1.55} {0.6 1.0}} 0] 0.0 1e-9
+} -result 1
 
 # settling
 proc exponential {tau step final span points} {

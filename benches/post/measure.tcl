@@ -83,7 +83,9 @@ proc measure::ideal_swing {swing range_h} {
 }
 
 # points: list of {column_swing output}; the point nearest zero swing sets the
-# output's zero, extended along the first segment to exactly zero swing
+# output's zero, extended along the first segment to exactly zero swing. A dark row
+# samples a few mV of swing from the pixel's own leakage and reset feedthrough (5.7 mV
+# at ff_hot), so the zero point may lie up to 20 mV from zero, far below either knee.
 proc measure::transfer_error {points range_h} {
     if {[llength $points] < 2} {
         error "a transfer needs a zero point and at least one more"
@@ -96,7 +98,7 @@ proc measure::transfer_error {points range_h} {
         }
     }
     lassign $zero zero_swing zero_output
-    if {abs($zero_swing) > 0.005} {
+    if {abs($zero_swing) > 0.02} {
         error "no zero-input point: nearest swing is $zero_swing V"
     }
     set reference [expr {$zero_output + [range $range_h g1] * $zero_swing}]
