@@ -65,9 +65,11 @@ xkbrp KBO azb VKN VDD sg13_hv_pmos w=1.2u l=0.4u
 
 * knee capacitor across the amplifier
 xkasn KAS KEN INN VSS sg13_hv_nmos w=1u l=0.45u   ; nmos alone on the summing node, as the auto-zero switch
+xkasd INN kenb INN VSS sg13_hv_nmos w=0.5u l=0.45u   ; half-size dummy returns the channel charge drawn when the knee joins
 xkaan KAO KEN OUT VSS sg13_hv_nmos w=1u l=0.45u
 xkaap KAO kenb OUT VDD sg13_hv_pmos w=2u l=0.4u
 xkbsn KBS kenh INN VSS sg13_hv_nmos w=1u l=0.45u
+xkbsd INN kenhb INN VSS sg13_hv_nmos w=0.5u l=0.45u   ; as xkasd
 xkban KBO kenh OUT VSS sg13_hv_nmos w=1u l=0.45u
 xkbap KBO kenhb OUT VDD sg13_hv_pmos w=2u l=0.4u
 

@@ -75,3 +75,24 @@ The first noise run overstated the photodiode reset noise, because the photodiod
 held by the simulator's shunt alone. The noise bench biases it through 1 Gohm and takes the
 reset noise as kT/C of the photodiode through the follower's gain, for two uncorrelated
 resets.
+
+Switch leakage on the summing node at ff_hot
+--------------------------------------------
+
+The first switches were transmission gates on every plate. At ff_hot the pmos halves on the
+summing node leak from their well at VDD, about 4 pA for a 2 um device with its gate at
+3.6 V and its drain near 1 V, against a few fA for the nmos. Four such drains put about
+13 pA on the summing node. The output of a conversion just below the knee drifted 63 uV/us
+in range L, the settle bench read 7.4 us, and the loop bench's operating point settled on a
+clipped output. Because the summing node and the summing plates of Ck stay near VCM, their
+switches are now nmos alone, with the half-size nmos dummy kept on the auto-zero switch.
+Settling at ff_hot then read 3.2 us in both ranges.
+
+Dark row at ff_hot
+------------------
+
+At ff_hot the dark row of the channel bench samples 5.7 mV of swing, from the pixel's own
+leakage over the row and the reset's feedthrough. The channel measurement took only a point
+within 5 mV of zero as the zero-input point and stopped. A dark row lies far below either
+knee, so the measurement now takes the nearest point within 20 mV and extends it along the
+first segment.
