@@ -9,8 +9,8 @@ XMPB pbias pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1 ; pmos reference, low overd
 * The pair sits in its own n-well tied to the tail, to remove the body effect at VKN = 1.55 V
 * and to bootstrap the gate-to-body capacitance that OUT would otherwise see.
 XMT tail pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; 2 uA tail, twice the reference
-XM1 mirror OUT tail tail sg13_hv_pmos w=16u l=2u ng=4   ; 32 um2 for 1.1 mV offset sigma, weak inversion keeps the gate capacitance low
-XM2 stage1 VKN tail tail sg13_hv_pmos w=16u l=2u ng=4   ; matched to XM1
+XM1 mirror OUT tail tail sg13_hv_pmos w=32u l=2u ng=8   ; 64 um2 for about 1.1 mV offset sigma at the output, weak inversion keeps the gate capacitance low
+XM2 stage1 VKN tail tail sg13_hv_pmos w=32u l=2u ng=8   ; matched to XM1
 XM3 mirror mirror VSS VSS sg13_hv_nmos w=6u l=12u ng=1  ; 72 um2 so its offset adds little, low vgs keeps XM1 saturated at OUT = 0.4 V
 XM4 stage1 mirror VSS VSS sg13_hv_nmos w=6u l=12u ng=1  ; matched to XM3
 

@@ -1,0 +1,113 @@
+# ATALUM
+
+ATALUM is one column readout channel for a 3T-pixel image sensor on IHP SG13G2. It samples
+the column line twice (signal level, then reset level after a hard reset) and turns the
+difference into an output voltage with a two-segment transfer. The knee is a backward-Euler
+positive concave switched-capacitor conductance: a comparator decides whether the output
+has passed the knee level, a latch holds the decision, and the knee phase then connects a
+precharged capacitor of three times the feedback capacitance across the amplifier. Every
+device is sg13_hv and every capacitor a cap_cmim. The first cut is transistors throughout
+and is simulated from its schematic, with estimated wire loads on COL, INN and VOUT.
+
+```
+ photodiode   +-------+  COL  +-----------------------------------------------+
+ (bench) --PD-| pixel |---+---| sccore                                        |
+              +-------+   |   |  Cs --+-- INN  +-----+                        |
+              +-------+   |   |  (SH) |        | ota |--+----------------- VOUT --> 2 pF
+              |colbias|---+   |       +--Cf----|     |  |                     |
+              +-------+       |       +--Ck--KEN      |  +--[comparator]-- KFLAG
+                              |  VCM -------- INP      |     vs VKNL / VKNH   |
+                              |  AZ TR SH STB KN RNG   +---------------------+|
+                              +-----------------------------------------------+
+```
+
+| Range (RNG) | G1 | G2 | Knee E at the column | Output full scale |
+|---|---|---|---|---|
+| L (low) | 4 | 1 | 0.25 V | 1.75 V (2.35 V down to 0.60 V) |
+| H (high) | 2 | 0.5 | 0.40 V | 1.10 V (2.35 V down to 1.25 V) |
+
+## Results
+
+Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
+ff_hot at 3.6 V and 85 C) and both ranges. Every figure comes from the schematic, from the
+runs `signoff sim signoff/atalum.toml BENCH --corner CORNER` of the committed design, one
+bench and one corner at a time. The noise figures are estimates from .noise plus the kT/C
+of each sampling event. Nothing is extracted yet, and the model is not built.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows for the model, the phase sequencer and its flow, the drawn core and the planted faults
+are not built yet. They are listed in `signoff/pending`, which CI prints.
+
+## Build and test
+
+```
+make
+make check
+```
+
+`make` runs the whole channel and the core's transfer bench at tt and draws the transfer
+plot `doc/transfer.png`. `make check` runs what CI runs: the measurement tests, then
+`signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+`make blocks` runs the block decks in `benches/blocks/` at one corner (`CORNER=tt`).
+
+The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off, installed on the machine |
+| ngspice (45) | every bench |
+| IHP SG13G2 kit under `PDK_ROOT` | sg13_hv devices, cap_cmim, cparasitic, ngspice models |
+| tclsh 8.6 with tcltest | measurements and their tests |
+| make | the targets above |
+| gnuplot | the transfer plot of `make` |
+
+## Ports
+
+| Port | Kind | Value |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| PD | photodiode node | bench photodiode and photocurrent |
+| RSTB, SEL, SH, AZ, TR, STB, KN, RNG | digital in, VDD level | timing below, RNG high for range H |
+| IBN, IBA, IBC | bias current in | 1 uA each |
+| VCM | reference | 1.0 V, amplifier input level |
+| VREF | reference | 2.35 V, output start level |
+| VKNL, VKNH | reference | 1.35 V and 1.55 V, knee level at the output in range L and H |
+| COL | analog | column line |
+| VOUT | analog out | to the next stage, 2 pF |
+| KFLAG | digital out | high when the knee was engaged |
+
+## Timing
+
+A row takes 20 us. Phases that share a capacitor plate are at least 100 ns apart, across
+the row boundary too.
+
+| Signal | On (us) | Off (us) |
+|---|---|---|
+| SEL | 0 | 20.0 |
+| AZ | 0.1 | 4.0 |
+| SH | 0.1 | 12.0 |
+| TR | 4.1 | 19.9 |
+| RSTB (low) | 4.2 | 4.4 |
+| STB | 6.4 | 6.8 |
+| KN | 7.0 | 19.9 |
+| output valid | 12.5 | 19.8 |
+
+The column steps when RSTB falls, so settling is counted from 4.2 us. RNG must be stable
+from the start of AZ to the end of TR.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one block a file: pixel, colbias, caparray, switches, ota, comparator, sccore, atalum |
+| `benches/` | the signed-off benches, their measurements in `benches/post/`, shared sources in `benches/lib/` |
+| `benches/blocks/` | block decks of the first cut and their configuration |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, inputs in `tests/cases/` |
+| `doc/` | datasheet, design review, design notes, plot generator |
