@@ -2,24 +2,32 @@ loop gain of the amplifier in each switch state
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
 
-.param range_h=0 knee=0
-vrng rng 0 {range_h * vdd}
-vknee knee_state 0 {knee}
+* states: 0 auto-zero, then the transfer or knee phase with Cs on the column at the top (1)
+* and near the bottom (2) of the output's segment, then the same with Cs floating, the hold
+* after SH opens (3, 4)
+.param range_h=0
+.param knee=0
 
-* static phase levels, set for each state below
-vaz az 0 0
-vsh sh 0 0
-vtr tr 0 0
-vstb stb 0 0
-vkn kn 0 0
+* alterparam moves the line that it changes after signoff's own parameter lines, so the
+* state has a line of its own
+.param state=0
+.param az_on={state == 0 ? 1 : 0}
+.param sh_on={state <= 2 ? 1 : 0}
+.param high={knee > 0.5 ? 1.30 + 0.2 * range_h : 2.35}
+.param low={knee > 0.5 ? 0.6 + 0.65 * range_h : 1.45 + 0.1 * range_h}
+.param target={state == 0 ? 1.0 : (state == 1 || state == 3) ? high : low}
+
+vrng rng 0 {range_h * vdd}
+vaz az 0 {az_on * vdd}
+vsh sh 0 {sh_on * vdd}
+vtr tr 0 {(1 - az_on) * vdd}
+vstb stb 0 {(1 - az_on) * knee * vdd}
+vkn kn 0 {(1 - az_on) * knee * vdd}
 
 vcol col_drv 0 {vdd - 1.3}
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
-* the transient benches' tighter tolerance stops the operating point of the switched network
-.options reltol=1e-4
-
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
@@ -27,59 +35,30 @@ cflag kflag vss 50f
 * and carries 20 times the simulator's shunt current at the summing node.
 rfeedback vout inn 1G noisy=0
 rdcbias inn vbias 1G noisy=0
-vbias vbias 0 1.0
+vbias vbias 0 {2.0 - target}
 
+* the transient benches' tighter tolerance stops the operating point of the switched network
+.options reltol=1e-4
 
 .control
-save v(inn) v(vcm) v(vout) v(kflag) v(vdd) v(knee_state) v(rng)
+save v(inn) v(vcm) v(vout) v(kflag)
 shell rm -f loop_*.txt states.txt
-op
-set supply = "$&v(vdd)"
-set knee_on = "$&v(knee_state)"
-set range_on = "$&v(rng)"
-alter @vvcm[acmag] = 1
-
-* states: auto-zero, then the transfer or knee phase with Cs on the column at the top and
-* near the bottom of the output's segment, then the same with Cs floating (the hold)
-setplot const
-let range = $range_on / $supply
-let high = 2.35
-let low = 1.45 + 0.1 * range
-if $knee_on > 0.5
-  let high = 1.30 + 0.2 * range
-  let low = 0.6 + 0.65 * range
-end
-compose az_on values 1 0 0 0 0
-compose sh_on values 1 1 1 0 0
-compose target values 1.0 1.0 1.0 1.0 1.0
-let target[1] = high
-let target[2] = low
-let target[3] = high
-let target[4] = low
-
-foreach state 0 1 2 3 4
-  setplot const
-  let level_az = az_on[$state] * $supply
-  let level_sh = sh_on[$state] * $supply
-  let level_tr = (1 - az_on[$state]) * $supply
-  let level_kn = (1 - az_on[$state]) * $knee_on * $supply
-  let level_bias = 2.0 - target[$state]
-  alter vaz dc = $&level_az
-  alter vsh dc = $&level_sh
-  alter vtr dc = $&level_tr
-  alter vkn dc = $&level_kn
-  alter vstb dc = $&level_kn
-  alter vbias dc = $&level_bias
+* each state starts its operating point afresh, because one carried over from the state
+* before can settle on a clipped output near the bottom of the swing
+foreach index 0 1 2 3 4
+  alterparam state = $index
+  reset
+  op
+  echo "state $index vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
 
   * closed-loop response to the non-inverting input; with the pair's common-mode gain
   * neglected, the summing node follows it by T / (1 + T)
+  alter @vvcm[acmag] = 1
   ac dec 20 1k 1g
   let loop = v(inn) / (v(vcm) - v(inn))
   let magnitude = mag(loop)
   let phase = 180 / pi * cph(loop)
-  wrdata loop_{$state}.txt magnitude phase
-  op
-  echo "state $state vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
+  wrdata loop_{$index}.txt magnitude phase
 end
 .endc
 .end

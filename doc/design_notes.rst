@@ -96,3 +96,24 @@ leakage over the row and the reset's feedthrough. The channel measurement took o
 within 5 mV of zero as the zero-input point and stopped. A dark row lies far below either
 knee, so the measurement now takes the nearest point within 20 mV and extends it along the
 first segment.
+
+Comparator offset at the edge of its budget
+-------------------------------------------
+
+With 32 um2 input devices the comparator's offset sigma at the output read 1.33 mV in the
+first knee mismatch run and 1.52 mV after the switch changes above, against 1.5 mV in the
+budget. The spread of a sigma taken from 30 samples is about 13 %, so the device area left
+no margin. The input pair was doubled to 64 um2 a device, and the knee run at tt then read
+1.12 mV in both ranges.
+
+Loop operating point near the bottom of the swing
+-------------------------------------------------
+
+The loop bench first stepped through its five switch states with ``alter``, each operating
+point starting from the one before. At ss_cold, with the knee engaged in range L, the state
+with the output near 0.6 V either failed or settled on an output clipped at 0.03 V. A first
+guess of the set level (``.nodeset``) made it fail at every try. Each state now sets its
+levels by parameter and starts afresh after ``reset``, and the operating point then lands
+at 0.62 V. The state parameter has a line of its own, because ``alterparam`` moves the line
+that it changes after the parameters that signoff supplies, and a range or knee value on
+the same line would be reset to the deck's default.

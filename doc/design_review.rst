@@ -68,7 +68,7 @@ covers it. Rows 14 to 17 come from the second reading.
      - serious
      - A comparator offset moves the trip point away from the level where Ck joins the
        segments, a step of 0.75 times the offset on a mismatched channel.
-     - Comparator offset sigma at most 1.5 mV at the output, by input pair area (32 um2 a
+     - Comparator offset sigma at most 1.5 mV at the output, by input pair area (64 um2 a
        device) in a well tied to the tail.
      - knee, 30 samples a range at each corner, with comparator_offset_mv printed
    * - 9
