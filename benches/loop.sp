@@ -8,8 +8,6 @@ loop gain of the amplifier in each switch state
 .param range_h=0
 .param knee=0
 
-* alterparam moves the line that it changes after signoff's own parameter lines, so the
-* state has a line of its own
 .param state=0
 .param az_on={state == 0 ? 1 : 0}
 .param sh_on={state <= 2 ? 1 : 0}

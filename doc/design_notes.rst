@@ -114,6 +114,4 @@ point starting from the one before. At ss_cold, with the knee engaged in range L
 with the output near 0.6 V either failed or settled on an output clipped at 0.03 V. A first
 guess of the set level (``.nodeset``) made it fail at every try. Each state now sets its
 levels by parameter and starts afresh after ``reset``, and the operating point then lands
-at 0.62 V. The state parameter has a line of its own, because ``alterparam`` moves the line
-that it changes after the parameters that signoff supplies, and a range or knee value on
-the same line would be reset to the deck's default.
+at 0.62 V.
