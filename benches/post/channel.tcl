@@ -23,7 +23,8 @@ set reference [lindex [measure::series $values vref_level] 0]
 set full [lindex $swings 2]
 
 measure::print err_pct $worst
-measure::print voff_mv [expr {1000.0 * ($zero - $reference)}]
+# the dark row's output less VREF holds the dark row's own swing times G1 as well as Voff
+measure::print dark_mv [expr {1000.0 * ($zero - $reference)}]
 measure::print below_swing_v [lindex $swings 1]
 measure::print fullscale_swing_v $full
 

@@ -8,9 +8,9 @@ set multiplot layout 1,2 title "ATALUM transfer at tt (schematic)"
 ideal(x, g1, g2, e) = x <= e ? g1 * x : g1 * e + g2 * (x - e)
 set xlabel "column swing (V)"
 set ylabel "output swing (V)"
-set xrange [0:1.05]
+set xrange [0:1.2]
 set yrange [0:1.9]
-set key left top
+set key right bottom font ",9"
 set grid
 
 set title "range L"
