@@ -42,7 +42,7 @@ of each sampling event. Nothing is extracted yet, and the model is not built.
 | knee_placement | within 30 mV at the column, mean and 3 sigma | 5.8 mV | ff_hot, range H, 30 samples | schematic, knee bench |
 | knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | schematic, hysteresis bench |
 | settling | to 0.1 % within 5 us of the column step | 3.28 us | ss_cold, range H | schematic, settle bench |
-| phase_margin | at least 55 degrees | 75.1 degrees | ff_hot, range H, knee engaged, hold | schematic, loop bench |
+| phase_margin | at least 55 degrees | 75.1 degrees | ff_hot, range H, knee engaged | schematic, loop bench |
 | readout_noise | at most 500 uV rms, range L, estimate | 453 uV | ff_hot | schematic, noise bench, .noise plus kT/C |
 | pd_reset_noise | reported apart | 634 uV | ff_hot | schematic, noise bench, kT/C estimate |
 | supply_current | at most 60 uA at tt | 34.0 uA | tt | schematic, supply bench |
