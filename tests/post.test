@@ -1,0 +1,143 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set post [file join $here .. benches post]
+
+# runs a post script on the files of a run folder and returns its figures as a dict
+proc run_post {script folder range_h} {
+    global post
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_RANGE_H=$range_h SIGNOFF_TEMP=27 \
+        SIGNOFF_CAP=typ tclsh [file join $post $script] 2>@1]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a step at 4.2 us that settles exponentially to its final value
+proc write_trace {path tau final} {
+    set text ""
+    for {set i 0} {$i <= 3000} {incr i} {
+        set time [expr {$i * 10e-9}]
+        if {$time < 4.2e-6} {
+            set value 2.35
+        } else {
+            set value [expr {$final + (2.35 - $final) * exp(-($time - 4.2e-6) / $tau)}]
+        }
+        append text [format "%.9e %.9e\n" $time $value]
+    }
+    write_file $path $text
+}
+
+# a two-pole loop gain, written as wrdata writes two real vectors
+proc write_loop {path gain pole second} {
+    set text ""
+    for {set i 0} {$i <= 120} {incr i} {
+        set frequency [expr {1e3 * pow(10.0, $i / 20.0)}]
+        set x1 [expr {$frequency / $pole}]
+        set x2 [expr {$frequency / $second}]
+        set magnitude [expr {$gain / sqrt((1 + $x1 * $x1) * (1 + $x2 * $x2))}]
+        set phase [expr {-180.0 / acos(-1) * (atan($x1) + atan($x2))}]
+        append text [format "%.6e %.9e %.6e %.9e\n" $frequency $magnitude $frequency $phase]
+    }
+    write_file $path $text
+}
+
+test post-settle-known {an exponential with 0.5 us settles to 0.1 % of 1.75 V in 3.45 us} -setup {
+    set folder [makeDirectory settlerun]
+    write_file [file join $folder measures.txt] "final_full 0.6\nfinal_below 1.37\nflag_below 0\n"
+    write_trace [file join $folder trace_full.txt] 0.5e-6 0.6
+    write_trace [file join $folder trace_below.txt] 0.2e-6 1.37
+} -body {
+    set figures [run_post settle.tcl $folder 0]
+    list [format %.2f [dict get $figures full_us]] [format %.2f [dict get $figures time_us]]
+} -cleanup {
+    removeDirectory settlerun
+} -result {3.45 3.45}
+
+test post-settle-worst-second {the slower step is the figure when it comes second, 0.98 V settling in 3.16 us} -setup {
+    set folder [makeDirectory settlerun]
+    write_file [file join $folder measures.txt] "final_full 0.6\nfinal_below 1.37\nflag_below 0\n"
+    write_trace [file join $folder trace_full.txt] 0.2e-6 0.6
+    write_trace [file join $folder trace_below.txt] 0.5e-6 1.37
+} -body {
+    set figures [run_post settle.tcl $folder 0]
+    format %.2f [dict get $figures time_us]
+} -cleanup {
+    removeDirectory settlerun
+} -result 3.16
+
+test post-settle-garbled {a garbled trace line fails} -setup {
+    set folder [makeDirectory settlerun]
+    write_file [file join $folder measures.txt] "final_full 0.6\nfinal_below 1.37\nflag_below 0\n"
+    write_trace [file join $folder trace_full.txt] 0.5e-6 0.6
+    write_file [file join $folder trace_below.txt] "1e-9 1.37\n2e-9 nan\n"
+} -body {
+    run_post settle.tcl $folder 0
+} -cleanup {
+    removeDirectory settlerun
+} -returnCodes error -match glob -result {*not a number*}
+
+test post-loop-lowest {the lowest margin of the five states, wherever it lies} -setup {
+    set folder [makeDirectory looprun]
+    foreach state {0 1 2 3 4} second {10e6 10e6 2e6 10e6 10e6} {
+        write_loop [file join $folder loop_$state.txt] 1e4 100 $second
+    }
+} -body {
+    set figures [run_post loop.tcl $folder 0]
+    # a unit-gain crossover near 1 MHz with a second pole at 2 MHz leaves about 65 degrees
+    list [expr {[dict get $figures pm_deg] == [dict get $figures pm_low_deg]}] \
+        [expr {[dict get $figures pm_deg] > 60 && [dict get $figures pm_deg] < 70}] \
+        [expr {[dict get $figures pm_az_deg] > 80}]
+} -cleanup {
+    removeDirectory looprun
+} -result {1 1 1}
+
+test post-loop-missing {a missing state fails} -setup {
+    set folder [makeDirectory looprun]
+    foreach state {0 1 2 3} {
+        write_loop [file join $folder loop_$state.txt] 1e4 100 10e6
+    }
+} -body {
+    run_post loop.tcl $folder 0
+} -cleanup {
+    removeDirectory looprun
+} -returnCodes error -match glob -result {*no loop gain*loop_4.txt*}
+
+test post-knee-ranges {the trip less the breakpoint, against the reference of the range} -setup {
+    set folder [makeDirectory kneerun]
+    write_file [file join $folder measures.txt] \
+        "col_signal 1.70\ncol_trip 1.953\nvout_trip 1.34\nvknl_level 1.35\nvknh_level 1.55\n"
+} -body {
+    set low [run_post knee.tcl $folder 0]
+    set high [run_post knee.tcl $folder 1]
+    list [format %.1f [dict get $low place_mv]] [format %.1f [dict get $low comparator_offset_mv]] \
+        [format %.1f [dict get $high place_mv]] [format %.1f [dict get $high comparator_offset_mv]]
+} -cleanup {
+    removeDirectory kneerun
+} -result {3.0 -10.0 -147.0 -210.0}
+
+test post-channel-short-swing {a full-scale row short of 1 V of swing fails} -setup {
+    set folder [makeDirectory channelrun]
+    set text ""
+    foreach signal {2.0 1.87 1.1} output {2.35 1.85 0.95} {
+        append text "col_signal $signal\ncol_reset 2.0\nvout_early $output\nvout_late $output\nvref_level 2.35\nflag 0\n"
+    }
+    write_file [file join $folder measures.txt] $text
+} -body {
+    run_post channel.tcl $folder 0
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {*less than 1 V*}
+
+cleanupTests
