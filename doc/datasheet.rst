@@ -225,6 +225,9 @@ four conversions, 32 s). Wall times at tt with the runs of a bench in parallel:
      - 1
      - 16 s
 
+The whole ``signoff run`` of the configuration, as CI runs it with eight workers, took
+428 s for its spec check on a clean clone.
+
 Conditions
 ----------
 
