@@ -32,7 +32,9 @@ signoff:
 	exit $$status
 
 blocks:
-	for bench in $(BLOCKS); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+	@status=0; \
+	for bench in $(BLOCKS); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

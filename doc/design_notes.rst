@@ -115,3 +115,12 @@ with the output near 0.6 V either failed or settled on an output clipped at 0.03
 guess of the set level (``.nodeset``) made it fail at every try. Each state now sets its
 levels by parameter and starts afresh after ``reset``, and the operating point then lands
 at 0.62 V.
+
+Block deck of the comparator's trip point
+-----------------------------------------
+
+The block deck ``benches/blocks/comparator_trip.sp``, which ramps the comparator's input
+slowly across the knee reference, stops at 53 us with "timestep too small" at tt, with both
+``reltol=1e-4`` and ``1e-5``. It is kept as it is and stands in the pending list as a miss.
+The signed-off knee bench measures the trip of the same comparator inside the core at every
+corner.
