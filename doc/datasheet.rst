@@ -225,8 +225,10 @@ four conversions, 32 s). Wall times at tt with the runs of a bench in parallel:
      - 1
      - 16 s
 
-The whole ``signoff run`` of the configuration, as CI runs it with eight workers, took
-428 s for its spec check on a clean clone.
+The whole ``signoff run`` of the configuration, as CI runs it with eight workers, took 322 s
+for its spec check on a clean clone, and ``.ci/run`` took 5.4 minutes. Its row figures
+agree with the table above. Its knee row runs the mismatch samples at tt alone (5.4 mV), so
+the ss_cold and ff_hot knee figures above come from ``signoff sim`` only.
 
 Conditions
 ----------

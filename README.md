@@ -29,22 +29,24 @@ and is simulated from its schematic, with estimated wire loads on COL, INN and V
 ## Results
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
-ff_hot at 3.6 V and 85 C) and both ranges. Every figure comes from the schematic, from the
-runs `signoff sim signoff/atalum.toml BENCH --corner CORNER` of the committed design, one
-bench and one corner at a time. The noise figures are estimates from .noise plus the kT/C
-of each sampling event. Nothing is extracted yet, and the model is not built.
+ff_hot at 3.6 V and 85 C) and both ranges, from the CI run of `signoff run
+signoff/atalum.toml` on a clean clone of the committed design (SIGNOFF OPEN, spec check
+322 s). Every figure comes from the schematic. The knee row's mismatch run is at tt, as the
+row asks; the same bench run by `signoff sim` at ss_cold and ff_hot gave 5.2 mV and 5.8 mV.
+The noise figures are estimates from .noise plus the kT/C of each sampling event. Nothing is
+extracted yet, and the model is not built.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_typical | channel error at most 1 % of full scale at tt | 0.23 % | tt, range H | schematic, channel bench |
 | function | channel error at most 1 % at every corner | 0.34 % | ff_hot, range H | schematic, channel bench |
 | transfer_error | at most 1 % of full scale | 0.35 % | ff_hot, range H | schematic, transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.8 mV | ff_hot, range H, 30 samples | schematic, knee bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.4 mV | tt, range H, 30 samples | schematic, knee bench |
 | knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | schematic, hysteresis bench |
 | settling | to 0.1 % within 5 us of the column step | 3.28 us | ss_cold, range H | schematic, settle bench |
 | phase_margin | at least 55 degrees | 75.1 degrees | ff_hot, range H, knee engaged | schematic, loop bench |
 | readout_noise | at most 500 uV rms, range L, estimate | 453 uV | ff_hot | schematic, noise bench, .noise plus kT/C |
-| pd_reset_noise | reported apart | 634 uV | ff_hot | schematic, noise bench, kT/C estimate |
+| pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | schematic, noise bench, kT/C estimate |
 | supply_current | at most 60 uA at tt | 34.0 uA | tt | schematic, supply bench |
 
 Rows for the model, the phase sequencer and its flow, the drawn core and the planted faults
