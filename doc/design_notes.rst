@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while the first cut was built, its cause and its fix. Figures
-are from schematic simulations at tt unless a corner is named.
+are from schematic simulations at tt unless a corner is named, made with
+``signoff sim signoff/atalum.toml BENCH`` on the bench that the note names, except where a
+note says otherwise.
 
 Photodiode leakage of the kit's antenna diode
 ---------------------------------------------
@@ -81,7 +83,8 @@ Switch leakage on the summing node at ff_hot
 
 The first switches were transmission gates on every plate. At ff_hot the pmos halves on the
 summing node leak from their well at VDD, about 4 pA for a 2 um device with its gate at
-3.6 V and its drain near 1 V, against a few fA for the nmos. Four such drains put about
+3.6 V and its drain near 1 V, against a few fA for the nmos (an operating point of the
+single devices at the ff models and 85 C, a scratch deck that is not kept). Four such drains put about
 13 pA on the summing node. The output of a conversion just below the knee drifted 63 uV/us
 in range L, the settle bench read 7.4 us, and the loop bench's operating point settled on a
 clipped output. Because the summing node and the summing plates of Ck stay near VCM, their
