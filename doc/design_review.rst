@@ -28,14 +28,16 @@ covers it. Rows 14 to 17 come from the second reading.
      - The zero-input offset Voff shifts the lower segment but not the upper one, so points
        above the knee are off by 0.75 Voff.
      - Voff has its own line in the transfer budget (2.3 mV in L, 1.5 mV in H). The AZ switch
-       has a half-size dummy on the summing node, and the amplifier has about 84 dB of gain.
+       has a half-size dummy on the summing node, and the amplifier has about 84 dB of gain
+       (ota_gain block deck, schematic, tt).
      - transfer at E + 5 mV and E + 20 mV in both ranges at every corner, with voff_mv printed
    * - 3
      - serious
      - The locked rows need about 300 conversions, which at 2 minutes each would take far
        longer than the CI budget.
      - Benches simulate only the phases that they measure. One conversion takes about 8 s at
-       ss_cold (channel bench, 4 conversions in 32 s). Each bench sets ``minutes``.
+       ss_cold (channel bench on the schematic, 4 conversions in 32 s). Each bench sets
+       ``minutes``.
      - CI wall time and each bench's run time, recorded in the datasheet
    * - 4
      - serious
