@@ -1,4 +1,4 @@
-loop gain of the amplifier in each switch state
+loop gain of the amplifier in each switch state, by double injection at its output
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
 
@@ -25,9 +25,17 @@ vkn kn 0 {(1 - az_on) * knee * vdd}
 vcol col_drv 0 {vdd - 1.3}
 rcol col_drv col 20k noisy=0
 
-xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
+* the core alone, so that the amplifier's output pin can be broken from VOUT
+xdut col inn vout aout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss sccore
+xwcol col vss cparasitic c=1p
+xwinn inn vss cparasitic c=20f
+xwout vout vss cparasitic c=50f
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
+
+* injection between the amplifier and the rest of the loop
+vinject vout aout dc 0 ac 0
+iinject 0 vout dc 0 ac 0
 
 * dc feedback that puts the output at 2 vcm - vbias. At 1 Gohm it is open at the crossover
 * and carries 20 times the simulator's shunt current at the summing node.
@@ -39,7 +47,7 @@ vbias vbias 0 {2.0 - target}
 .options reltol=1e-4
 
 .control
-save v(inn) v(vcm) v(vout) v(kflag)
+save v(inn) v(vout) v(aout) v(kflag) i(vinject)
 shell rm -f loop_*.txt states.txt
 * each state starts its operating point afresh, because one carried over from the state
 * before can settle on a clipped output near the bottom of the swing
@@ -47,16 +55,35 @@ foreach index 0 1 2 3 4
   alterparam state = $index
   reset
   op
-  echo "state $index vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
 
-  * closed-loop response to the non-inverting input; with the pair's common-mode gain
-  * neglected, the summing node follows it by T / (1 + T)
-  alter @vvcm[acmag] = 1
+  * The simulator's shunts on the nodes around the summing node draw about 14 pA, which
+  * the 1 Gohm feedback turns into 14 to 21 mV at the output. One correction of the bias
+  * source, which moves the output one for one, takes it out.
+  let target = 2.0 - @vbias[dc]
+  let corrected = @vbias[dc] + v(vout) - target
+  set level = "$&target"
+  alter vbias dc = $&corrected
+  op
+  echo "state $index target $level vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
+
+  * series voltage injection
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
   ac dec 20 1k 1g
-  let loop = v(inn) / (v(vcm) - v(inn))
-  let magnitude = mag(loop)
-  let phase = 180 / pi * cph(loop)
-  wrdata loop_{$index}.txt magnitude phase
+  let tv = -v(aout) / v(vout)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata loop_v_{$index}.txt tv_re tv_im
+
+  * shunt current injection; the amplifier's share flows from aout to vout
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 20 1k 1g
+  let ti = i(vinject) / (1 - i(vinject))
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop_i_{$index}.txt ti_re ti_im
+  alter @iinject[acmag] = 0
 end
 .endc
 .end

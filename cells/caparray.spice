@@ -48,4 +48,12 @@ xdum13 VSS VSS cap_cmim w=8.1u l=8.1u
 xdum14 VSS VSS cap_cmim w=8.1u l=8.1u
 xdum15 VSS VSS cap_cmim w=8.1u l=8.1u
 xdum16 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum17 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum18 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum19 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum20 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum21 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum22 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum23 VSS VSS cap_cmim w=8.1u l=8.1u
+xdum24 VSS VSS cap_cmim w=8.1u l=8.1u
 .ends caparray

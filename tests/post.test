@@ -39,18 +39,37 @@ proc write_trace {path tau final} {
     write_file $path $text
 }
 
-# a two-pole loop gain, written as wrdata writes two real vectors
-proc write_loop {path gain pole second} {
-    set text ""
+# a two-pole loop gain T seen through an output whose impedance is r times the load's:
+# Tv = T (1 + r) + r and Ti = (T (1 + r) + 1) / r, as wrdata writes real and imaginary parts
+proc write_loop {folder state gain pole second {r 0.5}} {
+    set voltage ""
+    set current ""
     for {set i 0} {$i <= 120} {incr i} {
         set frequency [expr {1e3 * pow(10.0, $i / 20.0)}]
         set x1 [expr {$frequency / $pole}]
         set x2 [expr {$frequency / $second}]
-        set magnitude [expr {$gain / sqrt((1 + $x1 * $x1) * (1 + $x2 * $x2))}]
-        set phase [expr {-180.0 / acos(-1) * (atan($x1) + atan($x2))}]
-        append text [format "%.6e %.9e %.6e %.9e\n" $frequency $magnitude $frequency $phase]
+        # T = gain / ((1 + j x1) (1 + j x2))
+        set den_re [expr {1.0 - $x1 * $x2}]
+        set den_im [expr {$x1 + $x2}]
+        set norm [expr {$den_re * $den_re + $den_im * $den_im}]
+        set t_re [expr {$gain * $den_re / $norm}]
+        set t_im [expr {-$gain * $den_im / $norm}]
+        set a_re [expr {$t_re * (1 + $r)}]
+        set a_im [expr {$t_im * (1 + $r)}]
+        append voltage [format "%.6e %.12e %.6e %.12e\n" $frequency [expr {$a_re + $r}] $frequency $a_im]
+        append current [format "%.6e %.12e %.6e %.12e\n" $frequency \
+            [expr {($a_re + 1) / $r}] $frequency [expr {$a_im / $r}]]
     }
-    write_file $path $text
+    write_file [file join $folder loop_v_$state.txt] $voltage
+    write_file [file join $folder loop_i_$state.txt] $current
+}
+
+proc write_states {folder {offset 0.0}} {
+    set text ""
+    foreach state {0 1 2 3 4} target {1.0 2.35 1.45 2.35 1.45} {
+        append text "state $state target $target vout [expr {$target + $offset}] inn 1.0 kflag 0\n"
+    }
+    write_file [file join $folder states.txt] $text
 }
 
 test post-settle-known {an exponential with 0.5 us settles to 0.1 % of 1.75 V in 3.45 us} -setup {
@@ -90,8 +109,9 @@ test post-settle-garbled {a garbled trace line fails} -setup {
 
 test post-loop-lowest {the lowest margin of the five states, wherever it lies} -setup {
     set folder [makeDirectory looprun]
+    write_states $folder
     foreach state {0 1 2 3 4} second {10e6 10e6 2e6 10e6 10e6} {
-        write_loop [file join $folder loop_$state.txt] 1e4 100 $second
+        write_loop $folder $state 1e4 100 $second
     }
 } -body {
     set figures [run_post loop.tcl $folder 0]
@@ -103,16 +123,55 @@ test post-loop-lowest {the lowest margin of the five states, wherever it lies} -
     removeDirectory looprun
 } -result {1 1 1}
 
+test post-loop-lowest-first {the lowest margin wins when it is the first state too} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder
+    foreach state {0 1 2 3 4} second {2e6 10e6 10e6 10e6 10e6} {
+        write_loop $folder $state 1e4 100 $second
+    }
+} -body {
+    set figures [run_post loop.tcl $folder 0]
+    expr {[dict get $figures pm_deg] == [dict get $figures pm_az_deg]
+        && [dict get $figures pm_deg] < [dict get $figures pm_low_deg] - 10}
+} -cleanup {
+    removeDirectory looprun
+} -result 1
+
 test post-loop-missing {a missing state fails} -setup {
     set folder [makeDirectory looprun]
+    write_states $folder
     foreach state {0 1 2 3} {
-        write_loop [file join $folder loop_$state.txt] 1e4 100 10e6
+        write_loop $folder $state 1e4 100 10e6
     }
 } -body {
     run_post loop.tcl $folder 0
 } -cleanup {
     removeDirectory looprun
-} -returnCodes error -match glob -result {*no loop gain*loop_4.txt*}
+} -returnCodes error -match glob -result {*no loop gain*loop_v_4.txt*}
+
+test post-loop-operating-point {an output 25 mV from its level fails} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder 0.025
+    foreach state {0 1 2 3 4} {
+        write_loop $folder $state 1e4 100 10e6
+    }
+} -body {
+    run_post loop.tcl $folder 0
+} -cleanup {
+    removeDirectory looprun
+} -returnCodes error -match glob -result {*state 0 puts VOUT at 1.0250 V*}
+
+test post-loop-wrong-sign {a loop of the wrong sign fails} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder
+    foreach state {0 1 2 3 4} {
+        write_loop $folder $state -1e4 100 10e6
+    }
+} -body {
+    run_post loop.tcl $folder 0
+} -cleanup {
+    removeDirectory looprun
+} -returnCodes error -match glob -result {*wrong sign*}
 
 test post-knee-ranges {the trip less the breakpoint, against the reference of the range} -setup {
     set folder [makeDirectory kneerun]

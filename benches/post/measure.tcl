@@ -154,7 +154,7 @@ proc measure::phase_margin {frequencies magnitudes phases} {
     set start [lindex $phases 0]
     set start [expr {$start - 360.0 * round($start / 360.0)}]
     if {$start < -135.0 || $start > 45.0} {
-        error "loop gain phase is $start degrees at the lowest frequency, not between -135 and 45"
+        error "loop gain has the wrong sign: its phase is $start degrees at the lowest frequency, not between -135 and 45"
     }
     # unwrap the phase so that a wrap at +-180 does not look like a jump
     set unwrapped [list [lindex $phases 0]]
@@ -279,4 +279,81 @@ proc measure::readout_events {values temperature cap_factor} {
 proc measure::pd_reset_noise {values temperature} {
     set capacitance [value $values pd_capacitance]
     return [expr {[value $values follower_gain] * sqrt(2.0) * [kt_over_c $capacitance $temperature]}]
+}
+
+# Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), each argument a
+# {real imaginary} pair; returns T as a pair
+proc measure::injection_loop {tv ti} {
+    lassign $tv a b
+    lassign $ti c d
+    set numerator_re [expr {$a * $c - $b * $d - 1.0}]
+    set numerator_im [expr {$a * $d + $b * $c}]
+    set denominator_re [expr {$a + $c + 2.0}]
+    set denominator_im [expr {$b + $d}]
+    set norm [expr {$denominator_re * $denominator_re + $denominator_im * $denominator_im}]
+    if {$norm == 0.0} {
+        error "double injection is singular: Tv + Ti = -2"
+    }
+    return [list \
+        [expr {($numerator_re * $denominator_re + $numerator_im * $denominator_im) / $norm}] \
+        [expr {($numerator_im * $denominator_re - $numerator_re * $denominator_im) / $norm}]]
+}
+
+# two wrdata files of real and imaginary parts on one frequency grid; returns
+# frequencies, linear magnitudes and phases in degrees of the loop gain
+proc measure::injection_response {voltage_path current_path} {
+    set columns {}
+    foreach path [list $voltage_path $current_path] {
+        if {![file exists $path]} {
+            error "no loop gain $path"
+        }
+        set channel [open $path r]
+        set rows {}
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[llength $line] != 4} {
+                error "unreadable loop gain line in $path: '$line'"
+            }
+            lappend rows [list [number [lindex $line 0] "frequency in $path"] \
+                [number [lindex $line 1] "real part in $path"] \
+                [number [lindex $line 3] "imaginary part in $path"]]
+        }
+        close $channel
+        lappend columns $rows
+    }
+    lassign $columns voltage current
+    if {[llength $voltage] != [llength $current] || [llength $voltage] < 2} {
+        error "the two injections of $voltage_path have different or too few points"
+    }
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    foreach v $voltage i $current {
+        lassign $v frequency tv_re tv_im
+        lassign $i other ti_re ti_im
+        if {abs($frequency - $other) > 1e-6 * $frequency} {
+            error "the two injections disagree in frequency at $frequency Hz"
+        }
+        lassign [injection_loop [list $tv_re $tv_im] [list $ti_re $ti_im]] re im
+        lappend frequencies $frequency
+        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phases [expr {180.0 / acos(-1.0) * atan2($im, $re)}]
+    }
+    return [list $frequencies $magnitudes $phases]
+}
+
+# operating point of a loop state: the output must sit within 20 mV of its level
+proc measure::check_state {line} {
+    if {![regexp {^state (\d+) target (\S+) vout (\S+) inn (\S+) kflag (\S+)$} $line -> state target vout]} {
+        error "unreadable state line: '$line'"
+    }
+    set target [number $target "target of state $state"]
+    set vout [number $vout "output of state $state"]
+    if {abs($vout - $target) > 0.020} {
+        error [format "state %d puts VOUT at %.4f V, %.1f mV from its level %.3f V" \
+            $state $vout [expr {1000.0 * ($vout - $target)}] $target]
+    }
+    return [expr {$vout - $target}]
 }
