@@ -28,18 +28,19 @@ rfeedback vout inn 10G noisy=0
 rdcbias inn vbias 10G noisy=0
 vbias vbias 0 -0.35
 
-* whole channel, the photodiode held mid-range through a noiseless resistor that stays
-* well below the simulator's 1 Tohm node shunts
+* whole channel, the photodiode held mid-range through a noiseless 100 kohm. A weaker hold
+* lets the pixel's own leakage noise at ff_hot into the band (372 uV at the column through
+* 1 Gohm), which a floating photodiode would only integrate for one row.
 cpd pd vss 16f
 vpd pd_bias 0 {vdd - 0.6}
-rpd pd_bias pd 1G noisy=0
+rpd pd_bias pd 100k noisy=0
 ipd vss pd dc 0 ac 0
 xchannel pd pcol pout pflag rstb sel sh vdd vss vss vss rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xpload pout vss cap_cmim w=36.5u l=36.5u
 
 .control
 save all
-shell rm -f measures.txt
+shell rm -f measures.txt column_spectrum.txt
 op
 set supply = "$&v(vdd)"
 
@@ -64,10 +65,13 @@ let signal_gain = mag(v(vout) / v(col))
 echo "signal_gain $&signal_gain" >> measures.txt
 alter @vcol[acmag] = 0
 
-* pixel, row select and column sink on the sampled column
+* pixel, row select and column sink on the sampled column; their spectrum is weighted by
+* the double sampling in the post, so it starts well below 1 / (8 us)
 alter @vvcm[acmag] = 1
-noise v(pcol) vvcm dec 20 1k 1g
-echo "column_v $&onoise_total" >> measures.txt
+noise v(pcol) vvcm dec 20 10 1g
+echo "column_single_v $&onoise_total" >> measures.txt
+setplot previous
+wrdata column_spectrum.txt onoise_spectrum
 
 * photodiode capacitance and follower gain
 alter @vvcm[acmag] = 0

@@ -208,7 +208,7 @@ proc noise_values {} {
 test events-known {each event scales as designed} -body {
     set events [measure::readout_events [noise_values] 27.0 1.0]
     list [near [dict get $events az] 150e-6 1e-12] [near [dict get $events amplifier] 50e-6 1e-12] \
-        [near [dict get $events column] [expr {sqrt(2.0) * 50e-6}] 1e-12] \
+        [near [dict get $events column] 50e-6 1e-12] \
         [near [dict get $events sh] 71.96e-6 0.05e-6] [near [dict get $events next_stage] 11.38e-6 0.02e-6]
 } -result {1 1 1 1 1}
 test events-gains-swapped {noise gain below signal gain is refused} -body {
@@ -221,6 +221,53 @@ test events-missing {a missing event fails} -body {
     dict unset values az_v
     measure::readout_events $values 27.0 1.0
 } -returnCodes error -match glob -result {missing measurement*}
+# double sampling of the column's noise, on logarithmic grids as .noise gives them
+proc spectrum {start stop density_of} {
+    set points {}
+    for {set i 0} {$i <= 20 * round(log10($stop / $start))} {incr i} {
+        set frequency [expr {$start * pow(10.0, $i / 20.0)}]
+        lappend points [list $frequency [apply $density_of $frequency]]
+    }
+    return $points
+}
+test double-sampled-white {white noise sampled twice 8 us apart has twice one sample's variance} -body {
+    set points [spectrum 10.0 1e9 {{f} {expr {1e-8}}}]
+    set variance [measure::double_sampled_variance $points 8e-6]
+    # 2 S (F - f1) less the cosine term's (sin(w F) - sin(w f1)) / (pi dt), which is tiny
+    set omega [expr {2 * acos(-1) * 8e-6}]
+    set expected [expr {1e-16 * (2.0 * (1e9 - 10.0) - (sin($omega * 1e9) - sin($omega * 10.0)) / (acos(-1) * 8e-6))}]
+    near [expr {$variance / $expected}] 1.0 1e-6
+} -result 1
+test double-sampled-flicker {1/f noise sampled twice 8 us apart, from 10 Hz to 1 GHz} -body {
+    # K / f weighted by 2 - 2 cos(2 pi f dt) integrates to 2 K (gamma + ln(2 pi F dt) - Ci(2 pi F dt))
+    # less 2 K (2 pi f1 dt)^2 / 4 below the grid; at F dt = 8000 Ci is below 2e-5
+    set points [spectrum 10.0 1e9 {{f} {expr {sqrt(1e-10 / $f)}}}]
+    set variance [measure::double_sampled_variance $points 8e-6]
+    set x [expr {2 * acos(-1) * 1e9 * 8e-6}]
+    set expected [expr {2e-10 * (0.5772156649 + log($x))}]
+    near [expr {$variance / $expected}] 1.0 0.003
+} -result 1
+test double-sampled-flicker-interval {doubling dt adds 2 K ln 2 to 1/f noise} -body {
+    set points [spectrum 10.0 1e9 {{f} {expr {sqrt(1e-10 / $f)}}}]
+    set short [measure::double_sampled_variance $points 8e-6]
+    set long [measure::double_sampled_variance $points 16e-6]
+    near [expr {($long - $short) / (2e-10 * log(2.0))}] 1.0 0.01
+} -result 1
+test double-sampled-removes-low {noise far below 1 / dt is cancelled, not doubled} -body {
+    set points [spectrum 10.0 1e3 {{f} {expr {1e-6}}}]
+    set variance [measure::double_sampled_variance $points 8e-6]
+    # (2 pi f dt)^2 S integrated: 4 pi^2 dt^2 S (F^3 - f1^3) / 3 = 8.42e-13, against 2e-9 undoubled
+    near [expr {$variance / 8.422e-13}] 1.0 0.01
+} -result 1
+test spectrum-garbled {a garbled spectrum line fails} -body {
+    measure::read_spectrum [file join $cases spectrum_garbled.txt]
+} -returnCodes error -match glob -result {unreadable spectrum line*}
+test spectrum-missing {a missing spectrum fails} -body {
+    measure::read_spectrum [file join $cases no_such_spectrum.txt]
+} -returnCodes error -match glob -result {no noise spectrum*}
+test spectrum-falling {frequencies that do not rise fail} -body {
+    measure::read_spectrum [file join $cases spectrum_falling.txt]
+} -returnCodes error -match glob -result {*do not rise*}
 test pd-reset-known {16 fF, gain 0.8, two resets} -body {
     near [measure::pd_reset_noise [noise_values] 27.0] [expr {0.8 * sqrt(2.0) * 508.8e-6}] 0.5e-6
 } -result 1

@@ -6,6 +6,9 @@ namespace eval measure {
         0 {g1 4.0 g2 1.0 knee 0.25 fullscale 1.75}
         1 {g1 2.0 g2 0.5 knee 0.40 fullscale 1.10}
     }
+
+    # the column is sampled when AZ opens (4.0 us) and again when SH opens (12.0 us)
+    variable column_interval 8.0e-6
 }
 
 proc measure::range {range_h key} {
@@ -258,7 +261,8 @@ proc measure::cap_factor {corner} {
 
 # each sampling event of range L referred to the column, in volts rms. The auto-zero
 # sample is frozen on the whole summing node, so it reaches the column through the
-# noise gain over the signal gain; the column is sampled twice, uncorrelated.
+# noise gain over the signal gain. column_v is the column's noise already weighted by
+# the double sampling.
 proc measure::readout_events {values temperature cap_factor} {
     set signal_gain [value $values signal_gain]
     set noise_gain [value $values noise_gain]
@@ -271,8 +275,63 @@ proc measure::readout_events {values temperature cap_factor} {
         az [expr {[value $values az_v] * $noise_gain / $signal_gain}] \
         sh [kt_over_c $sampling $temperature] \
         amplifier [expr {[value $values transfer_v] / $signal_gain}] \
-        column [expr {sqrt(2.0) * [value $values column_v]}] \
+        column [value $values column_v] \
         next_stage [expr {[kt_over_c $load $temperature] / $signal_gain}]]
+}
+
+# wrdata of a noise density in V/sqrt(Hz): frequency and density on each line
+proc measure::read_spectrum {path} {
+    if {![file exists $path]} {
+        error "no noise spectrum $path"
+    }
+    set channel [open $path r]
+    set points {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "unreadable spectrum line in $path: '$line'"
+        }
+        set frequency [number [lindex $line 0] "frequency in $path"]
+        set density [number [lindex $line 1] "density in $path"]
+        if {$density < 0} {
+            error "negative noise density at $frequency Hz in $path"
+        }
+        if {[llength $points] > 0 && $frequency <= [lindex $points end 0]} {
+            error "spectrum frequencies do not rise at $frequency Hz in $path"
+        }
+        lappend points [list $frequency $density]
+    }
+    close $channel
+    if {[llength $points] < 2} {
+        error "a spectrum needs at least two points: $path"
+    }
+    return $points
+}
+
+# variance of the difference of two samples dt apart, from a density in V/sqrt(Hz):
+# the integral of S(f) (2 - 2 cos(2 pi f dt)). S is taken linear between points and the
+# cosine is integrated exactly, because it turns many times within one step of a
+# logarithmic grid at high frequency.
+proc measure::double_sampled_variance {points interval} {
+    if {$interval <= 0} {
+        error "sample interval must be positive"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $interval}]
+    set sum 0.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] fa da
+        lassign [lindex $points $i] fb db
+        set sa [expr {$da * $da}]
+        set sb [expr {$db * $db}]
+        set slope [expr {($sb - $sa) / ($fb - $fa)}]
+        set plain [expr {0.5 * ($sa + $sb) * ($fb - $fa)}]
+        set cosine [expr {($sb * sin($omega * $fb) - $sa * sin($omega * $fa)) / $omega
+            + $slope * (cos($omega * $fb) - cos($omega * $fa)) / ($omega * $omega)}]
+        set sum [expr {$sum + 2.0 * $plain - 2.0 * $cosine}]
+    }
+    return $sum
 }
 
 # two uncorrelated hard resets of the photodiode through the follower

@@ -1,7 +1,14 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set values [measure::read_values [file join $env(SIGNOFF_DIR) measures.txt]]
+set directory $env(SIGNOFF_DIR)
+set values [measure::read_values [file join $directory measures.txt]]
 set temperature $env(SIGNOFF_TEMP)
+
+# the column's noise is present at both samples, so it counts through their difference
+set spectrum [measure::read_spectrum [file join $directory column_spectrum.txt]]
+set variance [measure::double_sampled_variance $spectrum $measure::column_interval]
+dict set values column_v [list [expr {sqrt($variance)}]]
+
 set events [measure::readout_events $values $temperature [measure::cap_factor $env(SIGNOFF_CAP)]]
 
 puts "estimate from .noise plus kT/C, referred to the column in range L"
