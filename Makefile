@@ -1,13 +1,21 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/atalum.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.transfer/spec/transfer
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
 
-.PHONY: all channel transfer plot check tests signoff blocks clean
+.PHONY: all tools channel transfer plot plots layout check tests rules signoff blocks clean
 
 all: plot
+
+# gnuplot draws the plots; Debian's gnuplot-nox is installed where it is missing
+tools:
+	@command -v gnuplot > /dev/null || { \
+	    sudo=""; [ "$$(id -u)" -eq 0 ] || sudo="sudo"; \
+	    $$sudo env DEBIAN_FRONTEND=noninteractive apt-get update -q && \
+	    $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt -j 2
@@ -15,14 +23,27 @@ channel:
 transfer:
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt -j 2
 
-plot: channel transfer
+plot: tools channel transfer
 	tclsh doc/plot/transfer.tcl build/plot $(RUNS)
-	gnuplot -e "data='build/plot'; output='doc/transfer.png'" doc/plot/transfer.gp
+	mkdir -p build/doc
+	gnuplot -e "data='build/plot'; output='build/doc/transfer.png'" doc/plot/transfer.gp
 
-check: tests signoff
+# the committed plots, from fresh runs
+plots: plot layout
+	cp build/doc/transfer.png doc/transfer.png
+
+layout: build/layout/sccore.gds
+
+build/layout/sccore.gds: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/sccore.py $@
+
+check: tests layout rules signoff
 
 tests:
 	tclsh tests/all.tcl
+
+rules: build/layout/sccore.gds
+	$(PYTHON_EXE) layout/rules.py $<
 
 signoff:
 	@status=0; \

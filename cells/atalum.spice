@@ -1,9 +1,8 @@
-* estimated wire loads stay here until sccore is drawn
+* the column line runs through the pixel array outside the drawn core, so its load stays
+* an estimate; the core's own wiring comes from its extracted layout
 .subckt atalum_core COL INN VOUT KFLAG SH AZ TR STB KN RNG VCM VREF VKNL VKNH IBA IBC VDD VSS
 xcore COL INN VOUT VOUT KFLAG SH AZ TR STB KN RNG VCM VREF VKNL VKNH IBA IBC VDD VSS sccore
 xwcol COL VSS cparasitic c=1p   ; column line through the array
-xwinn INN VSS cparasitic c=20f  ; summing node inside the core
-xwout VOUT VSS cparasitic c=50f ; output to the core's edge
 .ends atalum_core
 
 .subckt atalum PD COL VOUT KFLAG RSTB SEL SH AZ TR STB KN RNG IBN IBA IBC VCM VREF VKNL VKNH VDD VSS

@@ -36,7 +36,9 @@ save v(out) v(kflag) v(half)
 foreach level 1.35 1.55
   alterparam vknee = $level
   reset
-  tran 20n 204u
+  * a 10 ns step limit, because the default of 4 us stepped across the latch's flip at
+  * 53 us and stopped with timestep too small (50 ns still stopped at ff_hot)
+  tran 20n 204u 0 10n
   meas tran trip_up find v(out) when v(kflag)=v(half) fall=1
   meas tran trip_down find v(out) when v(kflag)=v(half) rise=1
   let offset_mv = 1000 * ((trip_up + trip_down) / 2 - $level)

@@ -1,6 +1,6 @@
 # transfer of the channel at tt, drawn by make from the runs in build/signoff
 if (!exists("data")) data = 'build/plot'
-if (!exists("output")) output = 'doc/transfer.png'
+if (!exists("output")) output = 'build/doc/transfer.png'
 set terminal png size 720,420
 set output output
 set multiplot layout 1,2 title "ATALUM transfer at tt (schematic)"

@@ -1,0 +1,23 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+if len(sys.argv) != 3:
+    sys.exit("usage: layout.py LAYOUT.gds OUTPUT.png")
+source, output = sys.argv[1:]
+if not os.path.isfile(source):
+    sys.exit(f"layout.py: no layout {source}")
+
+view = lay.LayoutView()
+view.load_layout(source, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
+                                   "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+view.save_image(output, 1200, 520)
+print(f"layout image {output}")
