@@ -6,35 +6,42 @@ RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.t
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
 
-.PHONY: all tools channel transfer plot plots layout check tests rules signoff blocks clean
+.PHONY: all plot-tools layout-tools channel transfer plot plots layout check tests rules signoff blocks crossings mismatch clean
 
 all: plot
 
-# gnuplot draws the plots; Debian's gnuplot-nox is installed where it is missing
-tools:
+# gnuplot draws the plots and KLayout's Python module the layout; each is installed where
+# it is missing (Debian's gnuplot-nox, the klayout package from PyPI)
+plot-tools:
 	@command -v gnuplot > /dev/null || { \
 	    sudo=""; [ "$$(id -u)" -eq 0 ] || sudo="sudo"; \
 	    $$sudo env DEBIAN_FRONTEND=noninteractive apt-get update -q && \
 	    $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 
-channel:
+layout-tools:
+	@$(PYTHON_EXE) -c "import klayout.db, klayout.lay" 2> /dev/null || \
+	    $(PYTHON_EXE) -m pip install -q klayout
+
+channel: layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt -j 2
 
-transfer:
+transfer: layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt -j 2
 
-plot: tools channel transfer
+plot: plot-tools channel transfer
 	tclsh doc/plot/transfer.tcl build/plot $(RUNS)
 	mkdir -p build/doc
 	gnuplot -e "data='build/plot'; output='build/doc/transfer.png'" doc/plot/transfer.gp
 
 # the committed plots, from fresh runs
 plots: plot layout
+	$(PYTHON_EXE) doc/plot/layout.py build/layout/sccore.gds build/doc/layout.png
 	cp build/doc/transfer.png doc/transfer.png
+	cp build/doc/layout.png doc/layout.png
 
 layout: build/layout/sccore.gds
 
-build/layout/sccore.gds: $(wildcard layout/*.py)
+build/layout/sccore.gds: $(wildcard layout/*.py) | layout-tools
 	$(PYTHON_EXE) layout/sccore.py $@
 
 check: tests layout rules signoff
@@ -56,6 +63,19 @@ blocks:
 	@status=0; \
 	for bench in $(BLOCKS); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || status=1; done; \
 	exit $$status
+
+# records outside CI; each run's log is kept under build/records
+crossings: layout
+	mkdir -p build/records
+	$(SIGNOFF) sim benches/crossings/blocks.toml ota_gain comparator_cin comparator_trip pixel_column \
+	    -j 4 --out build/records/crossings_blocks 2>&1 | tee build/records/crossings_blocks.log
+	$(SIGNOFF) sim benches/crossings/core.toml transfer settle \
+	    -j 8 --out build/records/crossings_core 2>&1 | tee build/records/crossings_core.log
+
+mismatch: layout
+	mkdir -p build/records
+	$(SIGNOFF) sim benches/mismatch/mismatch.toml transfer_knee \
+	    -j 8 --out build/records/mismatch 2>&1 | tee build/records/mismatch.log
 
 clean:
 	rm -rf build

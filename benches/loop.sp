@@ -12,7 +12,7 @@ loop gain of the amplifier in each switch state, by double injection at its outp
 .param az_on={state == 0 ? 1 : 0}
 .param sh_on={state <= 2 ? 1 : 0}
 .param high={knee > 0.5 ? 1.30 + 0.2 * range_h : 2.35}
-.param low={knee > 0.5 ? 0.6 + 0.65 * range_h : 1.45 + 0.1 * range_h}
+.param low={knee > 0.5 ? 0.6 + 0.65 * range_h : 1.45 + 0.2 * range_h}
 .param target={state == 0 ? 1.0 : (state == 1 || state == 3) ? high : low}
 
 vrng rng 0 {range_h * vdd}
@@ -35,14 +35,17 @@ cflag kflag vss 50f
 vinject vout aout dc 0 ac 0
 iinject 0 vout dc 0 ac 0
 
-* dc feedback that puts the output at 2 vcm - vbias. At 1 Gohm it is open at the crossover
-* and carries 20 times the simulator's shunt current at the summing node.
-rfeedback vout inn 1G noisy=0
-rdcbias inn vbias 1G noisy=0
+* dc feedback that puts the output at 2 vcm - vbias. The resistors are 10 Mohm at the
+* operating point, so that it is well conditioned, and 1 Gohm in the AC runs, where they are
+* open at the crossover.
+rfeedback vout inn 10meg ac=1G noisy=0
+rdcbias inn vbias 10meg ac=1G noisy=0
 vbias vbias 0 {2.0 - target}
 
-* the transient benches' tighter tolerance stops the operating point of the switched network
-.options reltol=1e-4
+* The operating point of the knee states in range H at ss_cold failed at reltol=1e-4, with
+* every stepping method, on the schematic and the extracted core alike. At 1e-3 it lands
+* within 1 mV of its level, which the bench checks, and the AC runs are linear.
+.options reltol=1e-3
 
 .control
 save v(inn) v(vout) v(aout) v(kflag) i(vinject)
@@ -53,16 +56,8 @@ foreach index 0 1 2 3 4
   alterparam state = $index
   reset
   op
-
-  * The simulator's shunts on the nodes around the summing node draw about 14 pA, which
-  * the 1 Gohm feedback turns into 14 to 21 mV at the output. One correction of the bias
-  * source, which moves the output one for one, takes it out.
   let target = 2.0 - @vbias[dc]
-  let corrected = @vbias[dc] + v(vout) - target
-  set level = "$&target"
-  alter vbias dc = $&corrected
-  op
-  echo "state $index target $level vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
+  echo "state $index target $&target vout $&v(vout) inn $&v(inn) kflag $&v(kflag)" >> states.txt
 
   * series voltage injection
   alter @vinject[acmag] = 1

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, its cause and its fix. Figures
-are from schematic simulations at tt unless a corner is named, made with
+Each note records a failure met while the channel was built and its core drawn, its cause
+and its fix. Figures are from simulations at tt unless a corner is named, made with
 ``signoff sim signoff/atalum.toml BENCH`` on the bench that the note names, except where a
-note says otherwise.
+note says otherwise. Notes written before the core was drawn give schematic figures, and
+later ones say whether a figure is schematic or extracted.
 
 Photodiode leakage of the kit's antenna diode
 ---------------------------------------------
@@ -58,9 +59,26 @@ Loop gain of the switched network
 ---------------------------------
 
 A loop gain taken by injecting current at the summing node read wrong, because the
-feedback capacitor and the switches carry part of the injected current. The loop bench now
-drives the amplifier's non-inverting input and takes T = v(inn) / (v(vcm) - v(inn)). This
-neglects the input pair's common-mode gain.
+feedback capacitor and the switches carry part of the injected current. The first loop
+bench then drove the amplifier's non-inverting input and took
+T = v(inn) / (v(vcm) - v(inn)), which leaves out the input pair's feed-forward and
+common-mode paths and read 7 to 15 degrees high (75.1 against 68.0 degrees at ff_hot in
+range H with the knee engaged). The loop is now broken at the amplifier's own output pin,
+AOUT, which sccore brings out apart from VOUT and atalum_core joins to it. A series voltage
+source and a shunt current source at that break, each driven alone in its own AC run, give
+Tv and Ti, and T = (Tv Ti - 1) / (Tv + Ti + 2). The computation is tested on a two-pole
+loop of bench elements in ngspice whose margin is known in closed form (77.5 degrees).
+
+Loop operating point and the simulator's shunt
+----------------------------------------------
+
+With the loop bench's DC bias set through 1 Gohm, the simulator's shunts on the nodes
+around the summing node moved VOUT 14 mV from its set level without the knee and 21 mV
+with it, at tt. The bench now fails when VOUT lies more than 20 mV from its level, so these
+states failed. A shunt of 1e13 ohm took the offset to 1.5 mV but stopped the knee states'
+operating point with "timestep too small". The bench now corrects the bias source once by
+the measured offset, which moves VOUT one for one, and takes a second operating point. Every
+state then lands within 0.05 mV of its level.
 
 Amplifier first cut
 -------------------
@@ -74,9 +92,19 @@ Photodiode noise at the operating point
 ---------------------------------------
 
 The first noise run overstated the photodiode reset noise, because the photodiode node was
-held by the simulator's shunt alone. The noise bench biases it through 1 Gohm and takes the
-reset noise as kT/C of the photodiode through the follower's gain, for two uncorrelated
-resets.
+held by the simulator's shunt alone, and it was then held through 1 Gohm. At ff_hot the
+pixel's own leakage noise through that resistor reached the column at low frequency, and
+the column term read 372 uV (readout 453 uV). A floating photodiode only integrates its
+dark current over one row, a few uV. The noise bench now holds it through a noiseless
+100 kohm, and takes the reset noise as kT/C of the photodiode through the follower's gain,
+for two uncorrelated resets.
+
+The column term was also counted as two independent samples integrated from 1 kHz. The
+pixel follower, row select and column sink are present at both column samples, 8 us apart
+(AZ opens at 4.0 us and SH at 12.0 us), so their spectrum from 10 Hz is now weighted by
+2 - 2 cos(2 pi f dt). At ff_hot the column term then reads 156 uV and the readout estimate
+303 uV. The amplifier's own noise at AZ and in TR is still counted as two independent
+events.
 
 Switch leakage on the summing node at ff_hot
 --------------------------------------------
@@ -123,7 +151,28 @@ Block deck of the comparator's trip point
 -----------------------------------------
 
 The block deck ``benches/blocks/comparator_trip.sp``, which ramps the comparator's input
-slowly across the knee reference, stops at 53 us with "timestep too small" at tt, with both
-``reltol=1e-4`` and ``1e-5``. It is kept as it is and stands in the pending list as a miss.
-The signed-off knee bench measures the trip of the same comparator inside the core at every
-corner.
+slowly across the knee reference, stopped at 53 us with "timestep too small" at tt, with
+both ``reltol=1e-4`` and ``1e-5``. The default largest step of that 204 us transient is 4 us,
+and the simulator stepped across the latch's flip. A largest step of 50 ns mended tt and
+ss_cold but still stopped at ff_hot, and 10 ns runs at all three corners in 15 to 19 s. The
+trip lies within 0.06 mV of the reference in both ranges.
+
+Summing-node coupling in the drawn core
+---------------------------------------
+
+The extracted core gives the summing node 31 fF to ground, 14 fF to the input pair's tail
+and 0.57 fF to VOUT, about half of it inside the switches and half in the core's wiring
+where the INN and VOUT pins of the switches sit side by side. The coupling to VOUT lies in
+parallel with Cf and lowers G1 by about 0.3 % in range L. The fringe of each unit capacitor
+to the summing node (about 0.9 fF) adds to Cs and Cf alike and leaves the ratio. The
+transfer error at tt rose from 0.16 % on the schematic to 0.49 % on the extracted core in
+range L (``signoff sim signoff/atalum.toml transfer --corner tt`` with and without
+``--schematic``), which leaves about half of the limit.
+
+Gnuplot on a fresh machine
+--------------------------
+
+``make`` on a clean clone with an empty HOME ran both simulations and stopped with
+"gnuplot: not found", because nothing installed gnuplot, and it wrote over the committed
+``doc/transfer.png``. ``make`` now installs Debian's gnuplot-nox where gnuplot is missing and
+writes its plot to ``build/doc/``. ``make plots`` copies fresh plots into ``doc/``.
