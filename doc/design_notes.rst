@@ -76,9 +76,19 @@ With the loop bench's DC bias set through 1 Gohm, the simulator's shunts on the 
 around the summing node moved VOUT 14 mV from its set level without the knee and 21 mV
 with it, at tt. The bench now fails when VOUT lies more than 20 mV from its level, so these
 states failed. A shunt of 1e13 ohm took the offset to 1.5 mV but stopped the knee states'
-operating point with "timestep too small". The bench now corrects the bias source once by
-the measured offset, which moves VOUT one for one, and takes a second operating point. Every
-state then lands within 0.05 mV of its level.
+operating point with "timestep too small". A correction of the bias source by the measured
+offset then landed ff_hot range H on a clipped output at 0.002 V, and on the extracted core
+ss_cold with the knee engaged clipped too.
+
+The bias resistors are now 10 Mohm at the operating point and 1 Gohm in the AC runs (the
+resistor's ``ac`` value), so that the operating point is well conditioned while the loop
+stays open at the crossover. The operating point of the knee states in range H at ss_cold
+still failed at ``reltol=1e-4`` with every stepping method, on the schematic and the
+extracted core alike, and the loop bench now runs at ``reltol=1e-3``. The level of the
+state near the bottom of the first segment in range H was 1.55 V, exactly the knee
+reference, where the comparator sits at its threshold. It is now 1.65 V, 0.1 V above the
+knee as in range L. Every state then lands within 3.4 mV of its level on the extracted core
+at all three corners (``signoff sim signoff/atalum.toml loop --corner tt,ss_cold,ff_hot``).
 
 Amplifier first cut
 -------------------
