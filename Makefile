@@ -6,6 +6,9 @@ RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.t
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
 
+# the layout scripts import each other; no bytecode is left beside them
+export PYTHONDONTWRITEBYTECODE := 1
+
 .PHONY: all plot-tools layout-tools channel transfer plot plots layout check tests rules signoff blocks crossings mismatch clean
 
 all: plot

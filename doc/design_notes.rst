@@ -185,4 +185,6 @@ Gnuplot on a fresh machine
 ``make`` on a clean clone with an empty HOME ran both simulations and stopped with
 "gnuplot: not found", because nothing installed gnuplot, and it wrote over the committed
 ``doc/transfer.png``. ``make`` now installs Debian's gnuplot-nox where gnuplot is missing and
-writes its plot to ``build/doc/``. ``make plots`` copies fresh plots into ``doc/``.
+writes its plot to ``build/doc/``. ``make plots`` copies fresh plots into ``doc/``. The
+first run of the new ``make`` on a clean clone left ``layout/__pycache__`` beside the layout
+scripts, which import each other, so the Makefile sets ``PYTHONDONTWRITEBYTECODE``.

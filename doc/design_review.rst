@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before design work began, and was read a
 second time later. Each fault below was shown with a failing case by hand calculation. The
 table gives the fix that the design carries now and the bench, bench point or run that
-covers it. Rows 14 to 17 come from the second reading.
+covers it. Rows 14 to 17 come from the second reading. Rows 18 to 22 and 24 come from a
+reading of the first cut, whose cases were rerun on its schematic, and a reading of the
+level shifter's worst case (row 23) waits for the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +74,9 @@ covers it. Rows 14 to 17 come from the second reading.
        segments, a step of 0.75 times the offset on a mismatched channel.
      - Comparator offset sigma at most 1.5 mV at the output, by input pair area (64 um2 a
        device) in a well tied to the tail.
-     - knee, 30 samples a range at each corner, with comparator_offset_mv printed
+     - knee, 30 samples a range at tt, with comparator_offset_mv printed; ``make mismatch``
+       converts E - 3 mV and E + 3 mV on 30 samples a range on the extracted core (worst
+       0.36 % in range L and 0.30 % in range H, in the records)
    * - 9
      - serious
      - A coarse ramp quantises hysteresis to about 4.3 mV, and a fast ramp reads its own lag
@@ -109,7 +113,9 @@ covers it. Rows 14 to 17 come from the second reading.
        the schematic row passes.
      - The configuration of the drawn core must carry transfer_error and settling, each at
        all three corners and in both ranges, on the extracted netlist.
-     - not built yet: the core has no layout, and the case stands in the pending list
+     - sccore has its layout in the channel's configuration, so the transfer and settle
+       benches run on the extracted core at every corner in both ranges, and the drawn core's
+       own configuration holds settling there too (CI run of both configurations)
    * - 15
      - serious
      - The column steps when the pixel reset starts (RSTB falling), not when it ends, so
@@ -133,3 +139,55 @@ covers it. Rows 14 to 17 come from the second reading.
        like the phases, that changes only between rows. Its logic bench changes the input
        mid-row and checks that RNG holds.
      - not built yet: the sequencer stands in the pending list with this rule
+   * - 18
+     - serious
+     - The loop bench took T = v(inn) / (v(vcm) - v(inn)), which leaves out the input pair's
+       feed-forward and common-mode paths. Double injection at the amplifier output gave
+       68.0 degrees at ff_hot in range H with the knee engaged, in the hold after SH opens,
+       against the bench's 75.1, and 80 against 95 degrees at tt in range L.
+     - The loop is broken at the amplifier's output, with a series voltage source and a shunt
+       current source each driven alone, and T = (Tv Ti - 1) / (Tv + Ti + 2), in every state.
+     - loop; the test of the computation on a two-pole loop of bench elements in ngspice
+       (77.5 degrees in closed form), and a loop of the wrong sign, which fails
+   * - 19
+     - serious
+     - Double injection needs a wire to break, but in the extracted core the amplifier's
+       output, the switches, the comparator input and VOUT are one net, so a source at the
+       VOUT pin cuts only the load.
+     - sccore has a pin of its own for the amplifier's output (AOUT), which atalum_core joins
+       to VOUT. The loop bench alone places its sources between the two.
+     - loop on the extracted core at every corner (CI run)
+   * - 20
+     - minor
+     - The loop bench sets each state's operating point through 1 Gohm paths. A state whose
+       operating point clips gives a loop gain of 0 dB and no crossover.
+     - The bench fails unless VOUT lies within 20 mV of the state's level. The bias resistors
+       are 10 Mohm at the operating point and 1 Gohm in the AC runs, which keeps the
+       operating point well conditioned.
+     - loop, with each state's vout_*_mv printed; the test of an output 25 mV off, which fails
+   * - 21
+     - minor
+     - The noise bench held the photodiode through 1 Gohm, so at ff_hot its leakage put
+       low-frequency noise into the column term, 372 uV against 171 uV through 10 Mohm
+       (readout 453 against 311 uV).
+     - The photodiode is held through a noiseless 100 kohm. The column's noise, present at
+       both samples 8 us apart, is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz.
+     - noise, printing each event; the tests of the weighting on white and 1/f spectra with
+       known answers
+   * - 22
+     - serious
+     - ``make`` on a clean clone with an empty HOME, which installed gnuplot-nox and ran to
+       the end ran both simulations and stopped with
+       "gnuplot: not found", because nothing installed gnuplot, and it wrote over a committed
+       plot.
+     - ``make`` installs gnuplot-nox and KLayout's Python module where they are missing and
+       writes under ``build/``. ``make plots`` renews the committed plots.
+     - ``make`` on a clean clone with an empty HOME, which installed gnuplot-nox and ran to
+       the end
+   * - 24
+     - minor
+     - The plan's settling budget put the decision 2.6 us after the column step and the knee
+       phase 2.5 us after that, 5.3 us in all.
+     - None needed, because the settle bench holds SH, TR and KN through the final value.
+     - settle on the extracted core at every corner, 3.29 us at worst (ss_cold, range H, CI
+       run of commit 8119c25)

@@ -3,7 +3,7 @@ if (!exists("data")) data = 'build/plot'
 if (!exists("output")) output = 'build/doc/transfer.png'
 set terminal png size 720,420
 set output output
-set multiplot layout 1,2 title "ATALUM transfer at tt (schematic)"
+set multiplot layout 1,2 title "ATALUM transfer at tt (extracted core)"
 
 ideal(x, g1, g2, e) = x <= e ? g1 * x : g1 * e + g2 * (x - e)
 set xlabel "column swing (V)"

@@ -6,8 +6,10 @@ difference into an output voltage with a two-segment transfer. The knee is a bac
 positive concave switched-capacitor conductance: a comparator decides whether the output
 has passed the knee level, a latch holds the decision, and the knee phase then connects a
 precharged capacitor of three times the feedback capacitance across the amplifier. Every
-device is sg13_hv and every capacitor a cap_cmim. The first cut is transistors throughout
-and is simulated from its schematic, with estimated wire loads on COL, INN and VOUT.
+device is sg13_hv and every capacitor a cap_cmim. The switched-capacitor core (sccore) is
+drawn with KLayout from the kit's PCells, and every bench simulates its extracted netlist.
+The pixel and the column sink are simulated from their schematics, with an estimated load
+on the column line, which runs through the pixel array outside the core.
 
 ```
  photodiode   +-------+  COL  +-----------------------------------------------+
@@ -29,28 +31,33 @@ and is simulated from its schematic, with estimated wire loads on COL, INN and V
 ## Results
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
-ff_hot at 3.6 V and 85 C) and both ranges, from the CI run of `signoff run
-signoff/atalum.toml` on a clean clone of the committed design (SIGNOFF OPEN, spec check
-322 s). Every figure comes from the schematic. The knee row's mismatch run is at tt, as the
-row asks; the same bench run by `signoff sim` at ss_cold and ff_hot gave 5.2 mV and 5.8 mV.
-The noise figures are estimates from .noise plus the kT/C of each sampling event. Nothing is
-extracted yet, and the model is not built.
+ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
+commit 8119c25 with an empty HOME (`signoff run signoff/atalum.toml`: SIGNOFF OPEN, spec
+check 689 s; `signoff run signoff/sccore.toml`: SIGNOFF PASS; `make check` 782 s). The core
+is simulated from its extracted layout in every row. Rows that also hold the pixel and the
+column sink (channel, noise, supply) simulate those two blocks from their schematics, which
+signoff reports as met on the schematic. The knee row's mismatch run is at tt, as the row
+asks. The noise figures are estimates from .noise plus the kT/C of each sampling event. The
+model is not built.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_typical | channel error at most 1 % of full scale at tt | 0.23 % | tt, range H | schematic, channel bench |
-| function | channel error at most 1 % at every corner | 0.34 % | ff_hot, range H | schematic, channel bench |
-| transfer_error | at most 1 % of full scale | 0.35 % | ff_hot, range H | schematic, transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.4 mV | tt, range H, 30 samples | schematic, knee bench |
-| knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | schematic, hysteresis bench |
-| settling | to 0.1 % within 5 us of the column step | 3.28 us | ss_cold, range H | schematic, settle bench |
-| phase_margin | at least 55 degrees | 75.1 degrees | ff_hot, range H, knee engaged | schematic, loop bench |
-| readout_noise | at most 500 uV rms, range L, estimate | 453 uV | ff_hot | schematic, noise bench, .noise plus kT/C |
-| pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | schematic, noise bench, kT/C estimate |
-| supply_current | at most 60 uA at tt | 34.0 uA | tt | schematic, supply bench |
+| function_typical | channel error at most 1 % of full scale at tt | 0.57 % | tt, range L | extracted core, pixel and sink schematic, channel bench |
+| function | channel error at most 1 % at every corner | 0.57 % | tt, range L | extracted core, pixel and sink schematic, channel bench |
+| transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | extracted core, transfer bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | extracted core, knee bench |
+| knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | extracted core, hysteresis bench |
+| settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | extracted core, settle bench, in both configurations |
+| phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | extracted core, loop bench, double injection |
+| readout_noise | at most 500 uV rms, range L, estimate | 294 uV | ff_hot | extracted core, pixel and sink schematic, noise bench |
+| pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | pixel schematic, noise bench, kT/C estimate |
+| supply_current | at most 60 uA at tt | 34.0 uA | tt | extracted core, pixel and sink schematic, supply bench |
 
-Rows for the model, the phase sequencer and its flow, the drawn core and the planted faults
-are not built yet. They are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and the
+project's own check finds no N+ area more than 20 um from a substrate tie and no wide-metal
+spacing below its rule. Both planted faults are caught. Rows for the model, the phase
+sequencer and its flow are not built yet. They are listed in `signoff/pending`, which CI
+prints.
 
 ## Build and test
 
@@ -59,10 +66,20 @@ make
 make check
 ```
 
-`make` runs the whole channel and the core's transfer bench at tt and draws the transfer
-plot `doc/transfer.png`. `make check` runs what CI runs: the measurement tests, then
+`make` draws the core (`build/layout/sccore.gds`), runs the whole channel and the core's
+transfer bench at tt on the extracted core, and draws the transfer plot
+`build/doc/transfer.png`. It installs gnuplot (Debian's gnuplot-nox) and KLayout's Python
+module where they are missing. `make check` runs what CI runs: the measurement tests, the
+layout, the project's own check of rules LU.b and the wide-metal spacing on it, then
 `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
-`make blocks` runs the block decks in `benches/blocks/` at one corner (`CORNER=tt`).
+
+| Target | Runs |
+|---|---|
+| `make layout` | `build/layout/sccore.gds` from `layout/sccore.py` |
+| `make plots` | fresh runs, then copies the transfer plot and the layout image into `doc/` |
+| `make blocks` | the block decks in `benches/blocks/` at one corner (`CORNER=tt`) |
+| `make crossings` | the corner crossings outside CI, recorded in `doc/records.rst` |
+| `make mismatch` | the mismatch transfer next to the knee outside CI, recorded in `doc/records.rst` |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
@@ -76,6 +93,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_hv devices, cap_cmim, cparasitic, ngspice models |
 | tclsh 8.6 with tcltest | measurements and their tests |
 | make | the targets above |
+| KLayout's Python module (`PYTHON_EXE`) | the layout, its rule check and its image |
 | gnuplot | the transfer plot of `make` |
 
 ## Ports
@@ -119,6 +137,8 @@ from the start of AZ to the end of TR.
 | `cells/` | one block a file: pixel, colbias, caparray, switches, ota, comparator, sccore, atalum |
 | `benches/` | the signed-off benches, their measurements in `benches/post/`, shared sources in `benches/lib/` |
 | `benches/blocks/` | block decks of the first cut and their configuration |
+| `benches/crossings/`, `benches/mismatch/` | configurations and decks of the records outside CI |
+| `layout/` | the core's layout script, one file a block, and the rule check |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, inputs in `tests/cases/` |
-| `doc/` | datasheet, design review, design notes, plot generator |
+| `tests/` | tests of the measurement code and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, records, plot generators |
