@@ -147,8 +147,10 @@ level shifter's worst case (row 23) waits for the sequencer.
        against the bench's 75.1, and 80 against 95 degrees at tt in range L.
      - The loop is broken at the amplifier's output, with a series voltage source and a shunt
        current source each driven alone, and T = (Tv Ti - 1) / (Tv + Ti + 2), in every state.
-     - loop; the test of the computation on a two-pole loop of bench elements in ngspice
-       (77.5 degrees in closed form), and a loop of the wrong sign, which fails
+     - loop, 69.3 degrees at worst on the extracted core (ff_hot, range H, knee engaged, CI
+       run of commit 8119c25); the test of the computation on a two-pole loop of bench
+       elements in ngspice (77.5 degrees in closed form), and a loop of the wrong sign, which
+       fails
    * - 19
      - serious
      - Double injection needs a wire to break, but in the extracted core the amplifier's
@@ -156,7 +158,7 @@ level shifter's worst case (row 23) waits for the sequencer.
        VOUT pin cuts only the load.
      - sccore has a pin of its own for the amplifier's output (AOUT), which atalum_core joins
        to VOUT. The loop bench alone places its sources between the two.
-     - loop on the extracted core at every corner (CI run)
+     - loop on the extracted core at every corner (CI run of commit 8119c25)
    * - 20
      - minor
      - The loop bench sets each state's operating point through 1 Gohm paths. A state whose
@@ -164,7 +166,8 @@ level shifter's worst case (row 23) waits for the sequencer.
      - The bench fails unless VOUT lies within 20 mV of the state's level. The bias resistors
        are 10 Mohm at the operating point and 1 Gohm in the AC runs, which keeps the
        operating point well conditioned.
-     - loop, with each state's vout_*_mv printed; the test of an output 25 mV off, which fails
+     - loop, with each state's vout_*_mv printed, at most 3.4 mV off on the extracted core
+       (CI run of commit 8119c25); the test of an output 25 mV off, which fails
    * - 21
      - minor
      - The noise bench held the photodiode through 1 Gohm, so at ff_hot its leakage put
@@ -172,8 +175,9 @@ level shifter's worst case (row 23) waits for the sequencer.
        (readout 453 against 311 uV).
      - The photodiode is held through a noiseless 100 kohm. The column's noise, present at
        both samples 8 us apart, is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz.
-     - noise, printing each event; the tests of the weighting on white and 1/f spectra with
-       known answers
+     - noise, printing each event: column term 155 uV and readout 294 uV at ff_hot on the
+       extracted core (CI run of commit 8119c25); the tests of the weighting on white and
+       1/f spectra with known answers
    * - 22
      - serious
      - ``make`` on a clean clone with an empty HOME, which installed gnuplot-nox and ran to
