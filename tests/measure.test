@@ -261,7 +261,7 @@ test double-sampled-removes-low {noise far below 1 / dt is cancelled, not double
 } -result 1
 test spectrum-garbled {a garbled spectrum line fails} -body {
     measure::read_spectrum [file join $cases spectrum_garbled.txt]
-} -returnCodes error -match glob -result {unreadable spectrum line*}
+} -returnCodes error -match glob -result {unreadable noise spectrum line*}
 test spectrum-missing {a missing spectrum fails} -body {
     measure::read_spectrum [file join $cases no_such_spectrum.txt]
 } -returnCodes error -match glob -result {no noise spectrum*}

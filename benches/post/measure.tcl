@@ -74,6 +74,28 @@ proc measure::series {values key} {
     return [dict get $values $key]
 }
 
+# rows of numbers that wrdata writes, each with the given count of columns; kind names
+# the data in messages ("noise spectrum" gives "no noise spectrum PATH")
+proc measure::read_rows {path columns kind} {
+    if {![file exists $path]} {
+        error "no $kind $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            error "unreadable $kind line in $path: '$line'"
+        }
+        lappend rows [lmap field $line {number $field "$kind value in $path"}]
+    }
+    return $rows
+}
+
 # two-segment transfer, output swing for a column swing
 proc measure::ideal_swing {swing range_h} {
     set g1 [range $range_h g1]
@@ -281,29 +303,18 @@ proc measure::readout_events {values temperature cap_factor} {
 
 # wrdata of a noise density in V/sqrt(Hz): frequency and density on each line
 proc measure::read_spectrum {path} {
-    if {![file exists $path]} {
-        error "no noise spectrum $path"
-    }
-    set channel [open $path r]
-    set points {}
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            error "unreadable spectrum line in $path: '$line'"
-        }
-        set frequency [number [lindex $line 0] "frequency in $path"]
-        set density [number [lindex $line 1] "density in $path"]
+    set points [read_rows $path 2 "noise spectrum"]
+    set previous ""
+    foreach point $points {
+        lassign $point frequency density
         if {$density < 0} {
             error "negative noise density at $frequency Hz in $path"
         }
-        if {[llength $points] > 0 && $frequency <= [lindex $points end 0]} {
+        if {$previous ne "" && $frequency <= $previous} {
             error "spectrum frequencies do not rise at $frequency Hz in $path"
         }
-        lappend points [list $frequency $density]
+        set previous $frequency
     }
-    close $channel
     if {[llength $points] < 2} {
         error "a spectrum needs at least two points: $path"
     }
@@ -361,28 +372,8 @@ proc measure::injection_loop {tv ti} {
 # two wrdata files of real and imaginary parts on one frequency grid; returns
 # frequencies, linear magnitudes and phases in degrees of the loop gain
 proc measure::injection_response {voltage_path current_path} {
-    set columns {}
-    foreach path [list $voltage_path $current_path] {
-        if {![file exists $path]} {
-            error "no loop gain $path"
-        }
-        set channel [open $path r]
-        set rows {}
-        foreach line [split [read $channel] \n] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {[llength $line] != 4} {
-                error "unreadable loop gain line in $path: '$line'"
-            }
-            lappend rows [list [number [lindex $line 0] "frequency in $path"] \
-                [number [lindex $line 1] "real part in $path"] \
-                [number [lindex $line 3] "imaginary part in $path"]]
-        }
-        close $channel
-        lappend columns $rows
-    }
-    lassign $columns voltage current
+    set voltage [read_rows $voltage_path 4 "loop gain"]
+    set current [read_rows $current_path 4 "loop gain"]
     if {[llength $voltage] != [llength $current] || [llength $voltage] < 2} {
         error "the two injections of $voltage_path have different or too few points"
     }
@@ -390,8 +381,8 @@ proc measure::injection_response {voltage_path current_path} {
     set magnitudes {}
     set phases {}
     foreach v $voltage i $current {
-        lassign $v frequency tv_re tv_im
-        lassign $i other ti_re ti_im
+        lassign $v frequency tv_re - tv_im
+        lassign $i other ti_re - ti_im
         if {abs($frequency - $other) > 1e-6 * $frequency} {
             error "the two injections disagree in frequency at $frequency Hz"
         }
