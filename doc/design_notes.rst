@@ -113,7 +113,7 @@ The column term was also counted as two independent samples integrated from 1 kH
 pixel follower, row select and column sink are present at both column samples, 8 us apart
 (AZ opens at 4.0 us and SH at 12.0 us), so their spectrum from 10 Hz is now weighted by
 2 - 2 cos(2 pi f dt). At ff_hot the column term then reads 156 uV and the readout estimate
-303 uV. The amplifier's own noise at AZ and in TR is still counted as two independent
+303 uV on the schematic core (294 uV on the extracted core in the CI run of commit 8119c25). The amplifier's own noise at AZ and in TR is still counted as two independent
 events.
 
 Switch leakage on the summing node at ff_hot
@@ -164,7 +164,7 @@ The block deck ``benches/blocks/comparator_trip.sp``, which ramps the comparator
 slowly across the knee reference, stopped at 53 us with "timestep too small" at tt, with
 both ``reltol=1e-4`` and ``1e-5``. The default largest step of that 204 us transient is 4 us,
 and the simulator stepped across the latch's flip. A largest step of 50 ns mended tt and
-ss_cold but still stopped at ff_hot, and 10 ns runs at all three corners in 15 to 19 s. The
+ss_cold but still stopped at ff_hot, and 10 ns runs at all three corners in 15 to 19 s (``make blocks``, block schematics). The
 trip lies within 0.06 mV of the reference in both ranges.
 
 Summing-node coupling in the drawn core

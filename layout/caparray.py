@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, new_layout, pcell, place, pya, rect, via
+from draw import new_layout, pcell, place, pya, rect, via, write_alone
 
 UNIT = 8.1
 PLATE = 0.6
@@ -213,7 +213,4 @@ def draw(layout):
 if __name__ == "__main__":
     layout = new_layout()
     cell, ports = draw(layout)
-    for name in PORTS:
-        box = ports[name]
-        label(cell, "Metal2", name, box.center().x, box.top - 0.1, box)
-    layout.write(sys.argv[1])
+    write_alone(cell, ports, sys.argv[1])

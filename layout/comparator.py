@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, new_layout  # noqa: E402
+from draw import new_layout, write_alone  # noqa: E402
 from rows import Mos, Row, band  # noqa: E402
 
 PORTS = ["OUT", "VKN", "STB", "KN", "AZ", "KEN", "KFLAG", "IBC", "VDD", "VSS"]
@@ -69,6 +69,4 @@ def draw(layout):
 if __name__ == "__main__":
     layout = new_layout()
     cell, ports = draw(layout)
-    for name, box in ports.items():
-        label(cell, "Metal2", name, box.center().x, box.top - 0.2, pin_box=box)
-    layout.write(sys.argv[1])
+    write_alone(cell, ports, sys.argv[1])

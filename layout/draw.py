@@ -90,3 +90,10 @@ def poly_contact(cell, x, y):
 def shapes_on(cell, name):
     """Merged shapes of one layer over the cell and its children, as a Region."""
     return pya.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+
+
+def write_alone(cell, ports, path):
+    """A block on its own, each port labelled on its Metal2 pin, for a check of the block."""
+    for name, box in ports.items():
+        label(cell, "Metal2", name, box.center().x, box.center().y, pin_box=box)
+    cell.layout().write(path)

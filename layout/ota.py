@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import new_layout, pcell, place, rect, label, via, poly_contact  # noqa: E402
+from draw import new_layout, pcell, place, rect, via, poly_contact, write_alone  # noqa: E402
 
 PORTS = ["INP", "INN", "OUT", "IBA", "VDD", "VSS"]
 WIDTH = 140.5
@@ -269,8 +269,4 @@ def draw(layout):
 if __name__ == "__main__":
     layout = new_layout()
     cell, ports = draw(layout)
-    for name in PORTS:
-        box = ports[name]
-        label(cell, "Metal2", name, box.center().x, box.center().y, pin_box=box)
-    layout.write(sys.argv[1])
-    print(f"ota {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    write_alone(cell, ports, sys.argv[1])
