@@ -32,7 +32,7 @@ module atalum_model (
             $fatal(1, "atalum_model: no +parameters=FILE given");
         file = $fopen(path, "r");
         if (file == 0)
-            $fatal(1, "atalum_model: cannot read %s", path);
+            $fatal(1, "atalum_model: cannot read %0s", path);
 
         seen = 0;
         while ($fgets(line, file) > 0) begin
@@ -42,7 +42,7 @@ module atalum_model (
             if (count <= 0 || name == 0)
                 continue;
             if (count != 2)
-                $fatal(1, "atalum_model: %s: cannot read '%s'", path, line);
+                $fatal(1, "atalum_model: %0s: cannot read '%0s'", path, line);
             case (name)
                 "cs":      begin cs = value;      seen |= 1 << 0;  end
                 "cf_l":    begin cf_l = value;    seen |= 1 << 1;  end
@@ -60,17 +60,17 @@ module atalum_model (
                 "vmax":    begin vmax = value;    seen |= 1 << 13; end
                 "noise_l": begin noise_l = value; seen |= 1 << 14; end
                 "noise_h": begin noise_h = value; seen |= 1 << 15; end
-                default: $fatal(1, "atalum_model: %s: unknown parameter %s", path, name);
+                default: $fatal(1, "atalum_model: %0s: unknown parameter %0s", path, name);
             endcase
         end
         $fclose(file);
 
         if (seen != 16'hffff)
-            $fatal(1, "atalum_model: %s: parameters missing (found mask %h)", path, seen);
+            $fatal(1, "atalum_model: %0s: parameters missing (found mask %h)", path, seen);
         if (cs <= 0 || cf_l <= 0 || cf_h <= 0 || ck_l <= 0 || ck_h <= 0 || cin < 0)
-            $fatal(1, "atalum_model: %s: capacitances must be positive", path);
+            $fatal(1, "atalum_model: %0s: capacitances must be positive", path);
         if (gain <= 0 || slew <= 0 || tau <= 0 || vmin >= vmax || noise_l < 0 || noise_h < 0)
-            $fatal(1, "atalum_model: %s: gain, slew, tau, swing or noise out of range", path);
+            $fatal(1, "atalum_model: %0s: gain, slew, tau, swing or noise out of range", path);
     end
 
     integer seed;
