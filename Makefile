@@ -36,11 +36,19 @@ plot: plot-tools channel transfer
 	mkdir -p build/doc
 	gnuplot -e "data='build/plot'; output='build/doc/transfer.png'" doc/plot/transfer.gp
 
-# the committed plots, from fresh runs
-plots: plot layout
+# the committed plots, from the run folders of a whole signoff run (make signoff, or .ci/run)
+SPEC ?= build/signoff/atalum/spec
+FIGURES := transfer settle loop knee
+
+plots: plot-tools layout
+	tclsh doc/plot/transfer.tcl build/plot $(SPEC)/channel $(SPEC)/transfer
+	tclsh doc/plot/figures.tcl $(SPEC) build/plot
+	mkdir -p build/doc
+	for figure in $(FIGURES); do \
+	    gnuplot -e "data='build/plot'; output='build/doc/$$figure.png'" doc/plot/$$figure.gp || exit 1; \
+	done
 	$(PYTHON_EXE) doc/plot/layout.py build/layout/sccore.gds build/doc/layout.png
-	cp build/doc/transfer.png doc/transfer.png
-	cp build/doc/layout.png doc/layout.png
+	for figure in $(FIGURES) layout; do cp build/doc/$$figure.png doc/$$figure.png; done
 
 layout: build/layout/sccore.gds
 
@@ -82,3 +90,14 @@ mismatch: layout
 
 clean:
 	rm -rf build
+
+.PHONY: lshift-worst
+
+# the level shifter at its own worst case (ss, 3.6 V, -20 C, VDDL 1.08 V), outside CI
+lshift-worst:
+	mkdir -p build/records
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings/lshift.toml lshift \
+	    --out build/records/lshift_worst > build/records/lshift_worst.log 2>&1 || status=1; \
+	cat build/records/lshift_worst.log; \
+	exit $$status

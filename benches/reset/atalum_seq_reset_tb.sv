@@ -1,0 +1,77 @@
+`timescale 1ns / 1ps
+
+module atalum_seq_reset_tb;
+
+    logic CLK = 1'bx, RST_N = 1'bx, START = 1'bx, RANGE = 1'bx;
+    wire SEL, RSTB, SH, AZ, TR, STB, KN, RNG, BUSY;
+
+    atalum_seq dut (
+        .CLK(CLK), .RST_N(RST_N), .START(START), .RANGE(RANGE),
+        .SEL(SEL), .RSTB(RSTB), .SH(SH), .AZ(AZ), .TR(TR), .STB(STB), .KN(KN),
+        .RNG(RNG), .BUSY(BUSY)
+    );
+
+    integer checks = 0;
+    integer unknowns = 0;
+
+    task automatic check_port(input string phase, input string name, input value);
+        if (value !== 1'b0 && value !== 1'b1) begin
+            unknowns = unknowns + 1;
+            $display("unknown %s at %0t ns in %s: %b", name, $time, phase, value);
+        end
+    endtask
+
+    task automatic check(input string phase);
+        checks = checks + 1;
+        check_port(phase, "SEL", SEL);
+        check_port(phase, "RSTB", RSTB);
+        check_port(phase, "SH", SH);
+        check_port(phase, "AZ", AZ);
+        check_port(phase, "TR", TR);
+        check_port(phase, "STB", STB);
+        check_port(phase, "KN", KN);
+        check_port(phase, "RNG", RNG);
+        check_port(phase, "BUSY", BUSY);
+    endtask
+
+    task automatic cycles(input integer count, input string phase);
+        repeat (count) begin
+            @(negedge CLK);
+            check(phase);
+        end
+    endtask
+
+    // the clock stays unknown for the first 200 ns of reset
+    initial begin
+        #200;
+        CLK = 1'b0;
+        forever #50 CLK = ~CLK;
+    end
+
+    initial begin
+        $timeformat(-9, 0, "", 1);
+        #1 RST_N = 1'b0;
+        #20 check("reset");
+        #100 check("reset");
+
+        cycles(5, "reset");
+
+        // inputs known, reset released between clock edges
+        START = 1'b0;
+        RANGE = 1'b0;
+        cycles(2, "reset");
+        RST_N = 1'b1;
+        cycles(10, "idle");
+
+        START = 1'b1;
+        RANGE = 1'b1;
+        cycles(1, "row");
+        START = 1'b0;
+        RANGE = 1'b0;
+        cycles(220, "row");
+
+        $display("reset test: %0d checks, %0d unknown", checks, unknowns);
+        $finish;
+    end
+
+endmodule
