@@ -1,11 +1,11 @@
 whole channel from the photodiode over three rows
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
-.include benches/lib/phases.spice
+.include benches/lib/sequencer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param range_h=0
-vrng rng_drv 0 {range_h * vdd}
-rrng rng_drv rng 200 noisy=0
+vrange range_drv 0 {range_h * vddl}
 iibn vdd ibn 1u
 
 * photodiode: junction capacitance and photocurrent. The kit's antenna diode is not used,
@@ -20,19 +20,23 @@ cpd pd vss {cpd}
 
 * light only in the exposure windows, between SH opening and the end of the row; row 0 only
 * resets the pixel, row 1 is dark, row 2 lies below the knee and row 3 at full scale
-iphoto pd vss pwl(0 0 32.2u 0 32.21u {pd_total * below_drop / exposure} 39.8u {pd_total * below_drop / exposure}
-+ 39.81u 0 52.2u 0 52.21u {pd_total * full_drop / exposure} 59.8u {pd_total * full_drop / exposure} 59.81u 0)
+iphoto pd vss pwl(0 0 {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * below_drop / exposure}
++ {row_start + 39.8u} {pd_total * below_drop / exposure} {row_start + 39.81u} 0
++ {row_start + 52.2u} 0 {row_start + 52.21u} {pd_total * full_drop / exposure}
++ {row_start + 59.8u} {pd_total * full_drop / exposure} {row_start + 59.81u} 0)
 
 xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
 .control
+shell rm -f atalum_seq.vvp measures.txt
+shell iverilog -g2012 -o atalum_seq.vvp $ROOT/logic/atalum_seq.sv
 save v(col) v(vout) v(vref) v(kflag) v(pd)
-shell rm -f measures.txt
-tran 5n 79.85u
+let stop = row_start + 79.85u
+tran 5n $&stop
 foreach row 1 2 3
-  let start = $row * 20u
+  let start = row_start + $row * 20u
   let at_signal = start + 3.95u
   let at_reset = start + 11.95u
   let at_early = start + 12.5u
