@@ -29,11 +29,19 @@ xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vk
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
+* Every switch is open at the operating point, so the plates float. They start at their
+* auto-zero levels, which row 0 sets again before any sample is taken.
+.ic v(xdut.inn)=1.0 v(xdut.xcore.xcore.csb)=0 v(xdut.xcore.xcore.cfa)=2.35 v(xdut.xcore.xcore.cfb)=2.35
++ v(xdut.xcore.xcore.kas)=1.0 v(xdut.xcore.xcore.kbs)=1.0 v(xdut.xcore.xcore.kao)=1.35 v(xdut.xcore.xcore.kbo)=1.35
+
 .control
 shell rm -f atalum_seq.vvp measures.txt
 shell iverilog -g2012 -o atalum_seq.vvp $ROOT/logic/atalum_seq.sv
 save v(col) v(vout) v(vref) v(kflag) v(pd)
 let stop = row_start + 79.85u
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, which
+* doubles the time points; xtrtol keeps the trtol of the other benches
+set xtrtol=7
 tran 5n $&stop
 foreach row 1 2 3
   let start = row_start + $row * 20u

@@ -188,3 +188,49 @@ Gnuplot on a fresh machine
 writes its plot to ``build/doc/``. ``make plots`` copies fresh plots into ``doc/``. The
 first run of the new ``make`` on a clean clone left ``layout/__pycache__`` beside the layout
 scripts, which import each other, so the Makefile sets ``PYTHONDONTWRITEBYTECODE``.
+
+Gate-level sequencer in Icarus
+------------------------------
+
+Icarus stops on the kit's ``sg13g2_stdcell.v`` with "sorry: ifnone with an edge-sensitive
+path is not supported" on 68 lines. Removing the specify blocks whole is not a fix, because
+the flip-flop models read ``delayed_CLK``, ``delayed_D`` and ``delayed_RESET_B``, which only
+the ``$setuphold`` and ``$recrem`` checks in those blocks drive. Without them every
+flip-flop output stays unknown, and the gate-level reset test counted 2,160 unknowns (all
+nine outputs at all 240 checks). The reset bench now compiles a run-time copy of the models
+with only the ``ifnone`` lines removed. Icarus ignores specify paths in any case and still
+drives the delayed nets from the timing checks, so the gate run gives no unknown.
+
+Routing violations of the sequencer's flow
+------------------------------------------
+
+``flow.violations`` counts the detailed router's final violations, which must equal the
+entries of its DRC report, and the antenna nets that remain after repair. The stock
+``make drc`` on the 141 x 147 um block lists only density rules (AFil, GFil, the Metal1 to
+Metal5 fill rules and TopMetal fill), which a chip-level fill meets and a lone block
+cannot, so they are not counted. With ``USE_FILL=1`` the two TopMetal items clear and 13
+remain.
+
+Knee capacitance of the model from the drawn core
+-------------------------------------------------
+
+The model bench first took Ck as the array's units between the knee plates and the wiring
+between those same two nets. In range H at tt the model's second segment then had a slope
+of 0.4977 against 0.4935 on the extracted core. The drawn core holds 14.9 fF of wiring from
+the knee plates to the feedback plates, to VOUT and to each other (for example 7.9 fF from
+the KAO plate to the KBS plate), which the knee state puts across the amplifier as well.
+Each capacitor of the model is now the capacitance between the two groups of nets that the
+closed switches join in its state, and the model's slope became 0.4932.
+
+Operating points of the model bench at ff_hot
+---------------------------------------------
+
+The model bench measured the summing node's capacitance with a source on INN and every
+switch open. The output then sat at a rail, and at ff_hot the operating point gave no
+number. The open-loop gain was first read from INN at two DC levels of the loop, held by
+10 Gohm bench resistors. At ff_hot that loop has a second operating point with VOUT at
+ground and INN at 1.28 V, which both a cold operating point and a DC sweep from VREF
+reached. Both decks now solve the auto-zero state first and start the measured state from
+it. The capacitance is read at 100 MHz through a 1 nF coupling capacitor, and the gain is the
+ratio of VOUT to VCM less INN at 0.1 Hz with the output at VREF (84.3 dB at tt, extracted
+core).

@@ -27,6 +27,19 @@ module atalum_seq (
 
     logic [7:0] count, count_next;
     logic busy_next, last;
+    logic reset_meta, reset_n;
+
+    // reset is asserted at once and released two clocks later, so that every register
+    // leaves reset on the same edge whatever RST_N's timing
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            reset_meta <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n <= reset_meta;
+        end
+    end
 
     assign last = BUSY && count == ROW - 1;
 
@@ -50,8 +63,8 @@ module atalum_seq (
     endfunction
 
     // outputs are registered so that no decoding glitch reaches a level shifter
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             count <= '0;
             BUSY <= 1'b0;
             SEL <= 1'b0;

@@ -1,0 +1,39 @@
+* phase sequencer in Icarus, each output raised to VDD by its own lshift. The deck compiles
+* atalum_seq.vvp into its run folder before the first analysis, which is when d_cosim loads it.
+* The first row starts at row_start, once the reset has been released.
+.param row_start=0.6u
+.csparam row_start={row_start}
+vvddl vddl 0 {vddl}
+
+* clock, reset and start at VDDL, with real edges; the deck drives range_drv
+vclk clk_drv 0 pulse(0 {vddl} 0 2n 2n 48n 100n)
+vrstn rstn_drv 0 pwl(0 0 0.35u 0 0.352u {vddl})
+vstart start_drv 0 pulse(0 {vddl} {row_start - 50n} 2n 2n 98n 20u)
+aseqin [clk_drv rstn_drv start_drv range_drv] [clk_d rstn_d start_d range_d] seq_in
+.model seq_in adc_bridge in_low={vddl / 2} in_high={vddl / 2}
+
+* The bridges drive each phase's complement, and the kit inverter restores it with real edges.
+* The sequencer's outputs read 0 until its reset is clocked at 1 ns, so RSTB holds the pixel
+* in reset for those first few ns.
+aseq [clk_d rstn_d start_d range_d] [~sel_d ~rstb_d ~sh_d ~az_d ~tr_d ~stb_d ~kn_d ~rng_d busy_d] seq
+.model seq d_cosim simulation="ivlng" sim_args=["atalum_seq.vvp"]
+aseqout [sel_d rstb_d sh_d az_d tr_d stb_d kn_d rng_d] [sel_n rstb_n sh_n az_n tr_n stb_n kn_n rng_n] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+xinvsel sel_l sel_n vddl vss sg13g2_inv_1
+xinvrstb rstb_l rstb_n vddl vss sg13g2_inv_1
+xinvsh sh_l sh_n vddl vss sg13g2_inv_1
+xinvaz az_l az_n vddl vss sg13g2_inv_1
+xinvtr tr_l tr_n vddl vss sg13g2_inv_1
+xinvstb stb_l stb_n vddl vss sg13g2_inv_1
+xinvkn kn_l kn_n vddl vss sg13g2_inv_1
+xinvrng rng_l rng_n vddl vss sg13g2_inv_1
+
+* one shifter a phase
+xlssel sel_l sel sel_b vddl vdd vss lshift
+xlsrstb rstb_l rstb rstb_b vddl vdd vss lshift
+xlssh sh_l sh sh_b vddl vdd vss lshift
+xlsaz az_l az az_b vddl vdd vss lshift
+xlstr tr_l tr tr_b vddl vdd vss lshift
+xlsstb stb_l stb stb_b vddl vdd vss lshift
+xlskn kn_l kn kn_b vddl vdd vss lshift
+xlsrng rng_l rng rng_b vddl vdd vss lshift
