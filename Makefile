@@ -101,3 +101,32 @@ lshift-worst:
 	    --out build/records/lshift_worst > build/records/lshift_worst.log 2>&1 || status=1; \
 	cat build/records/lshift_worst.log; \
 	exit $$status
+
+.PHONY: schematic
+
+# the benches of the core on its schematic at every corner, for the datasheet's schematic column
+schematic:
+	mkdir -p build/records
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) transfer knee settle loop noise supply --schematic -j 2 \
+	    --out build/records/schematic > build/records/schematic.log 2>&1 || status=1; \
+	cat build/records/schematic.log; \
+	exit $$status
+
+.PHONY: model-bench model-transfer model-dr
+
+# the model's parameters from its own bench at tt in both ranges. A missed row is noted and
+# the records go on, since they need only the parameter files, which they check.
+model-bench: layout
+	mkdir -p build/records/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 3 --out build/records/model/bench \
+	    > build/records/model/bench.log 2>&1 || echo "model bench: a row missed or a run failed"
+	cat build/records/model/bench.log
+
+model-transfer: model-bench
+	tclsh benches/model/records.tcl transfer build/records/model/bench/spec/model build/records/model \
+	    > build/records/model/transfer.log 2>&1; status=$$?; cat build/records/model/transfer.log; exit $$status
+
+model-dr: model-bench
+	tclsh benches/model/records.tcl noise build/records/model/bench/spec/model build/records/model \
+	    > build/records/model/noise.log 2>&1; status=$$?; cat build/records/model/noise.log; exit $$status

@@ -159,3 +159,62 @@ holds the transfer limit.
      - 0.30
      - 0.053
      - 1
+
+Model records
+-------------
+
+These runs were made on the cells and layout of commit 8e79e3c.
+``make model-transfer`` and ``make model-dr`` run the real-number model in Icarus. They
+first run the model bench at tt in both ranges (``make model-bench``), which measures the
+parameters on the extracted core and writes one parameter file a range under
+``build/records/model/bench``. The records then use those files, so their figures come from
+the model. Data and logs are written to ``build/records/model``.
+
+``make model-transfer`` converts 1,000 swings from 0 to 1 V in each range with the product
+row timing and compares each output, 0.5 us after SH opens and 0.1 us before TR ends, with
+the ideal two-segment transfer from the output at zero swing (``transfer_l.txt``,
+``transfer_h.txt`` and the departure of each point in ``transfer_l_departure.txt`` and
+``transfer_h_departure.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Largest departure, % of full scale
+     - At swing
+     - G1 and G2 from the parameters
+   * - L
+     - 0.35
+     - 1.0 V
+     - 3.988 and 0.992
+   * - H
+     - 0.37
+     - 1.0 V
+     - 1.997 and 0.493
+
+The departure grows along the second segment because Ck's wiring to the feedback plates
+adds to the knee's capacitance. The transfer bench reads the same 0.37 % on the transistors
+in range H at tt.
+
+``make model-dr`` converts a swing of E/2 (0.2 V) 5,000 times in range H with the model's
+noise on (seed 1), refers the rms of the output to the column through the first segment's
+gain, and writes the histogram to ``noise_h_histogram.txt`` (50 bins over five times the rms
+either side of the mean). The model's noise is the readout noise estimate from .noise plus
+kT/C that the bench measured at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Conversions
+     - 5,000 at 0.2 V, range H
+   * - Output rms referred to the column
+     - 269.9 uV (gain 1.996)
+   * - Estimate in the parameter file
+     - 271.5 uV
+   * - Dynamic range, 1 V over the rms
+     - 71.4 dB (stretch row 72 dB)
+
+The rms of 5,000 samples has a statistical spread of 1 %, which covers its 0.6 % difference
+from the estimate.
