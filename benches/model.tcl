@@ -423,6 +423,17 @@ set ck [dict get $values ck_$suffix]
 set cs [dict get $values cs]
 puts "model against transistors, [dict get $array view] core, range [expr {$range_h ? "H" : "L"}]"
 measure::print agreement_pct $worst
+
+# the model's own departure from the two-segment transfer, read as the transfer bench reads
+# the transistors
+set model_error 0.0
+foreach column {1 2} {
+    set error [measure::transfer_error [lmap point $model {list [lindex $point 0] [lindex $point $column]}] $range_h]
+    if {$error > $model_error} {
+        set model_error $error
+    }
+}
+measure::print model_err_pct $model_error
 measure::print worst_swing_mv [expr {1000.0 * $swing}]
 measure::print worst_late [expr {$sample eq "late"}]
 measure::print g1 [expr {$cs / $cf}]
