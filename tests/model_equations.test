@@ -4,8 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-set work [file join [pwd] build tests model]
-file mkdir $work
+set work [makeDirectory model_equations]
 set row [file join $work model_row.vvp]
 exec iverilog -g2012 -o $row [file join $cases model_row.sv] \
     [file join $root model atalum_model.sv] [file join $root logic atalum_seq.sv] 2>@1
@@ -108,4 +107,5 @@ test missing-file {a parameter file that does not exist fails} -body {
     convert [case nothing.params] 0 0.1
 } -returnCodes error -match glob -result {*cannot read*}
 
+removeDirectory model_equations
 cleanupTests
