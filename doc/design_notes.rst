@@ -234,3 +234,57 @@ reached. Both decks now solve the auto-zero state first and start the measured s
 it. The capacitance is read at 100 MHz through a 1 nF coupling capacitor, and the gain is the
 ratio of VOUT to VCM less INN at 0.1 Hz with the output at VREF (84.3 dB at tt, extracted
 core).
+
+Time steps with XSPICE devices
+------------------------------
+
+Once the channel bench held the sequencer's d_cosim instance and its bridges, a run at tt
+took about twice as many time points. ngspice lowers trtol from 7 to 1 for the whole
+circuit when XSPICE devices are present. The channel bench sets ``xtrtol=7``, which gives
+back the trtol of the other benches. What remains of the extra cost comes from the clock's
+edges and the 96 transistors of the inverters and shifters, and a run takes about 3.5 min at
+tt against 1 min with ideal phase sources.
+
+Operating point with the sequencer
+----------------------------------
+
+At ff_hot in range H the channel bench stopped with "timestep too small" at its start.
+XSPICE solves the operating point again once the sequencer's first outputs arrive, and those
+outputs read 0, so every switch was open, every plate floated and RSTB held the pixel in
+reset. The bench now starts the plates at their auto-zero levels with an ``.ic`` (the summing
+node and the knee capacitor's summing plates at 1.0 V, the Cf plates at 2.35 V, the knee
+reference plates at 1.35 V and the Cs bottom plate at 0), and row 0 sets them again before
+any sample is taken.
+
+Control vectors shadowed by digital nodes
+-----------------------------------------
+
+Every row of the first channel bench with the sequencer read the values of row 0. The
+sequencer's digital node ``start`` shadowed the ``.control`` vector of the same name, which
+sets each row's measurement instants. The digital nodes now end in ``_d``.
+
+Level shifter margin
+--------------------
+
+The first shifter, with 0.5/1 um pull-ups, flipped at its worst case (ss, 3.6 V, -20 C) only
+with VDDL down to 0.85 V, 0.23 V of margin below 1.08 V. Pull-ups of 0.3/2 um flip down to
+0.8 V, and the delay at 1.08 V is still 3 ns.
+
+Reset kick of the photodiode
+----------------------------
+
+The shifter drives RSTB with an edge of under 1 ns, where the earlier bench sources gave
+5 ns through 200 ohm. When the reset ends, the reset device's overlap lifts the photodiode
+about 45 mV above VDD, and the excess leaks back through its junction during the row. The
+dark row now samples 14 to 16 mV of swing at ff_hot, against 5.7 mV before, and the zero-input
+point that the transfer measure accepts lies within 20 mV. In an array the reset line of a
+row carries the gates of every pixel in it, and its edge is slower. The pixel and its
+reset driver were left as they are.
+
+Reset release of the sequencer
+------------------------------
+
+The flow timed RST_N as an input against the clock, which holds only if RST_N is released
+from a register on CLK. The sequencer now asserts reset at once and releases it two clock
+edges later through two flip-flops, so every register leaves reset on the same edge whatever
+the timing of RST_N.

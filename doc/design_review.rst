@@ -5,8 +5,8 @@ The plan was read against the specification before design work began, and was re
 second time later. Each fault below was shown with a failing case by hand calculation. The
 table gives the fix that the design carries now and the bench, bench point or run that
 covers it. Rows 14 to 17 come from the second reading. Rows 18 to 22 and 24 come from a
-reading of the first cut, whose cases were rerun on its schematic, and a reading of the
-level shifter's worst case (row 23) waits for the sequencer.
+reading of the first cut, whose cases were rerun on its schematic, and row 23 from a
+reading of the level shifter once the sequencer was built.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,10 @@ level shifter's worst case (row 23) waits for the sequencer.
        outputs overlap and tie VREF to VOUT through the Cf plate switches.
      - Gaps of at least 100 ns between phases that share a plate, across the row boundary
        too, in every bench's phase sources.
-     - phase sources of every bench; the sequencer's logic bench is not built yet
+     - the logic bench, which checks every gap between AZ, TR, KN and STB and every change of
+       RNG against AZ, TR and KN on every row and across the row boundary, with a start pulse
+       mid-row (0 failures, CI run of commit 620f544); the planted fault
+       ``knee_before_strobe_end``, which it catches; the lshift bench after the shifters
    * - 6
      - serious
      - The channel bench could not show full scale: steady light samples only part of the
@@ -138,7 +141,8 @@ level shifter's worst case (row 23) waits for the sequencer.
      - The sequencer takes a range input and gives a registered RNG output, level-shifted
        like the phases, that changes only between rows. Its logic bench changes the input
        mid-row and checks that RNG holds.
-     - not built yet: the sequencer stands in the pending list with this rule
+     - the logic bench, which changes RANGE at 8 us into a row and checks RNG on every clock
+       (0 failures, CI run of commit 620f544)
    * - 18
      - serious
      - The loop bench took T = v(inn) / (v(vcm) - v(inn)), which leaves out the input pair's
@@ -180,14 +184,27 @@ level shifter's worst case (row 23) waits for the sequencer.
        1/f spectra with known answers
    * - 22
      - serious
-     - ``make`` on a clean clone with an empty HOME, which installed gnuplot-nox and ran to
-       the end ran both simulations and stopped with
+     - ``make`` on a clean clone with an empty HOME ran both simulations and stopped with
        "gnuplot: not found", because nothing installed gnuplot, and it wrote over a committed
        plot.
      - ``make`` installs gnuplot-nox and KLayout's Python module where they are missing and
        writes under ``build/``. ``make plots`` renews the committed plots.
      - ``make`` on a clean clone with an empty HOME, which installed gnuplot-nox and ran to
        the end
+   * - 23
+     - serious
+     - The level shifter is worst at ss, 3.6 V and -20 C with VDDL at 1.08 V, where the
+       VDD-side pull-up is strongest and the VDDL-side pull-down weakest. No CI corner covers
+       it, and near its flip limit its delay grows without bound, so the 100 ns phase gaps
+       fail first. An XSPICE bridge at its defaults drives the shifter from 0 to 1 V with
+       1 ns edges.
+     - Long, narrow pull-ups (0.3/2 um) against 4 um pull-downs, so the shifter flips down to
+       VDDL 0.8 V at that corner. The bridges drive an sg13g2_inv_1 on VDDL in front of each
+       shifter, and RST_N is held low from time zero.
+     - the lshift bench and the project's row shifted_phase_gaps (80 ns at least) at the CI
+       corners, 97.3 ns at worst (ss_cold, CI run of commit 620f544); ``make lshift-worst``
+       at the worst case, 97.6 ns (AZ to TR, 0.71 ns rise and 2.98 ns fall delay, schematic,
+       record of commit 62583cd); the channel bench with the sequencer at every corner
    * - 24
      - minor
      - The plan's settling budget put the decision 2.6 us after the column step and the knee

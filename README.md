@@ -76,10 +76,13 @@ layout, the project's own check of rules LU.b and the wide-metal spacing on it, 
 | Target | Runs |
 |---|---|
 | `make layout` | `build/layout/sccore.gds` from `layout/sccore.py` |
-| `make plots` | fresh runs, then copies the transfer plot and the layout image into `doc/` |
+| `make plots` | the datasheet's plots from the run folders of one signoff run (`SPEC=build/signoff/atalum/spec`), copied into `doc/` |
 | `make blocks` | the block decks in `benches/blocks/` at one corner (`CORNER=tt`) |
 | `make crossings` | the corner crossings outside CI, recorded in `doc/records.rst` |
 | `make mismatch` | the mismatch transfer next to the knee outside CI, recorded in `doc/records.rst` |
+| `make schematic` | the core's benches on the schematic at every corner, for the datasheet |
+| `make lshift-worst` | the level shifter's gap bench at its own worst case (ss, 3.6 V, -20 C, VDDL 1.08 V) |
+| `make model-transfer`, `make model-dr` | a 1,000-point transfer in each range and the range H noise histogram on the model, with parameters from the model bench at tt |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
@@ -94,7 +97,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | tclsh 8.6 with tcltest | measurements and their tests |
 | make | the targets above |
 | KLayout's Python module (`PYTHON_EXE`) | the layout, its rule check and its image |
-| gnuplot | the transfer plot of `make` |
+| gnuplot | the transfer plot of `make` and the datasheet's plots |
+| Icarus Verilog (13) with ngspice's `ivlng` | the sequencer in ngspice through d_cosim, the model, the logic bench and the reset test |
+| Yosys (with read_slang) | the reset test's gate-level netlist, and synthesis in the stock flow |
+| OpenROAD and the stock flow under `FLOW_HOME` | the sequencer's place and route and its timing |
 
 ## Ports
 
@@ -113,8 +119,8 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 
 ## Timing
 
-A row takes 20 us. Phases that share a capacitor plate are at least 100 ns apart, across
-the row boundary too.
+A row takes 20 us, made by the sequencer from a 10 MHz clock. Phases that share a capacitor
+plate are at least 100 ns apart, across the row boundary too.
 
 | Signal | On (us) | Off (us) |
 |---|---|---|
@@ -128,17 +134,20 @@ the row boundary too.
 | output valid | 12.5 | 19.8 |
 
 The column steps when RSTB falls, so settling is counted from 4.2 us. RNG must be stable
-from the start of AZ to the end of TR.
+from the start of AZ to the end of TR, and the sequencer changes it only where a row
+starts.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: pixel, colbias, caparray, switches, ota, comparator, sccore, atalum |
+| `cells/` | one block a file: pixel, colbias, caparray, switches, ota, comparator, sccore, lshift, atalum |
+| `logic/` | the phase sequencer, and its stock-flow configuration and constraints in `logic/flow/` |
+| `model/` | the channel's real-number model |
 | `benches/` | the signed-off benches, their measurements in `benches/post/`, shared sources in `benches/lib/` |
 | `benches/blocks/` | block decks of the first cut and their configuration |
 | `benches/crossings/`, `benches/mismatch/` | configurations and decks of the records outside CI |
 | `layout/` | the core's layout script, one file a block, and the rule check |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the model's equations and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, records, plot generators |
