@@ -1,17 +1,40 @@
 ATALUM datasheet
 ================
 
-ATALUM reads one column of a 3T-pixel image sensor. A switched-capacitor amplifier turns
-the difference of the sampled signal and reset levels into an output voltage with a
-two-segment transfer, and a comparator engages a precharged knee capacitor across the
-amplifier for swings above the breakpoint. Every device is sg13_hv and every capacitor a
-cap_cmim of IHP SG13G2. The switched-capacitor core (sccore: capacitor array, switches,
-amplifier and comparator) is drawn with KLayout from the kit's PCells, and its extracted
-netlist stands in every bench. The pixel and the column sink are schematics.
+ATALUM reads one column of a 3T-pixel image sensor on IHP SG13G2. The column line is
+sampled twice, at the signal level and at the reset level after a hard reset, and a
+switched-capacitor amplifier turns the difference into an output voltage with a
+two-segment transfer. The knee is a backward-Euler positive concave switched-capacitor
+conductance: a comparator decides whether the output has passed the knee level, a latch
+holds the decision, and the knee phase then connects a capacitor of three times the
+feedback capacitance, precharged to the knee level, across the amplifier. Every analog
+device is sg13_hv and every capacitor a cap_cmim.
 
-Unless a figure says otherwise, it comes from the run of ``.ci/run`` on a clean clone of
-commit 8119c25 (``signoff run`` on ``signoff/atalum.toml`` and ``signoff/sccore.toml``), on
-the extracted core. The model is not built, so no figure comes from it.
+The channel holds a pixel (PMOS hard reset, NMOS source follower and row select), a
+cascoded column sink of about 5 uA, and the switched-capacitor core (sccore: capacitor
+array, switches, folded-cascode amplifier and comparator with its decision latch). The core
+is drawn from the kit's PCells, and every bench simulates its extracted netlist. A phase
+sequencer (``logic/atalum_seq.sv``) makes the phases from a 10 MHz clock in the kit's 1.2 V
+standard cells, and one level shifter for each phase (``cells/lshift.spice``) raises it to
+VDD. A timed real-number model (``model/atalum_model.sv``) stands for the channel in the
+logic bench and in records too long for the transistors.
+
+Figures
+-------
+
+Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
+commit 620f544 with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
+``signoff/sccore.toml``). Each figure says which view made it:
+
+- extracted: the core from its extracted layout, with the pixel, the column sink, the
+  level shifters and the standard-cell inverters from their schematics;
+- schematic: every block from its schematic (``make schematic``, a record of the same
+  commit);
+- model: the real-number model with parameters from the block simulations of the model
+  bench at the same corner.
+
+Noise figures are estimates from .noise plus the kT/C of each sampling event, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Pins
 ----
@@ -30,7 +53,7 @@ Pins
      - bench photodiode and photocurrent
    * - RSTB, SEL, SH, AZ, TR, STB, KN, RNG
      - digital in, VDD level
-     - phases of the conversion, RNG high for range H
+     - phases of the conversion from the level shifters, RNG high for range H
    * - IBN, IBA, IBC
      - bias current in
      - 1 uA each
@@ -55,6 +78,126 @@ Pins
 
 The drawn core has one more pin, AOUT, the amplifier's own output. The channel top
 (atalum_core) joins it to VOUT, and only the loop bench keeps them apart.
+
+.. list-table:: Sequencer
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 10 MHz, VDDL level
+   * - RST_N
+     - in
+     - asynchronous reset, low active. Every output goes inactive at once (RSTB high), and
+       the release is synchronised to CLK over two flip-flops.
+   * - START
+     - in
+     - starts a row at the next rising clock edge. It is ignored while a row runs, except on
+       the row's last cycle, so rows can follow each other every 20 us.
+   * - RANGE
+     - in
+     - range of the next row, taken where the row starts
+   * - SEL, RSTB, SH, AZ, TR, STB, KN
+     - out
+     - phases of the timing table, registered
+   * - RNG
+     - out
+     - registered range, changed only where a row starts (after TR ends, before AZ starts)
+   * - BUSY
+     - out
+     - high while a row runs
+
+.. list-table:: Level shifter (lshift)
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IN
+     - input at VDDL level
+   * - OUT, OUTB
+     - output and its complement at VDD level
+   * - VDDL, VDD, VSS
+     - 1.08 to 1.32 V, 3.0 to 3.6 V, ground
+
+Default conditions
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - VDD, VDDL, temperature
+     - 3.3 V, 1.2 V, 27 C (tt). Corners ss_cold at 3.0 V, 1.08 V and -20 C with passives
+       wcs, and ff_hot at 3.6 V, 1.32 V and 85 C with passives bcs
+   * - references
+     - from 100 ohm with 1 pF of decoupling each
+   * - bias currents
+     - 1 uA into IBN, IBA and IBC, drawn from VDD
+   * - photodiode
+     - 16 fF bench capacitor with its photocurrent, because the kit's antenna diode leaks
+       far more than a pixel's dark current
+   * - column line
+     - 1 pF of kit wire load (cparasitic), which runs through the pixel array
+   * - VOUT, KFLAG loads
+     - a 36.5 um square cap_cmim (2 pF), 50 fF
+   * - phases
+     - the sequencer in Icarus through d_cosim, an sg13g2_inv_1 on VDDL and one lshift each
+       in the channel bench; in the core benches, sources through 200 ohm with 5 ns edges
+   * - clock
+     - 10 MHz at VDDL with 2 ns edges
+   * - simulator
+     - ``method=gear``, ``reltol=1e-5``, a shunt of 1e12 ohm from every node, except where
+       the design notes give another setting
+
+Conversion timing
+-----------------
+
+A row takes 20 us on the 100 ns clock grid. Phases that share a capacitor plate or the
+decision latch keep at least 100 ns apart, across the row boundary too. The column steps
+when the pixel reset starts, at 4.2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - On, us
+     - Off, us
+     - Purpose
+   * - SEL
+     - 0
+     - 20.0
+     - row select
+   * - AZ
+     - 0.1
+     - 4.0
+     - auto-zero, precharge of Cf and Ck, latch clear
+   * - SH
+     - 0.1
+     - 12.0
+     - Cs bottom plate on the column line
+   * - TR
+     - 4.1
+     - 19.9
+     - Cf across the amplifier
+   * - RSTB (low)
+     - 4.2
+     - 4.4
+     - pixel hard reset
+   * - STB
+     - 6.4
+     - 6.8
+     - latch follows the comparator
+   * - KN
+     - 7.0
+     - 19.9
+     - Ck across the amplifier if latched
+   * - output valid
+     - 12.5
+     - 19.8
+     - next stage samples VOUT
 
 Transfer
 --------
@@ -98,118 +241,228 @@ Cu is an 8.1 um square cap_cmim, about 100 fF. The array holds 24 dummy units in
 
 .. image:: transfer.png
 
-The plot is drawn by ``make`` from the transfer and channel benches at tt (``make plots``
-copies it here). The transfer bench drives the core through 20 kohm at zero, E/2,
-E - 20 mV, E - 5 mV, E + 5 mV, E + 20 mV, 0.6 V and 1.0 V. The channel bench converts a
-dark row, a row below the knee and a full-scale row from the photodiode.
+The transfer bench drives the core through 20 kohm at zero, E/2, E - 20 mV, E - 5 mV,
+E + 5 mV, E + 20 mV, 0.6 V and 1.0 V. The channel bench converts a dark row, a row below
+the knee and a full-scale row from the photodiode, with the sequencer driving the phases.
 
-Characteristics
----------------
+Results
+-------
 
-Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V,
-85 C, passives bcs). Where a row covers both ranges, the worse range is given with the
-range in parentheses. Every figure is from the extracted core. The channel, noise and
-supply benches hold the pixel and the column sink as schematics.
+Where a row covers both ranges, the worse range is given in parentheses. A dash marks a
+view that the figure does not apply to or that was not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
+     - tt schematic
+     - tt extracted
+     - tt model
+     - ss_cold schematic
+     - ss_cold extracted
+     - ss_cold model
+     - ff_hot schematic
+     - ff_hot extracted
+     - ff_hot model
    * - channel error, % of full scale
      - 1
-     - 0.57 (L)
-     - 0.54 (L)
-     - 0.53 (L)
+     - not run
+     - 0.58 (L)
+     - –
+     - not run
+     - 0.52 (L)
+     - –
+     - not run
+     - 0.62 (L)
+     - –
    * - full-scale column swing sampled, V
      - at least 1
+     - not run
      - 1.11
+     - –
+     - not run
      - 1.10
+     - –
+     - not run
      - 1.11
+     - –
    * - transfer error, % of full scale
      - 1
+     - 0.23 (H)
      - 0.49 (L)
+     - 0.37 (H)
+     - 0.15 (H)
      - 0.48 (L)
+     - 0.33 (H)
+     - 0.35 (H)
      - 0.43 (L)
+     - 0.35 (H)
+   * - model against transistors, % of full scale
+     - 1
+     - –
+     - –
+     - 0.16 (L)
+     - –
+     - –
+     - 0.18 (L)
+     - –
+     - –
+     - 0.14 (L)
    * - Voff, mV, range L and H
      - 2.3 and 1.5 (budget)
+     - -0.64, -0.35
      - 1.34, 0.63
+     - –
+     - -0.82, -0.43
      - 1.49, 0.69
+     - –
+     - 0.39, 0.10
      - 3.21, 1.54
+     - –
    * - settling to 0.1 %, us from the column step
      - 5
+     - 3.23 (H)
      - 3.25 (H)
+     - –
+     - 3.27 (H)
      - 3.29 (H)
+     - –
+     - 3.20 (L)
      - 3.23 (L)
+     - –
    * - phase margin, lowest state, degrees
      - at least 55
+     - 68.8 (H, knee)
      - 70.5 (H, knee)
+     - –
+     - 70.0 (H, knee), one state failed
      - 71.5 (H, knee)
+     - –
+     - 67.5 (H, knee)
      - 69.3 (H, knee)
+     - –
+   * - knee placement, mean and 3 sigma, mV at the column
+     - within 30
+     - 1.9 to 5.1 (H)
+     - 2.6 to 5.2 (H)
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
    * - knee hysteresis, mV at the column
      - 5
+     - not run
      - 0
+     - –
+     - not run
      - 0
+     - –
+     - not run
      - 0
+     - –
    * - readout noise, range L, uV rms at the column (estimate)
      - 500
+     - 276
      - 264
+     - –
+     - 252
      - 238
+     - –
+     - 303
      - 294
+     - –
+   * - readout noise, range H, uV rms at the column (estimate)
+     - none
+     - not run
+     - 272
+     - –
+     - not run
+     - 244
+     - –
+     - not run
+     - 303
+     - –
+   * - dynamic range, range H, dB
+     - 72 (stretch)
+     - –
+     - –
+     - 71.3
+     - –
+     - –
+     - 72.2
+     - –
+     - –
+     - 70.4
    * - photodiode reset noise, uV rms at the column (estimate)
      - none
      - 575
+     - 575
+     - –
      - 523
+     - 523
+     - –
      - 634
+     - 634
+     - –
    * - supply current, uA
      - 60
      - 34.0
-     -
-     -
+     - 34.0
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
+   * - least phase gap after the level shifters, ns
+     - at least 80 (own row)
+     - –
+     - 97.8
+     - –
+     - –
+     - 97.3
+     - –
+     - –
+     - 97.9
+     - –
 
-The hysteresis bench steps 1 mV a conversion, so a width of 0 means less than 1 mV. Voff
-at ff_hot is above its share of the transfer budget in both ranges (3.21 mV against 2.3 mV
-in range L, 1.54 mV against 1.5 mV in range H), and the transfer error there is 0.43 %. On the schematic the transfer error at tt is 0.16 % in range L and
-0.23 % in range H (``signoff sim signoff/atalum.toml transfer --corner tt --schematic``).
-The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with Cf and
-lowers G1 by about 0.3 %, which accounts for most of the difference.
+The schematic column is the record ``make schematic`` of commit 8e79e3c (the same cells and
+core benches). In it the loop bench's operating point of one state at ss_cold, in range L
+with the knee engaged (Cs on the column near the bottom of the segment), landed on the
+clipped output at 0.318 V, and the bench rejects a state more than 20 mV from its level, so
+that case has no margin. The extracted column is the CI run. The level shifters and
+standard-cell inverters have no layout, so the gap row is on their schematics in that run.
+The model column's transfer error is the transfer bench's measure applied to the model's
+outputs at the same points in the model bench's runs of the CI run, and its agreement is
+against the extracted core. The knee placement and the supply current are judged at tt
+only, as the specification asks. The hysteresis bench steps 1 mV a conversion, so a width
+of 0 means less than 1 mV.
 
-Knee placement
---------------
+Voff at ff_hot is above its share of the transfer budget in both ranges (3.21 mV against
+2.3 mV in range L, 1.54 mV against 1.5 mV in range H), and the transfer error there is
+0.43 %. The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with
+Cf and lowers G1 by about 0.3 %, which accounts for most of the difference between the
+schematic and the extracted transfer error.
 
-The knee bench converts one partial row with a slow column ramp and reads the trip point
-less E, on 30 fixed-seed mismatch samples a range at tt.
+Settling
+--------
 
-.. list-table::
-   :header-rows: 1
+.. image:: settle.png
 
-   * - Range
-     - Mean, mV at the column
-     - Sigma, mV at the column
-     - Mean and 3 sigma, mV
-     - Comparator offset sigma at the output, mV
-   * - L
-     - 3.48
-     - 0.28
-     - 2.6 to 4.3
-     - 0.88
-   * - H
-     - 3.91
-     - 0.44
-     - 2.6 to 5.2
-     - 0.87
-
-The limit is 30 mV and the comparator's budget 1.5 mV of offset sigma. The comparator
-offset is the output less the knee reference at the trip of the slow ramp, so its mean
-(-9.4 mV in range L and -6.8 mV in range H) also holds the comparator's delay on that ramp.
-``make mismatch`` converts E - 3 mV and E + 3 mV on the same number of samples and finds a
-worst transfer error of 0.36 % in range L and 0.30 % in range H (see the records).
+The plot shows VOUT in the slowest settling run of the CI run, with a full-scale step and a
+step just below the knee. The output clips at the bottom of its swing until the knee phase
+starts at 7.0 us, and the time is counted from the column step at 4.2 us to the last
+moment that VOUT leaves 0.1 % of full scale of the value that it holds 30 us later.
 
 Loop gain
 ---------
+
+.. image:: loop.png
 
 The loop gain is taken by double injection at the amplifier's output, between AOUT and
 VOUT: a series voltage source and a shunt current source, each driven alone in its own AC
@@ -217,23 +470,17 @@ run, give Tv and Ti, and T = (Tv Ti - 1) / (Tv + Ti + 2). The bench covers five 
 states for each range and knee setting: auto-zero, the transfer or knee phase with Cs on
 the column at the top and near the bottom of the output's segment, and the same two
 levels in the hold after SH opens. Each state's operating point is set by bench resistors
-of 10 Mohm at DC and 1 Gohm in the AC runs, and must put VOUT within 20 mV of its level.
-
-The lowest margin is 69.3 degrees, at ff_hot in range H with the knee engaged, in the hold
-after SH opens near the bottom of the segment, where the loop factor is highest. The hold
-is the lowest state in every case but one: without the knee in range H it gives 71.6 to
-73.7 degrees, and in range L 79.8 to 81.4 degrees, except at ff_hot, where the auto-zero
-state is lowest (79.1 degrees). With Cs on the column the transfer and knee phases keep 81
-to 91 degrees.
+of 10 Mohm at DC and 1 Gohm in the AC runs, and must put VOUT within 20 mV of its level. The
+plot shows the state with the lowest margin of the CI run.
 
 Noise
 -----
 
 The readout noise is an estimate from .noise plus the kT/C of each sampling event, in range
-L, referred to the column line. ngspice has no periodic noise analysis, and its devices are
-silent in transient. The column's noise is present at both column samples, 8 us apart, and
-is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz. The photodiode is held through a noiseless
-100 kohm so that its leakage stays out of the band, and its reset noise is reported apart.
+L, referred to the column line. The column's noise is present at both column samples, 8 us
+apart, and is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz. The photodiode is held through a
+noiseless 100 kohm so that its leakage stays out of the band, and its reset noise is
+reported apart.
 
 .. list-table::
    :header-rows: 1
@@ -267,15 +514,203 @@ is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz. The photodiode is held through a
      - 238
      - 294
 
+The table is range L on the extracted core in the CI run.
+
 The amplifier's noise at AZ and in TR is counted as two independent events, which
-overstates its share.
+overstates its share. Range H has the larger AZ gain and reads 272 uV at tt (model bench),
+so its dynamic range is 71.3 dB, short of the 72 dB stretch row. A unit capacitor of 125 to
+150 fF would lower the AZ and SH terms enough, and has not been tried.
 
-Supply
-------
+Knee placement
+--------------
 
-The supply current is the mean of the VDD current over the second of two conversions of
-the whole channel at tt, with the column sink and the three 1 uA bias inputs drawn from
-VDD: 34.0 uA against 60 uA.
+.. image:: knee.png
+
+The knee bench converts one partial row with a slow column ramp and reads the trip point
+less E, on 30 fixed-seed mismatch samples a range at tt. The histogram holds every sample of
+the CI run. The limit is 30 mV at the column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Mean, mV at the column
+     - Sigma, mV at the column
+     - Mean and 3 sigma, mV
+     - Comparator offset sigma at the output, mV
+   * - L
+     - 3.48
+     - 0.28
+     - 2.6 to 4.3
+     - 0.88
+   * - H
+     - 3.91
+     - 0.44
+     - 2.6 to 5.2
+     - 0.87
+
+The comparator's budget is 1.5 mV of offset sigma at the output. The comparator offset is
+the output less the knee reference at the trip of the slow ramp, so its mean (-9.4 mV in
+range L and -6.8 mV in range H) also holds the comparator's delay on that ramp. ``make
+mismatch`` converts E - 3 mV and E + 3 mV on the same number of samples and finds a worst
+transfer error of 0.36 % in range L and 0.30 % in range H (see the records).
+
+Model
+-----
+
+The model is a timed real-number SystemVerilog module with the channel's phase inputs, the
+column and the references as inputs, and VOUT and KFLAG as outputs. It steps every 5 ns.
+The column is sampled where AZ ends, and the swing dV follows the column until SH opens,
+where it is held (with the readout noise added when the model runs with noise). During TR
+the output moves toward
+
+    VOUT = VREF + Voff + (k Ck (VKN - VREF - Voff) - Cs dV) / (Cf + k Ck + (Cs + Cf + k Ck + Cin) / A)
+
+clipped to the output's swing, with k = 1 while KN is high and the latch holds a knee
+decision. VOUT follows that target with one time constant and is limited to the slew rate.
+STB makes the latch follow VOUT < VKN + Vtrip, and AZ clears it. The parameters are read
+from a file, one name and value a line, and any missing, unknown or unreadable entry stops
+the run.
+
+The model bench measures every parameter at the corner that signoff sets: the array's
+units and wiring from the extracted netlist with one unit's value from a small simulation,
+the summing node's capacitance Cin, the open-loop gain at VREF, the comparator's trip on a
+slow ramp, the slew rate and time constant from a full-scale step, the output's swing, the
+offset at zero input of each range, and the noise estimate of each range. It then converts
+the transfer bench's points on the transistors and on the model and prints the largest
+difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - unit capacitor, fF
+     - 99.7
+     - 109.5
+     - 89.9
+   * - Cs, fF
+     - 804.9
+     - 883.5
+     - 726.4
+   * - Cf in range L and H, fF
+     - 201.9, 403.1
+     - 221.5, 442.4
+     - 182.2, 363.8
+   * - Ck in range L and H, fF
+     - 609.7, 1229.1
+     - 668.6, 1347.0
+     - 550.7, 1111.3
+   * - Cin, fF
+     - 258.6
+     - 259.7
+     - 256.6
+   * - G1 and G2, range L
+     - 3.988, 0.992
+     - 3.989, 0.993
+     - 3.986, 0.991
+   * - G1 and G2, range H
+     - 1.997, 0.493
+     - 1.997, 0.494
+     - 1.996, 0.492
+   * - open-loop gain at VREF, dB
+     - 84.3
+     - 84.0
+     - 84.8
+   * - Vtrip in range L and H, mV
+     - -3.59, -2.47
+     - -3.47, -2.39
+     - -3.73, -2.56
+   * - slew rate in range L and H, V/us
+     - 4.54, 4.06
+     - 4.11, 3.73
+     - 5.03, 4.39
+   * - time constant in range L and H, ns
+     - 77, 60
+     - 81, 63
+     - 75, 56
+   * - output swing, V
+     - 0.02 to 3.29
+     - 0.02 to 2.99
+     - 0.03 to 3.57
+   * - Voff in range L and H, mV
+     - 1.34, 0.63
+     - 1.49, 0.69
+     - 3.21, 1.54
+   * - noise estimate in range L and H, uV rms
+     - 264, 272
+     - 238, 244
+     - 294, 303
+   * - agreement with the transistors, range L and H, % of full scale
+     - 0.16, 0.09
+     - 0.18, 0.10
+     - 0.14, 0.10
+
+The parameters come from the model bench's runs in the CI run, on the extracted core. The
+gain is the ratio of VOUT to VCM less INN at 0.1 Hz with the output at VREF, and the time
+constant is read from the settling after KN. The largest difference lies at the late sample
+of 1.0 V in range L, where the amplifier's gain falls at the bottom of its swing and one gain
+value measured at VREF cannot follow it.
+
+Two records run on the model with the parameters of tt (``make model-transfer`` and
+``make model-dr``, see the records). A 1,000-point transfer departs from the two-segment
+transfer by 0.35 % of full scale at most in range L and 0.37 % in range H, both at 1.0 V.
+5,000 conversions at 0.2 V in range H with the model's noise give 269.9 uV rms at the column
+against the 271.5 uV estimate, 71.4 dB of dynamic range.
+
+Sequencer and level shifters
+----------------------------
+
+The sequencer counts 200 clock cycles a row and registers every output, so that no decoding
+glitch reaches a shifter. The logic bench runs it around the model for eight rows, back to
+back and with idle time between them, in both ranges. It checks every output against the
+timing table on every clock, every gap between AZ, TR, KN and STB and every change of RNG
+against AZ, TR and KN, a start pulse and a range change in the middle of a row, and VOUT and
+KFLAG of each row against the two-segment transfer. The reset test holds RST_N low with the
+other inputs unknown and checks every output on the RTL and on a netlist synthesised onto
+the kit's standard cells.
+
+The level shifter is a cross-coupled pair of long, narrow PMOS pull-ups with NMOS
+pull-downs driven from an inverter on VDDL, followed by one inverter on each output. Its
+worst case is ss at 3.6 V and -20 C with VDDL at 1.08 V, where the VDD-side pull-up is
+strongest and the VDDL-side pull-down weakest. No CI corner covers it, so it is run as a
+record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - logic bench failures
+     - 0
+     - 0 (8 rows)
+   * - unknown outputs after reset, RTL and gates
+     - 0
+     - 0 (240 checks each)
+   * - routing and antenna violations after the stock flow
+     - 0
+     - 0
+   * - setup and hold slack, slow Liberty (1.08 V, 125 C), 5 % derate, ns
+     - at least 0
+     - 78.37, 0.42
+   * - setup and hold slack, fast Liberty (1.32 V, -40 C), 5 % derate, ns
+     - at least 0
+     - 79.22, 0.15
+   * - level shifter delay, rise and fall, ns (tt, ss_cold, ff_hot)
+     - –
+     - 0.47 and 2.61, 0.69 and 3.29, 0.35 and 2.41
+   * - least phase gap after the shifters at ss, 3.6 V, -20 C, VDDL 1.08 V, ns
+     - at least 80
+     - 97.6 (AZ to TR)
+
+The first five figures are from the CI run. The shifter delays are from the lshift bench in
+that run, on the shifter's schematic, and the worst case is the record ``make lshift-worst``
+of commit 62583cd. At that worst case the shifter still flips with VDDL down to 0.8 V. In
+each CI run the smallest gap lies between AZ falling and TR rising, where AZ's shifter falls
+about 2 ns later than TR's rises.
 
 Layout
 ------
@@ -300,24 +735,21 @@ and around the array.
 The image is drawn from the GDS by ``doc/plot/layout.py``. The kit's DRC finds no error,
 LVS matches the schematic, and the project's own check (``make rules``) finds no N+ area
 more than 20 um from a substrate tie and no space below the wide-metal rules, in the CI run
-above.
+above. The sequencer's placed and routed block (141 x 147 um) is made by the stock flow in
+CI and is not drawn here. The level shifters have no layout yet.
 
-Conditions
-----------
+Plots
+-----
 
-The photodiode is a 16 fF bench capacitor with the photocurrent beside it, because the
-kit's antenna diode leaks far more than a pixel's dark current. References come from 100 ohm
-sources with 1 pF of decoupling, bias currents from ideal 1 uA sources, and phases from
-sources through 200 ohm with 5 ns edges. The column line carries an estimated 1 pF of kit
-wire load, and the core's own wiring comes from its extraction. Every run sets
-``method=gear``, ``reltol=1e-5`` and a simulator shunt of 1e12 ohm to ground, except the
-noise bench (``reltol=1e-4``), the loop bench (``reltol=1e-3``) and the settle bench
-(shunt 1e13 ohm). The design notes give the reasons.
+``make plots SPEC=DIR`` draws the plots of this page from the run folders of one signoff run
+(``build/signoff/atalum/spec`` after ``make signoff`` or ``.ci/run``) with the generators in
+``doc/plot`` and copies them here. The plots on this page come from the CI run above.
 
 Run time
 --------
 
-One conversion of the whole channel takes about 8 s of CPU at ss_cold on the schematic, and
-the extracted core roughly doubles the time of a transient. The spec check of
-``signoff run signoff/atalum.toml`` took 689 s with eight workers in the CI run above, and
-``make check`` as a whole took 782 s.
+One conversion of the whole channel takes about 8 s of CPU at ss_cold on the schematic. The
+extracted core roughly doubles the time of a transient, and the sequencer with its
+inverters and shifters makes a channel run about 3.5 min at tt. In the CI run above
+``make check`` took 1,445 s in all, of which the spec check of ``signoff/atalum.toml`` took
+1,013 s with eight workers and its three planted faults 362 s.

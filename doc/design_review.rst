@@ -96,7 +96,8 @@ reading of the level shifter once the sequencer was built.
      - minor
      - RNG was not held during a row.
      - RNG must be stable from the start of AZ to the end of TR. See row 17.
-     - sequencer logic bench, not built yet
+     - the logic bench, which checks RNG on every clock (0 failures, CI run of commit
+       620f544)
    * - 12
      - minor
      - The noise budget left out the SH sample and undercounted the AZ sample.

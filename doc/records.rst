@@ -218,3 +218,71 @@ kT/C that the bench measured at tt.
 
 The rms of 5,000 samples has a statistical spread of 1 %, which covers its 0.6 % difference
 from the estimate.
+
+Level shifter at its worst case
+-------------------------------
+
+``make lshift-worst`` runs the lshift bench at ss, 3.6 V and -20 C with VDDL at 1.08 V and
+passives wcs (``benches/crossings/lshift.toml``), where the VDD-side pull-up is strongest
+and the VDDL-side pull-down weakest. The sequencer runs in Icarus through d_cosim, and
+each phase passes an sg13g2_inv_1 on VDDL and the shifter, all on their schematics. The
+run was made on commit 62583cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - least gap after shifting
+     - 97.6 ns, AZ falling to TR rising (limit 80 ns)
+   * - shifter delay, rise and fall
+     - 0.71 ns and 2.98 ns
+
+The shifter still flipped at this corner with VDDL down to 0.8 V in a sweep made while it
+was sized, with 22 ns rise and 34 ns fall delay.
+
+Core benches on the schematic
+-----------------------------
+
+``make schematic`` runs the transfer, knee, settle, loop, noise and supply benches with
+every block from its schematic (``signoff sim ... --schematic``) at the three locked
+corners, for the schematic column of the datasheet. The run was made on commit 8e79e3c and
+took 11 min at two workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transfer error, % of full scale, L and H
+     - 0.16, 0.23
+     - 0.09, 0.15
+     - 0.26, 0.35
+   * - settling, us, L and H
+     - 3.22, 3.23
+     - 3.25, 3.27
+     - 3.20, 3.19
+   * - phase margin, lowest state, degrees
+     - 68.8 (H, knee)
+     - 70.0 (H, knee), range L with the knee failed
+     - 67.5 (H, knee)
+   * - readout noise, range L, uV
+     - 276
+     - 252
+     - 303
+   * - knee placement, mean and 3 sigma, mV
+     - 2.1 to 4.1 (L), 1.9 to 5.1 (H)
+     - not run
+     - not run
+   * - supply current, uA
+     - 34.0
+     - not run
+     - not run
+
+At ss_cold in range L with the knee engaged, the loop bench's operating point of state 2
+(Cs on the column, VOUT near the bottom of the segment) landed on the clipped output, at
+0.318 V against its level of 0.600 V, and the bench rejected it, so that case gave no
+margin. The extracted core's operating point of the same state is within 20 mV of its level
+in every CI run.

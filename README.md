@@ -9,7 +9,10 @@ precharged capacitor of three times the feedback capacitance across the amplifie
 device is sg13_hv and every capacitor a cap_cmim. The switched-capacitor core (sccore) is
 drawn with KLayout from the kit's PCells, and every bench simulates its extracted netlist.
 The pixel and the column sink are simulated from their schematics, with an estimated load
-on the column line, which runs through the pixel array outside the core.
+on the column line, which runs through the pixel array outside the core. A phase sequencer
+in the kit's 1.2 V standard cells makes the phases, one level shifter a phase raises them
+to VDD, and a real-number model of the channel serves the sequencer's bench and the long
+records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 ```
  photodiode   +-------+  COL  +-----------------------------------------------+
@@ -32,32 +35,41 @@ on the column line, which runs through the pixel array outside the core.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 8119c25 with an empty HOME (`signoff run signoff/atalum.toml`: SIGNOFF OPEN, spec
-check 689 s; `signoff run signoff/sccore.toml`: SIGNOFF PASS; `make check` 782 s). The core
-is simulated from its extracted layout in every row. Rows that also hold the pixel and the
-column sink (channel, noise, supply) simulate those two blocks from their schematics, which
-signoff reports as met on the schematic. The knee row's mismatch run is at tt, as the row
-asks. The noise figures are estimates from .noise plus the kT/C of each sampling event. The
-model is not built.
+commit 620f544 with an empty HOME. `signoff run signoff/atalum.toml` gave SIGNOFF PASS
+(spec check 1,013 s, three planted faults caught in 362 s), `signoff run signoff/sccore.toml`
+gave SIGNOFF PASS, and `make check` took 1,445 s. The core is simulated from its extracted
+layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
+are simulated from their schematics, which signoff reports as met on the schematic. The
+noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
+figures come from the model with parameters from block simulations at the same corner.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_typical | channel error at most 1 % of full scale at tt | 0.57 % | tt, range L | extracted core, pixel and sink schematic, channel bench |
-| function | channel error at most 1 % at every corner | 0.57 % | tt, range L | extracted core, pixel and sink schematic, channel bench |
-| transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | extracted core, transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | extracted core, knee bench |
-| knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | extracted core, hysteresis bench |
-| settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | extracted core, settle bench, in both configurations |
-| phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | extracted core, loop bench, double injection |
-| readout_noise | at most 500 uV rms, range L, estimate | 294 uV | ff_hot | extracted core, pixel and sink schematic, noise bench |
-| pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | pixel schematic, noise bench, kT/C estimate |
-| supply_current | at most 60 uA at tt | 34.0 uA | tt | extracted core, pixel and sink schematic, supply bench |
+| function_typical | channel error at most 1 % of full scale at tt | 0.58 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
+| function | channel error at most 1 % at every corner | 0.62 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
+| transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | transfer bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | knee bench |
+| knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | hysteresis bench |
+| settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | settle bench |
+| phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | loop bench, double injection |
+| readout_noise | at most 500 uV rms, range L, estimate | 294 uV | ff_hot | noise bench |
+| pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | noise bench, kT/C estimate |
+| supply_current | at most 60 uA at tt | 34.0 uA | tt | supply bench |
+| model_agreement | model within 1 % of the transistors | 0.18 % | ss_cold, range L | model bench |
+| dynamic_range_h | 72 dB, stretch | 70.4 dB (unmet) | ff_hot | model bench, range H noise estimate |
+| logic_bench | no failure | 0 | 8 rows | logic bench, sequencer around the model |
+| logic_reset | no unknown output after reset | 0 | RTL and gates | reset bench, Icarus |
+| flow_violations | no routing violation | 0 | | stock OpenROAD flow |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 78.37 ns, 0.42 ns | slow Liberty, 5 % derate | flow bench |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 79.22 ns, 0.15 ns | fast Liberty, 5 % derate | flow bench |
+| shifted_phase_gaps (the project's own) | at least 80 ns | 97.3 ns | ss_cold | lshift bench |
 
 The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and the
 project's own check finds no N+ area more than 20 um from a substrate tie and no wide-metal
-spacing below its rule. Both planted faults are caught. Rows for the model, the phase
-sequencer and its flow are not built yet. They are listed in `signoff/pending`, which CI
-prints.
+spacing below its rule. The three planted faults of the channel (a column sink ten times
+too wide, a floating Cs unit in the layout, a knee phase that opens inside the strobe) and
+the one of the core (a bottom plate without its via) are caught. The stretch row of the
+dynamic range in range H is unmet and stands in `signoff/pending`, which CI prints.
 
 ## Build and test
 
