@@ -288,3 +288,16 @@ The flow timed RST_N as an input against the clock, which holds only if RST_N is
 from a register on CLK. The sequencer now asserts reset at once and releases it two clock
 edges later through two flip-flops, so every register leaves reset on the same edge whatever
 the timing of RST_N.
+
+Dynamic range in range H
+------------------------
+
+The stretch row asks for 72 dB in range H, so the readout noise estimate of range H must
+stay at or below 251 uV. The model bench reads 272 uV at tt and 303 uV at ff_hot (70.4 dB) on
+the extracted core. At ff_hot in range L the events are 222 uV at AZ, 83 uV at SH, 76 uV
+from the amplifier in TR and 155 uV from the pixel and column sink, and range H adds to the
+AZ term. A larger unit capacitor lowers the AZ and SH terms by about the square root of its
+ratio and leaves the column term, so 150 fF would give about 265 uV at ff_hot and 200 fF
+about 241 uV, with twice the array area and a slower loop. The column term alone would then
+be almost two thirds of the total. No such change has been tried, and the row stands unmet
+in the pending list.

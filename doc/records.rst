@@ -284,5 +284,5 @@ took 11 min at two workers.
 At ss_cold in range L with the knee engaged, the loop bench's operating point of state 2
 (Cs on the column, VOUT near the bottom of the segment) landed on the clipped output, at
 0.318 V against its level of 0.600 V, and the bench rejected it, so that case gave no
-margin. The extracted core's operating point of the same state is within 20 mV of its level
-in every CI run.
+margin. On the extracted core the same state sat 1.3 mV from its level in the CI run of commit
+620f544.
