@@ -294,10 +294,12 @@ Dynamic range in range H
 
 The stretch row asks for 72 dB in range H, so the readout noise estimate of range H must
 stay at or below 251 uV. The model bench reads 272 uV at tt and 303 uV at ff_hot (70.4 dB) on
-the extracted core. At ff_hot in range L the events are 222 uV at AZ, 83 uV at SH, 76 uV
-from the amplifier in TR and 155 uV from the pixel and column sink, and range H adds to the
-AZ term. A larger unit capacitor lowers the AZ and SH terms by about the square root of its
-ratio and leaves the column term, so 150 fF would give about 265 uV at ff_hot and 200 fF
-about 241 uV, with twice the array area and a slower loop. The column term alone would then
-be almost two thirds of the total. No such change has been tried, and the row stands unmet
-in the pending list.
+the extracted core. At ff_hot in range H the events are 222 uV at AZ, 83 uV at SH, 102 uV
+from the amplifier in TR, 155 uV from the pixel and column sink and 26 uV of the next
+stage's kT/C (CI run of commit 620f544, model bench). The last two terms after AZ are
+referred to the column through G1 = 2, so they are larger than in range L. A larger unit
+capacitor lowers the AZ and SH terms by about the square root of its ratio and leaves the
+others, so 150 fF would give about 269 uV at ff_hot and 200 fF about 252 uV, with twice the
+array's area and a slower loop. Reaching 72 dB at every corner also needs less noise from
+the pixel and the column sink, or from the amplifier in TR. No such change has been tried,
+and the row stands unmet in the pending list.
