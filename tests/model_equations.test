@@ -5,18 +5,28 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 set work [makeDirectory model_equations]
-set row [file join $work model_row.vvp]
-exec iverilog -g2012 -o $row [file join $cases model_row.sv] \
+set row [file join $work model_transfer.vvp]
+exec iverilog -g2012 -o $row [file join $root benches model transfer.sv] \
     [file join $root model atalum_model.sv] [file join $root logic atalum_seq.sv] 2>@1
 
 # one row of the sequencer around the model; returns the output at 12.5 us and the flag
 proc convert {parameters range_h swing} {
-    set text [exec vvp -n $::row +parameters=$parameters \
-        +range_h=$range_h +swing=$swing 2>@1]
-    if {![regexp {vout (\S+) kflag (\d)} $text -> vout flag]} {
-        error "no output in: $text"
+    set points [file join $::work swing.txt]
+    set results [file join $::work result.txt]
+    set channel [open $points w]
+    puts $channel $swing
+    close $channel
+    file delete $results
+    exec vvp -n $::row +parameters=$parameters +points=$points +output=$results \
+        +range_h=$range_h 2>@1
+    set channel [open $results r]
+    set line [string trim [read $channel]]
+    close $channel
+    if {[llength $line] != 4} {
+        error "unreadable result '$line'"
     }
-    return [list [format %.4f $vout] $flag]
+    lassign $line - early - flag
+    return [list [format %.4f $early] $flag]
 }
 
 proc case {name} {
