@@ -213,6 +213,16 @@ test parameters-unknown {an unknown parameter fails} -body {
 test parameters-negative {a negative slew rate fails} -body {
     parameters::read_file [file join $cases parameters_negative.txt]
 } -returnCodes error -match glob -result {*slew must be positive*}
+test parameters-repeated {a parameter given twice fails} -body {
+    set path [file join [temporaryDirectory] parameters_twice.txt]
+    file copy -force [file join $cases parameters_good.txt] $path
+    set channel [open $path a]
+    puts $channel "gain 13000"
+    close $channel
+    parameters::read_file $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {model parameter gain appears 2 times*}
 test parameters-no-file {a missing file fails} -body {
     parameters::read_file [file join $cases no_such_parameters.txt]
 } -returnCodes error -match glob -result {no parameter file*}

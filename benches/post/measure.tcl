@@ -301,6 +301,15 @@ proc measure::readout_events {values temperature cap_factor} {
         next_stage [expr {[kt_over_c $load $temperature] / $signal_gain}]]
 }
 
+# every sampling event of the readout, with the column's noise weighted by the double
+# sampling because it is present at both column samples
+proc measure::readout_estimate {values spectrum temperature cap_factor} {
+    variable column_interval
+    set variance [double_sampled_variance $spectrum $column_interval]
+    dict set values column_v [list [expr {sqrt($variance)}]]
+    return [readout_events $values $temperature $cap_factor]
+}
+
 # wrdata of a noise density in V/sqrt(Hz): frequency and density on each line
 proc measure::read_spectrum {path} {
     set points [read_rows $path 2 "noise spectrum"]

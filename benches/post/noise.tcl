@@ -4,12 +4,8 @@ set directory $env(SIGNOFF_DIR)
 set values [measure::read_values [file join $directory measures.txt]]
 set temperature $env(SIGNOFF_TEMP)
 
-# the column's noise is present at both samples, so it counts through their difference
 set spectrum [measure::read_spectrum [file join $directory column_spectrum.txt]]
-set variance [measure::double_sampled_variance $spectrum $measure::column_interval]
-dict set values column_v [list [expr {sqrt($variance)}]]
-
-set events [measure::readout_events $values $temperature [measure::cap_factor $env(SIGNOFF_CAP)]]
+set events [measure::readout_estimate $values $spectrum $temperature [measure::cap_factor $env(SIGNOFF_CAP)]]
 
 puts "estimate from .noise plus kT/C, referred to the column in range L"
 dict for {event value} $events {

@@ -310,23 +310,12 @@ proc parameters::read_file {path} {
     if {![file readable $path]} {
         error "no parameter file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set values [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
+    dict for {name series} [measure::read_values $path] {
+        if {[llength $series] != 1} {
+            error "model parameter $name appears [llength $series] times in $path"
         }
-        if {[llength $line] != 2} {
-            error "unreadable line in $path: '$line'"
-        }
-        lassign $line name value
-        if {[dict exists $values $name]} {
-            error "model parameter $name appears twice in $path"
-        }
-        dict set values $name [measure::number $value "$name in $path"]
+        dict set values $name [lindex $series 0]
     }
     check $values
     return $values
@@ -335,10 +324,7 @@ proc parameters::read_file {path} {
 # readout noise of one range by the noise bench's method: the column's spectrum weighted
 # by the double sampling, then every sampling event added as root sum of squares
 proc parameters::readout_noise {values spectrum temperature cap_factor} {
-    set variance [measure::double_sampled_variance $spectrum $measure::column_interval]
-    dict set values column_v [list [expr {sqrt($variance)}]]
-    set events [measure::readout_events $values $temperature $cap_factor]
-    return [measure::total [dict values $events]]
+    return [measure::total [dict values [measure::readout_estimate $values $spectrum $temperature $cap_factor]]]
 }
 
 proc parameters::dynamic_range_db {signal noise} {
