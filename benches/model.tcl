@@ -426,14 +426,7 @@ measure::print agreement_pct $worst
 
 # the model's own departure from the two-segment transfer, read as the transfer bench reads
 # the transistors
-set model_error 0.0
-foreach column {1 2} {
-    set error [measure::transfer_error [lmap point $model {list [lindex $point 0] [lindex $point $column]}] $range_h]
-    if {$error > $model_error} {
-        set model_error $error
-    }
-}
-measure::print model_err_pct $model_error
+measure::print model_err_pct [measure::sampled_transfer_error $model $range_h]
 measure::print worst_swing_mv [expr {1000.0 * $swing}]
 measure::print worst_late [expr {$sample eq "late"}]
 measure::print g1 [expr {$cs / $cf}]

@@ -46,6 +46,18 @@ test transfer-worst-either-order {the larger error wins in both orders} -body {
     set backward [measure::transfer_error [lreverse $points] 1]
     list [near $forward 0.3 1e-9] [near $backward 0.3 1e-9]
 } -result {1 1}
+test transfer-early-or-late {the worse of the early and late readings wins, either way round} -body {
+    set points [exact_points 0 2.35]
+    set samples [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point 1]}]
+    lset samples end 1 [expr {[lindex $samples end 1] + 0.0175}]
+    lset samples 1 2 [expr {[lindex $samples 1 2] - 0.00875}]
+    set early_worse [measure::sampled_transfer_error $samples 0]
+    set swapped [lmap sample $samples {list [lindex $sample 0] [lindex $sample 2] [lindex $sample 1]}]
+    list [near $early_worse 1.0 1e-9] [near [measure::sampled_transfer_error $swapped 0] 1.0 1e-9]
+} -result {1 1}
+test transfer-late-missing {a sample without its late reading fails} -body {
+    measure::sampled_transfer_error {{0.0 2.35 2.35} {0.1 1.95}} 0
+} -returnCodes error -match glob -result {a transfer sample needs*}
 test transfer-sign {an output that rises with swing is wrong by twice its swing} -body {
     set points {{0.0 2.35} {0.1 2.75}}
     near [measure::transfer_error $points 0] [expr {100.0 * 0.8 / 1.75}] 1e-9

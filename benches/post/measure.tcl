@@ -140,6 +140,24 @@ proc measure::transfer_error {points range_h} {
     return $worst
 }
 
+# samples: list of {column_swing early_output late_output}; the worse of the two readings
+proc measure::sampled_transfer_error {samples range_h} {
+    foreach sample $samples {
+        if {[llength $sample] != 3} {
+            error "a transfer sample needs a swing and two readings, not '$sample'"
+        }
+    }
+    set worst 0.0
+    foreach column {1 2} {
+        set points [lmap sample $samples {list [lindex $sample 0] [lindex $sample $column]}]
+        set error [transfer_error $points $range_h]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
 # last time the trace leaves final +- tolerance, counted from the step
 proc measure::settle_time {times values step final tolerance} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
