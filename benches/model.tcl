@@ -55,6 +55,21 @@ proc phase_lines {az sh tr stb kn} {
     return [join $lines \n]
 }
 
+# the core in auto-zero with SH closed, its loop held for DC by 10 Gohm bench resistors
+# that put the output at VREF once AZ opens
+proc auto_zero_lines {range} {
+    global vdd
+    return [join [list \
+        "vrng rng 0 [level [expr {$range * $vdd}]]" \
+        [phase_lines [level $vdd] [level $vdd] 0 0 0] \
+        "vcol col_drv 0 [level $::reset_level]" \
+        [core_lines] \
+        "rfeedback vout inn 10G noisy=0" \
+        "rdcbias inn vbias 10G noisy=0" \
+        "vbias vbias 0 [level [expr {2.0 - 2.35}]]" \
+        ".options reltol=1e-4"] \n]
+}
+
 proc write_deck {name title body control} {
     set deck [file join $::directory $name.sp]
     set channel [open $deck w]
@@ -129,21 +144,13 @@ proc level {value} {
 # capacitance of one array unit, and of the summing node with every switch open, at
 # 100 MHz where the amplifier no longer multiplies the capacitance from INN to VOUT
 proc measure_capacitance {size} {
-    global vdd
     lassign $size width length
     set body [join [list \
         "vunit unit 0 dc 0 ac 1" \
         "xunit unit 0 cap_cmim w=[level $width] l=[level $length]" \
-        "vrng rng 0 [level $vdd]" \
-        [phase_lines [level $vdd] [level $vdd] 0 0 0] \
-        "vcol col_drv 0 [level $::reset_level]" \
-        [core_lines] \
-        "rfeedback vout inn 10G noisy=0" \
-        "rdcbias inn vbias 10G noisy=0" \
-        "vbias vbias 0 [level [expr {2.0 - 2.35}]]" \
+        [auto_zero_lines 1] \
         "vinject inject 0 dc 0 ac 1" \
-        "cinject inject inn 1n" \
-        ".options reltol=1e-4"] \n]
+        "cinject inject inn 1n"] \n]
     set control [join {
         "op"
         "alter vaz dc = 0"
@@ -162,15 +169,7 @@ proc measure_capacitance {size} {
 # resistors of 10 Gohm, from the summing node against VCM
 proc measure_gain {range} {
     global vdd
-    set body [join [list \
-        "vrng rng 0 [level [expr {$range * $vdd}]]" \
-        [phase_lines [level $vdd] [level $vdd] 0 0 0] \
-        "vcol col_drv 0 [level $::reset_level]" \
-        [core_lines] \
-        "rfeedback vout inn 10G noisy=0" \
-        "rdcbias inn vbias 10G noisy=0" \
-        "vbias vbias 0 [level [expr {2.0 - 2.35}]]" \
-        ".options reltol=1e-4"] \n]
+    set body [auto_zero_lines $range]
 
     # The loop has a second operating point at ff_hot with the output at ground, so the
     # first is found with AZ closed and the transfer state starts from it. Leakage into the
