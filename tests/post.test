@@ -186,13 +186,50 @@ test post-knee-ranges {the trip less the breakpoint, against the reference of th
     removeDirectory kneerun
 } -result {3.0 -10.0 -147.0 -210.0}
 
-test post-channel-short-swing {a full-scale row short of 1 V of swing fails} -setup {
-    set folder [makeDirectory channelrun]
+# three channel rows, with the simulator's log
+proc write_channel {folder signals outputs log} {
     set text ""
-    foreach signal {2.0 1.87 1.1} output {2.35 1.85 0.95} {
+    foreach signal $signals output $outputs {
         append text "col_signal $signal\ncol_reset 2.0\nvout_early $output\nvout_late $output\nvref_level 2.35\nflag 0\n"
     }
     write_file [file join $folder measures.txt] $text
+    write_file [file join $folder run.log] $log
+}
+
+test post-channel-exact {rows on the transfer give no error and their swings} -setup {
+    set folder [makeDirectory channelrun]
+    write_channel $folder {2.0 1.875 1.0} {2.35 1.85 0.60} "No. of Data Rows : 16384\n"
+} -body {
+    set figures [run_post channel.tcl $folder 0]
+    list [format %.3f [dict get $figures err_pct]] [format %.3f [dict get $figures below_swing_v]] \
+        [format %.3f [dict get $figures fullscale_swing_v]]
+} -cleanup {
+    removeDirectory channelrun
+} -result {0.000 0.125 1.000}
+
+test post-channel-reversal {a run whose log shows a time reversal of the sequencer fails} -setup {
+    set folder [makeDirectory channelrun]
+    write_channel $folder {2.0 1.875 1.0} {2.35 1.85 0.60} \
+        "Error: time reversal (5.05e-06->5.048372939e-06) in Icarus Shim VPI!\n"
+} -body {
+    run_post channel.tcl $folder 0
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {*went back in time*}
+
+test post-channel-no-log {a run without its log fails} -setup {
+    set folder [makeDirectory channelrun]
+    write_channel $folder {2.0 1.875 1.0} {2.35 1.85 0.60} ""
+    file delete [file join $folder run.log]
+} -body {
+    run_post channel.tcl $folder 0
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {*no simulation log*}
+
+test post-channel-short-swing {a full-scale row short of 1 V of swing fails} -setup {
+    set folder [makeDirectory channelrun]
+    write_channel $folder {2.0 1.87 1.1} {2.35 1.85 0.95} "\n"
 } -body {
     run_post channel.tcl $folder 0
 } -cleanup {

@@ -1,23 +1,21 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] sequencer.tcl]
+
+# the sequencer acts during the run, so a run that lost one of its events is not read
+sequencer::check_cosim_log [file join $env(SIGNOFF_DIR) run.log]
 
 set values [measure::read_values [file join $env(SIGNOFF_DIR) measures.txt]]
 set range_h $env(SIGNOFF_RANGE_H)
 
 # rows: dark, below the knee, full scale
-set swings [lmap signal [measure::series $values col_signal] reset [measure::series $values col_reset] {
-    expr {$reset - $signal}
+set samples [lmap signal [measure::series $values col_signal] reset [measure::series $values col_reset] \
+        early [measure::series $values vout_early] late [measure::series $values vout_late] {
+    list [expr {$reset - $signal}] $early $late
 }]
-if {[llength $swings] != 3} {
-    error "expected three rows, found [llength $swings]"
+if {[llength $samples] != 3} {
+    error "expected three rows, found [llength $samples]"
 }
-set worst 0.0
-foreach key {vout_early vout_late} {
-    set points [lmap swing $swings output [measure::series $values $key] {list $swing $output}]
-    set error [measure::transfer_error $points $range_h]
-    if {$error > $worst} {
-        set worst $error
-    }
-}
+set swings [lmap sample $samples {lindex $sample 0}]
+set worst [measure::sampled_transfer_error $samples $range_h]
 set zero [lindex [measure::series $values vout_early] 0]
 set reference [lindex [measure::series $values vref_level] 0]
 set full [lindex $swings 2]
