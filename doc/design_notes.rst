@@ -303,3 +303,27 @@ others, so 150 fF would give about 269 uV at ff_hot and 200 fF about 252 uV, wit
 array's area and a slower loop. Reaching 72 dB at every corner also needs less noise from
 the pixel and the column sink, or from the amplifier in TR. No such change has been tried,
 and the row stands unmet in the pending list.
+
+Range of the model bench in Icarus
+----------------------------------
+
+The first model bench read an agreement of 175 % in range H. signoff sets
+``SIGNOFF_RANGE_H=1.0``, the testbench's ``%d`` plusarg misread it, and the model ran in
+range L. The bench now passes the range as an integer, and the testbench stops unless it is
+exactly 0 or 1.
+
+Parameter names in Icarus
+-------------------------
+
+The model's first parameter reader kept each name in a ``string`` and chose the parameter
+with a ``case`` on it. Icarus compiled it and then stopped at every line with "%load/v
+error: Net arg not a signal", so no parameter was ever set. The names are now read into
+packed vectors, which Icarus compares with string literals.
+
+Back-to-back rows in the logic bench
+------------------------------------
+
+The first logic bench raised START for the next row when the row counter read 198, one
+cycle early. The sequencer ignored it, as it must, and the bench then waited for a count
+that an idle sequencer never reaches, so it never finished. The bench now raises START
+while the count reads 199, the last cycle of the row.
