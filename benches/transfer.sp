@@ -5,17 +5,31 @@ transfer of the core from a pixel-like column source
 
 .param range_h=0
 .param knee_swing={0.25 + 0.15 * range_h}
-.param point=0
-.param swing={point == 0 ? 0 : point == 1 ? knee_swing / 2 : point == 2 ? knee_swing - 0.02 :
-+ point == 3 ? knee_swing - 0.005 : point == 4 ? knee_swing + 0.005 : point == 5 ? knee_swing + 0.02 :
-+ point == 6 ? 0.6 : 1.0}
 .param reset_level={vdd - 1.3}
+
+* swings, one row each
+.param swing0=0
+.param swing1={knee_swing / 2}
+.param swing2={knee_swing - 0.02}
+.param swing3={knee_swing - 0.005}
+.param swing4={knee_swing + 0.005}
+.param swing5={knee_swing + 0.02}
+.param swing6=0.6
+.param swing7=1.0
 
 vrng rng_drv 0 {range_h * vdd}
 rrng rng_drv rng 200 noisy=0
 
-* column: signal level until the pixel reset, then the reset level, through the follower's 1/gm
-vcol col_drv 0 pwl(0 {reset_level - swing} 4.2u {reset_level - swing} 4.22u {reset_level})
+* column: the row's signal level until the pixel reset, then the reset level through the
+* follower's 1/gm; the next row's signal level follows the row boundary
+vcol col_drv 0 pwl(0 {reset_level - swing0} 4.2u {reset_level - swing0} 4.22u {reset_level}
++ 20u {reset_level} 20.02u {reset_level - swing1} 24.2u {reset_level - swing1} 24.22u {reset_level}
++ 40u {reset_level} 40.02u {reset_level - swing2} 44.2u {reset_level - swing2} 44.22u {reset_level}
++ 60u {reset_level} 60.02u {reset_level - swing3} 64.2u {reset_level - swing3} 64.22u {reset_level}
++ 80u {reset_level} 80.02u {reset_level - swing4} 84.2u {reset_level - swing4} 84.22u {reset_level}
++ 100u {reset_level} 100.02u {reset_level - swing5} 104.2u {reset_level - swing5} 104.22u {reset_level}
++ 120u {reset_level} 120.02u {reset_level - swing6} 124.2u {reset_level - swing6} 124.22u {reset_level}
++ 140u {reset_level} 140.02u {reset_level - swing7} 144.2u {reset_level - swing7} 144.22u {reset_level})
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
@@ -25,16 +39,23 @@ cflag kflag vss 50f
 .control
 save v(col) v(vout) v(vref) v(kflag)
 shell rm -f measures.txt
-foreach index 0 1 2 3 4 5 6 7
-  alterparam point = $index
-  reset
-  tran 5n 19.85u
-  meas tran col_signal find v(col) at=3.95u
-  meas tran col_reset find v(col) at=11.95u
-  meas tran vout_early find v(vout) at=12.5u
-  meas tran vout_late find v(vout) at=19.8u
-  meas tran vref_level find v(vref) at=12.5u
-  meas tran flag find v(kflag) at=12.5u
+
+* Every figure is read at a fixed time, between time points, so a largest step of 50 ns
+* serves; the phase edges still set their own steps.
+tran 5n 159.85u 0 50n
+
+foreach row 0 1 2 3 4 5 6 7
+  let start = $row * 20u
+  let at_signal = start + 3.95u
+  let at_reset = start + 11.95u
+  let at_early = start + 12.5u
+  let at_late = start + 19.8u
+  meas tran col_signal find v(col) at=$&at_signal
+  meas tran col_reset find v(col) at=$&at_reset
+  meas tran vout_early find v(vout) at=$&at_early
+  meas tran vout_late find v(vout) at=$&at_late
+  meas tran vref_level find v(vref) at=$&at_early
+  meas tran flag find v(kflag) at=$&at_early
   echo "col_signal $&col_signal" >> measures.txt
   echo "col_reset $&col_reset" >> measures.txt
   echo "vout_early $&vout_early" >> measures.txt
