@@ -41,7 +41,7 @@ save v(vout) v(kflag)
 shell rm -f measures.txt trace_full.txt trace_below.txt
 
 * full-scale step
-tran 5n 39.25u
+tran 5n 39.25u 0 20n
 meas tran final find v(vout) at=39.2u
 echo "final_full $&final" >> measures.txt
 wrdata trace_full.txt v(vout)
@@ -49,7 +49,7 @@ wrdata trace_full.txt v(vout)
 * step just below the knee
 alterparam below = 1
 reset
-tran 5n 39.25u
+tran 5n 39.25u 0 20n
 meas tran final find v(vout) at=39.2u
 meas tran flag find v(kflag) at=9.2u
 echo "final_below $&final" >> measures.txt

@@ -13,7 +13,7 @@ cflag kflag vss 50f
 
 .control
 save i(vvdd)
-tran 5n 40.05u
+tran 5n 40.05u 0 50n
 meas tran supply avg i(vvdd) from=20u to=40u
 let current_ua = -1e6 * supply
 echo "current_ua = $&current_ua"

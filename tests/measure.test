@@ -108,6 +108,15 @@ test settle-tolerance {a doubled tolerance settles 0.69 tau sooner} -body {
     set loose [measure::settle_time $times $values 0.0 1.0 2e-3]
     near [expr {$tight - $loose}] [expr {log(2.0) * 1e-6}] 2e-9
 } -result 1
+test settle-coarse {a 50 ns time step reads the same settling, interpolated} -body {
+    lassign [exponential 1e-6 4e-6 1.0 40e-6 800] times values
+    near [measure::settle_time $times $values 4e-6 1.0 1e-3] 6.9078e-6 2e-9
+} -result 1
+test settle-from-above {a trace that falls onto its final value settles alike} -body {
+    lassign [exponential 1e-6 4e-6 -1.0 40e-6 800] times values
+    set falling [lmap value $values {expr {$value + 2.0}}]
+    near [measure::settle_time $times $falling 4e-6 1.0 1e-3] 6.9078e-6 2e-9
+} -result 1
 test settle-never {a trace that never settles fails} -body {
     lassign [exponential 1e-6 0.0 1.0 3e-6 300] times values
     measure::settle_time $times $values 0.0 1.0 1e-3

@@ -158,7 +158,9 @@ proc measure::sampled_transfer_error {samples range_h} {
     return $worst
 }
 
-# last time the trace leaves final +- tolerance, counted from the step
+# time after the step at which the trace enters final +- tolerance for good, interpolated
+# between the last sample outside and the first one inside, so a coarse time step reads
+# no shorter settling than a fine one
 proc measure::settle_time {times values step final tolerance} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "settling needs two equal lists of at least two samples"
@@ -166,21 +168,33 @@ proc measure::settle_time {times values step final tolerance} {
     if {$tolerance <= 0} {
         error "settling tolerance must be positive"
     }
-    set last $step
+    set outside ""
     set previous ""
+    set index 0
     foreach time $times value $values {
         if {$previous ne "" && $time < $previous} {
             error "settling trace goes back in time at $time"
         }
         set previous $time
         if {$time >= $step && abs($value - $final) > $tolerance} {
-            set last $time
+            set outside $index
         }
+        incr index
     }
-    if {$last >= [lindex $times end]} {
+    if {$outside eq ""} {
+        return 0.0
+    }
+    if {$outside == [llength $times] - 1} {
         error "the trace never settles to $final +- $tolerance"
     }
-    return [expr {$last - $step}]
+
+    set time_out [lindex $times $outside]
+    set time_in [lindex $times $outside+1]
+    set error_out [expr {[lindex $values $outside] - $final}]
+    set error_in [expr {[lindex $values $outside+1] - $final}]
+    set bound [expr {$error_out > 0 ? $tolerance : -$tolerance}]
+    set entry [expr {$time_out + ($time_in - $time_out) * ($error_out - $bound) / ($error_out - $error_in)}]
+    return [expr {$entry - $step}]
 }
 
 # loop gain as frequency, magnitude (linear) and phase (degrees): phase margin at
