@@ -42,7 +42,7 @@ let stop = row_start + 79.85u
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, which
 * doubles the time points; xtrtol keeps the trtol of the other benches
 set xtrtol=7
-tran 5n $&stop
+tran 5n $&stop 0 50n
 foreach row 1 2 3
   let start = row_start + $row * 20u
   let at_signal = start + 3.95u

@@ -327,3 +327,28 @@ The first logic bench raised START for the next row when the row counter read 19
 cycle early. The sequencer ignored it, as it must, and the bench then waited for a count
 that an idle sequencer never reaches, so it never finished. The bench now raises START
 while the count reads 199, the last cycle of the row.
+
+Largest time step of the transient benches
+------------------------------------------
+
+``tran 5n TSTOP`` with no fourth argument limits every internal step to 5 ns, about 4,000
+points a 20 us row, although most figures are read at a fixed time and interpolated. The
+transfer, channel, supply and settle benches now give a largest step (50 ns, and 20 ns in the
+settle bench), while the phase edges still set their own short steps. The settle bench took
+the last sample outside the tolerance band as the settling time, which a coarse step would
+read short by up to one step. It now interpolates the entry into the band between the last
+sample outside and the first inside, and its tests include a 50 ns sampled exponential.
+The figures before and after are in the records.
+
+Digital clock for the sequencer
+-------------------------------
+
+Most time points of the channel bench sit on the 10 MHz clock's analog edges, about 25 after
+each, because ngspice cuts the step after every breakpoint. A clock made by an XSPICE
+digital oscillator (d_osc) that feeds the sequencer alone would need about 11,000 time
+points for the bench's 80 us at tt, where the analog clock takes 27,800 (from a run that
+reached 45 us). The Icarus shim then stopped with "time reversal" where the simulator
+rejected a step after d_cosim had been called at its end, at 5.0 us and 7.6 us (RSTB and
+KN edges). Delaying the sequencer's outputs by 1 ns, a 20 ns largest step and a clock with 10 ns
+edges each still gave reversals at one corner or another. The clock stays an analog pulse
+with 2 ns edges, whose short steps keep the co-simulation's time monotonic.
