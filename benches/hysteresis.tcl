@@ -8,10 +8,13 @@ set knee [measure::range $range_h knee]
 set reset_level [expr {$vdd - 1.3}]
 cd $directory
 
-# search window and steps at the column, in volts
+# search bracket at the column and bisection depth: 80 mV in 2^9 codes of 0.156 mV
 set window 0.04
-set resolution 0.001
-set span 0.005
+set trials 9
+set top [expr {1 << $trials}]
+set lowest [expr {$knee - $window}]
+set step [expr {2.0 * $window / $top}]
+set rows_most [measure::search_rows_most $trials]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![file readable $env($name)]} {
@@ -19,128 +22,132 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 
-proc write_deck {name column control} {
-    global directory root env range_h
-    set deck [file join $directory $name.sp]
-    set channel [open $deck w]
-    puts $channel "knee decisions, $name"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file join $root cells atalum.spice]"
-    puts $channel ".include [file join $root benches lib supplies.spice]"
-    puts $channel ".include [file join $root benches lib phases.spice]"
-    puts $channel "vrng rng_drv 0 [expr {$range_h * $env(SIGNOFF_VDD)}]"
-    puts $channel "rrng rng_drv rng 200 noisy=0"
-    puts $channel "vcol col_drv 0 pwl($column)"
-    puts $channel "rcol col_drv col 20k noisy=0"
-    puts $channel "xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core"
-    puts $channel "xload vout vss cap_cmim w=36.5u l=36.5u"
-    puts $channel "cflag kflag vss 50f"
-    puts $channel ".control"
-    puts $channel "save v(kflag)"
-    puts $channel $control
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-    return $deck
+# The search runs inside one transient. ngspice pauses after each row's decision, the
+# control script picks the next row's code by the same rules as measure::search_next, and
+# the column source reads the code through vcode. The code changes at 12.6 us, while the
+# column already sits at its reset level, and takes effect when the next row starts.
+# Decisions are KFLAG levels read at fixed times, so the largest step is 50 ns.
+set control {
+save v(kflag)
+@STOPS@
+tran 5n @STOP@ 0 50n
+let trials = @TRIALS@
+let top = @TOP@
+let rise_low = 0
+let rise_high = top
+let rise_count = 0
+let fall_low = 0
+let fall_high = top
+let fall_count = 0
+let role = 0
+let code = 0
+let row = 0
+while row lt @ROWS@
+  let at = row * 20u + 12.5u
+  let level = @MIDDLE@
+  meas tran level find v(kflag) at=$&at
+  echo "$&row $&role $&code $&level" >> search.rows
+  let flag = level gt @MIDDLE@
+  if role eq 0
+    if flag ne (code eq top)
+      break
+    end
+  end
+  if role eq 1
+    if flag
+      let rise_high = code
+    else
+      let rise_low = code
+    end
+    let rise_count = rise_count + 1
+  end
+  if role eq 2
+    if flag
+      let fall_high = code
+    else
+      let fall_low = code
+    end
+    let fall_count = fall_count + 1
+  end
+  if (rise_count ge trials) * (fall_count ge trials)
+    break
+  end
+  if flag
+    if fall_count lt trials
+      let role = 2
+      let code = floor((fall_low + fall_high) / 2)
+    else
+      let role = 0
+      let code = 0
+    end
+  else
+    if rise_count lt trials
+      let role = 1
+      let code = floor((rise_low + rise_high) / 2)
+    else
+      let role = 0
+      let code = top
+    end
+  end
+  alter vcode dc = $&code
+  let row = row + 1
+  resume
+end
 }
 
-# runs one deck and returns the flags that it wrote, in row order
-proc simulate {deck rows} {
-    global directory
-    set log [file rootname $deck].log
-    set flags [file rootname $deck].flags
-    file delete $flags
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|Timestep too small|aborted).*$} $text line]} {
-        error "ngspice reported a failure in $log: $line"
-    }
-    set values [measure::read_values $flags]
-    set levels [measure::series $values flag]
-    if {[llength $levels] != $rows} {
-        error "$deck gave [llength $levels] decisions, not $rows"
-    }
-    set decisions {}
-    foreach level $levels {
-        lappend decisions [expr {$level > 0.5 * $::vdd}]
-    }
-    return $decisions
+set stops {}
+for {set row 0} {$row < $rows_most} {incr row} {
+    lappend stops [format "stop when time = %.6gu" [expr {20.0 * $row + 12.6}]]
+}
+set control [string map [list @STOPS@ [join $stops \n] @STOP@ [format %.6gu [expr {20.0 * $rows_most}]] \
+    @TRIALS@ $trials @TOP@ $top @ROWS@ $rows_most @MIDDLE@ [expr {0.5 * $vdd}]] $control]
+
+set deck [file join $directory search.sp]
+set channel [open $deck w]
+puts $channel "knee search from below and from above in whole rows"
+puts $channel ".include $env(SIGNOFF_HEADER)"
+puts $channel ".include $env(SIGNOFF_NETLIST)"
+puts $channel ".include [file join $root cells atalum.spice]"
+puts $channel ".include [file join $root benches lib supplies.spice]"
+puts $channel ".include [file join $root benches lib phases.spice]"
+puts $channel "vrng rng_drv 0 [expr {$range_h * $vdd}]"
+puts $channel "rrng rng_drv rng 200 noisy=0"
+puts $channel "vcode code 0 dc 0"
+puts $channel "vgate gate 0 pulse(1 0 4.2u 20n 20n 15.78u 20u)"
+puts $channel [format "bcol col_drv 0 v = %.10g - (%.10g + %.10g * v(code)) * v(gate)" $reset_level $lowest $step]
+puts $channel "rcol col_drv col 20k noisy=0"
+puts $channel "xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core"
+puts $channel "xload vout vss cap_cmim w=36.5u l=36.5u"
+puts $channel "cflag kflag vss 50f"
+puts $channel ".control"
+puts $channel [string trim $control]
+puts $channel ".endc"
+puts $channel ".end"
+close $channel
+
+# run
+set log [file join $directory search.log]
+set rows_file [file join $directory search.rows]
+file delete $rows_file
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    error "ngspice failed on $deck: $message"
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^.*(Error|Timestep too small|aborted).*$} $text line]} {
+    error "ngspice reported a failure in $log: $line"
 }
 
-# one partial conversion, read after the strobe, from a cleared start
-proc decide {swing step} {
-    global reset_level
-    set signal [expr {$reset_level - $swing}]
-    set column "0 $signal 4.2u $signal 4.22u $reset_level"
-    set control "tran 5n 7.2u\nmeas tran level find v(kflag) at=7.1u\necho \"flag \$&level\" >> bisect_$step.flags"
-    return [lindex [simulate [write_deck bisect_$step $column $control] 1] 0]
-}
+# every row must be the one that the search asks for
+set records [measure::read_rows $rows_file 4 "search row"]
+set state [measure::search_replay $records $trials $vdd]
+lassign [measure::search_knees $state] rising falling
+set rising [expr {$lowest + $step * $rising}]
+set falling [expr {$lowest + $step * $falling}]
 
-# bisection on the decision
-set low [expr {$knee - $window}]
-set high [expr {$knee + $window}]
-if {[decide $low 0] != 0 || [decide $high 1] != 1} {
-    error "the knee is not within $window V of its breakpoint"
-}
-set step 2
-while {$high - $low > $resolution} {
-    set middle [expr {0.5 * ($low + $high)}]
-    if {[decide $middle $step]} {
-        set high $middle
-    } else {
-        set low $middle
-    }
-    incr step
-}
-set centre [expr {0.5 * ($low + $high)}]
-
-# consecutive conversions, 1 mV a row up across the knee and then down
-set count [expr {int(round($span / $resolution))}]
-set swings {}
-for {set i -$count} {$i <= $count} {incr i} {
-    lappend swings [expr {$centre + $i * $resolution}]
-}
-set rows [concat $swings [lreverse $swings]]
-set points {}
-set control {}
-set row 0
-foreach swing $rows {
-    set start [expr {20e-6 * $row}]
-    set signal [expr {$reset_level - $swing}]
-    if {$row > 0} {
-        lappend points [format "%.6gu %.6g" [expr {1e6 * $start + 0.02}] $signal]
-    } else {
-        lappend points "0 $signal"
-    }
-    lappend points [format "%.6gu %.6g" [expr {1e6 * $start + 4.2}] $signal]
-    lappend points [format "%.6gu %.6g" [expr {1e6 * $start + 4.22}] $reset_level]
-    lappend points [format "%.6gu %.6g" [expr {1e6 * $start + 20.0}] $reset_level]
-    append control [format "meas tran level%d find v(kflag) at=%.6gu\n" $row [expr {1e6 * $start + 12.5}]]
-    append control "echo \"flag \$&level$row\" >> sequence.flags\n"
-    incr row
-}
-set stop [format "%.6gu" [expr {20.0 * $row - 0.1}]]
-set decisions [simulate [write_deck sequence [join $points " "] "tran 5n $stop\n$control"] [llength $rows]]
-
-set up {}
-set down {}
-set index 0
-foreach swing $rows decision $decisions {
-    if {$index < [llength $swings]} {
-        lappend up [list $swing $decision]
-    } else {
-        lappend down [list $swing $decision]
-    }
-    incr index
-}
-set width [measure::hysteresis_width $up $down]
-
-measure::print knee_mv [expr {1000.0 * ($centre - $knee)}]
-measure::print rising_mv [expr {1000.0 * ([measure::knee_crossing $up] - $knee)}]
-measure::print falling_mv [expr {1000.0 * ([measure::knee_crossing $down] - $knee)}]
-measure::print width_mv [expr {1000.0 * $width}]
+measure::print rows [dict get $state rows]
+measure::print knee_mv [expr {1000.0 * (0.5 * ($rising + $falling) - $knee)}]
+measure::print rising_mv [expr {1000.0 * ($rising - $knee)}]
+measure::print falling_mv [expr {1000.0 * ($falling - $knee)}]
+measure::print width_mv [expr {1000.0 * abs($rising - $falling)}]

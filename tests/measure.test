@@ -170,27 +170,6 @@ test margin-no-crossing {a loop gain that stays above one fails} -body {
     measure::phase_margin {1e3 1e6} {10.0 2.0} {0.0 -90.0}
 } -returnCodes error -match glob -result {*never crosses*}
 
-# knee crossing and hysteresis
-test knee-up {the knee lies between the last 0 and the first 1} -body {
-    near [measure::knee_crossing {{0.247 0} {0.248 0} {0.249 1} {0.250 1}}] 0.2485 1e-12
-} -result 1
-test hysteresis-width {up and down crossings 2 mV apart} -body {
-    set up {{0.246 0} {0.247 0} {0.248 1} {0.249 1}}
-    set down {{0.252 1} {0.251 1} {0.250 0} {0.249 0}}
-    near [measure::hysteresis_width $up $down] 0.003 1e-12
-} -result 1
-test hysteresis-swapped {ramps given in the wrong roles fail} -body {
-    set up {{0.246 0} {0.247 1}}
-    set down {{0.250 1} {0.249 0}}
-    measure::hysteresis_width $down $up
-} -returnCodes error -match glob -result {*up ramp must start below*}
-test knee-no-change {decisions that never change fail} -body {
-    measure::knee_crossing {{0.1 0} {0.2 0}}
-} -returnCodes error -match glob -result {*never change*}
-test knee-chatter {decisions that change twice fail} -body {
-    measure::knee_crossing {{0.1 0} {0.2 1} {0.3 0}}
-} -returnCodes error -match glob -result {*more than once*}
-
 # noise
 test total-rss {3 and 4 give 5} -body {
     near [measure::total {3.0 4.0}] 5.0 1e-12

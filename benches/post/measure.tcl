@@ -240,40 +240,117 @@ proc measure::phase_margin {frequencies magnitudes phases} {
     error "loop gain never crosses one"
 }
 
-# decisions: list of {column_swing flag}, in the order applied; the knee lies
-# halfway between the last decision of one kind and the first of the other
-proc measure::knee_crossing {decisions} {
-    if {[llength $decisions] < 2} {
-        error "a knee crossing needs at least two decisions"
+# Two bisections of the knee share one sequence of whole rows. A row that follows a row
+# without the knee is a trial of the rising knee, and one that follows a knee row is a trial
+# of the falling knee. Swings are codes from 0 to 2^trials across the search bracket. The
+# first row, and any row owed to a search that is already complete, is placed at the far end
+# of the bracket, so that the row after it belongs to the other search.
+proc measure::search_start {trials} {
+    if {![string is integer -strict $trials] || $trials < 1 || $trials > 20} {
+        error "a knee search needs 1 to 20 trials, not '$trials'"
     }
-    set previous ""
-    set found ""
-    foreach decision $decisions {
-        lassign $decision swing flag
-        if {$flag ni {0 1}} {
-            error "decision flag must be 0 or 1, not '$flag'"
-        }
-        if {$previous ne "" && $flag != [lindex $previous 1]} {
-            if {$found ne ""} {
-                error "the decisions change more than once"
-            }
-            set found [expr {0.5 * ($swing + [lindex $previous 0])}]
-        }
-        set previous $decision
-    }
-    if {$found eq ""} {
-        error "the decisions never change"
-    }
-    return $found
+    set top [expr {1 << $trials}]
+    set bracket [dict create low 0 high $top count 0]
+    return [dict create trials $trials top $top rising $bracket falling $bracket previous "" rows 0]
 }
 
-proc measure::hysteresis_width {up down} {
-    set rising [knee_crossing $up]
-    set falling [knee_crossing $down]
-    if {[lindex $up 0 1] != 0 || [lindex $down 0 1] != 1} {
-        error "an up ramp must start below the knee and a down ramp above it"
+# one search can finish first, and each later trial of the other that hands the next row
+# back then costs a preparation row
+proc measure::search_rows_most {trials} {
+    return [expr {3 * $trials + 1}]
+}
+
+# the next row as {role code}, role rising, falling or prepare; empty once both are complete
+proc measure::search_next {state} {
+    set trials [dict get $state trials]
+    set previous [dict get $state previous]
+    if {$previous eq ""} {
+        return [list prepare 0]
     }
-    return [expr {abs($rising - $falling)}]
+    if {[dict get $state rising count] >= $trials && [dict get $state falling count] >= $trials} {
+        return {}
+    }
+    set role [expr {$previous ? "falling" : "rising"}]
+    if {[dict get $state $role count] < $trials} {
+        return [list $role [expr {([dict get $state $role low] + [dict get $state $role high]) / 2}]]
+    }
+    return [list prepare [expr {$previous ? 0 : [dict get $state top]}]]
+}
+
+# the state after the next row gave flag, 1 where the knee was engaged
+proc measure::search_record {state flag} {
+    if {$flag ni {0 1}} {
+        error "decision flag must be 0 or 1, not '$flag'"
+    }
+    set next [search_next $state]
+    if {$next eq ""} {
+        error "a decision after the end of the knee search"
+    }
+    lassign $next role code
+    if {$role eq "prepare"} {
+        set upper [expr {$code == [dict get $state top]}]
+        if {$flag != $upper} {
+            set end [expr {$upper ? "upper" : "lower"}]
+            set outcome [expr {$flag ? "engaged" : "did not engage"}]
+            error "the knee is not within the search bracket: a row at its $end end $outcome the knee"
+        }
+    } else {
+        dict set state $role [expr {$flag ? "high" : "low"}] $code
+        dict set state $role count [expr {[dict get $state $role count] + 1}]
+    }
+    dict set state previous $flag
+    dict incr state rows
+    return $state
+}
+
+# rising and falling knees in codes, halfway across the last bracket of each search
+proc measure::search_knees {state} {
+    if {[search_next $state] ne ""} {
+        error "the knee search is incomplete after [dict get $state rows] rows"
+    }
+    set knees {}
+    foreach role {rising falling} {
+        set low [dict get $state $role low]
+        set high [dict get $state $role high]
+        if {$low == 0 || $high == [dict get $state top]} {
+            error "the $role knee is not within the search bracket"
+        }
+        lappend knees [expr {0.5 * ($low + $high)}]
+    }
+    return $knees
+}
+
+# rows as the deck wrote them, {row role code level} with role 0 to prepare, 1 rising and
+# 2 falling; each must be the row that the search asks for
+proc measure::search_replay {records trials vdd} {
+    set state [search_start $trials]
+    foreach record $records {
+        if {[llength $record] != 4} {
+            error "a search row needs a row, a role, a code and a level, not '$record'"
+        }
+        lassign $record row role code level
+        set expected [search_next $state]
+        if {$expected eq ""} {
+            error "row $row comes after the end of the knee search"
+        }
+        set ran [list [lindex {prepare rising falling} [expr {int($role)}]] [expr {int($code)}]]
+        if {$row != [dict get $state rows] || $role != int($role) || $code != int($code) || $ran ne $expected} {
+            error [format "row %g ran as role %g and code %g, where the search asks for '%s'" $row $role $code $expected]
+        }
+        set state [search_record $state [flag_level $level $vdd]]
+    }
+    return $state
+}
+
+# a KFLAG level as a decision; a level between the rails is none
+proc measure::flag_level {level vdd} {
+    if {$level > 0.8 * $vdd} {
+        return 1
+    }
+    if {$level < 0.2 * $vdd} {
+        return 0
+    }
+    error "KFLAG at $level V is no decision with VDD at $vdd V"
 }
 
 # root of the sum of squares
