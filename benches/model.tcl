@@ -86,8 +86,8 @@ proc write_deck {name title body control} {
 }
 
 # a project deck with its title, default range and .end replaced, read by this run's
-# header and netlist
-proc adapt_deck {name source range} {
+# header and netlist; rows, where given, are the 20 us rows of the deck to convert
+proc adapt_deck {name source range {rows {}}} {
     global root
     set channel [open [file join $root $source] r]
     set lines [split [read $channel] \n]
@@ -107,6 +107,9 @@ proc adapt_deck {name source range} {
     }
     if {$replaced != 1} {
         error "$source sets range_h $replaced times, not once"
+    }
+    if {[llength $rows] > 0} {
+        set body [parameters::keep_rows $body $rows 20e-6]
     }
     set deck [file join $::directory $name.sp]
     set channel [open $deck w]
@@ -218,17 +221,32 @@ proc measure_trip {range} {
         "vcol col_drv 0 pwl(0 [level $signal] 4.2u [level $signal] 4.22u [level $before] 5.0u [level $before] 29.0u [level $after])" \
         [core_lines]] \n]
     set reference [expr {$range ? "vknh" : "vknl"}]
+
+    # The output moves 4 mV/us at most, so a 50 ns step leaves the level at the trip within
+    # 0.2 mV. The run stops once KFLAG is high, and a ramp without a trip runs to its end,
+    # where its measure fails.
     set control [join [list \
         "save v(col) v(vout) v(kflag) v($reference)" \
-        "tran 5n 29u" \
+        "stop when time > 5.05u when v(kflag) > [level [expr {0.9 * $vdd}]]" \
+        "tran 5n 29u 0 50n" \
         "meas tran trip_time when v(kflag)=[level [expr {0.5 * $vdd}]] rise=1 from=5.05u" \
         "meas tran vout_trip find v(vout) at=trip_time" \
         "meas tran vkn_trip find v($reference) at=trip_time" \
+        "echo \"trip_time \$&trip_time\" >> trip.txt" \
         "echo \"vout_trip \$&vout_trip\" >> trip.txt" \
         "echo \"vkn_trip \$&vkn_trip\" >> trip.txt"] \n]
     set deck [write_deck trip "comparator trip at the output from a slow column ramp" $body $control]
     set values [simulate $deck trip.txt]
-    return [expr {[measure::value $values vout_trip] - [measure::value $values vkn_trip]}]
+
+    # ngspice reports the stop with a "Too many iterations without convergence" line that
+    # the same run without the stop does not print, so the log must show the stop itself
+    set channel [open [file join $::directory trip.log] r]
+    set log [read $channel]
+    close $channel
+    if {![string match "*condition met: stop*" $log]} {
+        error "the trip run did not stop on KFLAG; see trip.log"
+    }
+    return [parameters::trip_offset $values 5.05e-6 29.0e-6]
 }
 
 # full-scale column step with the product phases up to KN and 5 us after it; the edge
@@ -243,9 +261,12 @@ proc measure_step {range} {
             "pwl(0 0 6.4u 0 6.405u $high 6.8u $high 6.805u 0)" "pwl(0 0 7.0u 0 7.005u $high)"] \
         "vcol col_drv 0 pwl(0 $signal 4.2u $signal 4.22u [level $reset_level])" \
         [core_lines]] \n]
+    # A 5 ns step leaves ten time points or more in the edge's 20 % to 60 % part and in the
+    # approach after KN down to 50 ns each (110 ns and 130 ns at ff_hot), which the figures
+    # check.
     set control [join {
         "save v(vout)"
-        "tran 2n 12.05u"
+        "tran 2n 12.05u 0 5n"
         "meas tran final find v(vout) at=12u"
         "echo \"final $&final\" >> step.txt"
         "wrdata step_trace.txt v(vout)"
@@ -269,9 +290,10 @@ proc measure_swing {} {
         [phase_lines "pwl(0 $high 4.0u $high 4.005u 0)" $high "pwl(0 0 4.1u 0 4.105u $high)" 0 0] \
         "vcol col_drv 0 pwl(0 [level $sample] 4.2u [level $sample] 4.22u [level [expr {$sample - 0.5}]] 7.0u [level [expr {$sample - 0.5}]] 7.02u [level [expr {$sample + 0.8}]])" \
         [core_lines]] \n]
+    # both limits are flat where they are read, so a 50 ns step serves
     set control [join {
         "save v(vout)"
-        "tran 5n 10u"
+        "tran 5n 10u 0 50n"
         "meas tran vmax find v(vout) at=6.9u"
         "meas tran vmin find v(vout) at=9.9u"
         "echo \"vmax $&vmax\" >> swing.txt"
@@ -292,12 +314,13 @@ proc measure_offsets {} {
         ".include [file join $::root benches lib phases.spice]" \
         "vcol col_drv 0 [level $reset_level]" \
         [core_lines]] \n]
+    # read at a fixed time, between time points, as in the transfer bench
     set control [join {
         "save v(vout) v(vref)"
         "foreach range 0 1"
         "  alterparam range_h = $range"
         "  reset"
-        "  tran 5n 12.55u"
+        "  tran 5n 12.55u 0 50n"
         "  meas tran vout_zero find v(vout) at=12.5u"
         "  meas tran vref_zero find v(vref) at=12.5u"
         "  echo \"offset $&vout_zero\" >> offset.txt"
@@ -327,11 +350,18 @@ proc measure_noise {range} {
     return [parameters::readout_noise $values $spectrum $temperature $cap_factor]
 }
 
-# the transfer bench's points on the transistors, as {swing early late}
+# The transfer bench's points on the transistors, as {swing early late}. The model and the
+# transistors are each straight along a segment, so their difference is largest at a
+# segment's ends (zero, E - 5 mV, E + 5 mV, 1 V). E - 20 mV and E + 20 mV are left out,
+# while E/2 and 0.6 V stay to show that each segment is straight.
 proc transistor_transfer {range} {
-    set deck [adapt_deck transfer benches/transfer.sp $range]
+    set rows {0 1 3 4 6 7}
+    set deck [adapt_deck transfer benches/transfer.sp $range $rows]
     set values [simulate $deck measures.txt]
     file rename -force measures.txt transfer_measures.txt
+    if {[llength [measure::series $values vout_early]] != [llength $rows]} {
+        error "the transfer deck converted [llength [measure::series $values vout_early]] rows, not [llength $rows]"
+    }
     set points {}
     foreach signal [measure::series $values col_signal] reset [measure::series $values col_reset] \
             early [measure::series $values vout_early] late [measure::series $values vout_late] {
@@ -370,16 +400,19 @@ proc model_transfer {range points parameters} {
     return [lmap row $rows {lrange $row 0 2}]
 }
 
-# noise of both ranges
-set noise_l [measure_noise 0]
+# noise: range H for the dynamic range, and range L as well for a parameter file, which
+# holds both ranges
 set noise_h [measure_noise 1]
 puts "noise: estimate from .noise plus kT/C, referred to the column"
+if {$range_h eq ""} {
+    measure::print noise_h_uv [expr {1e6 * $noise_h}]
+    measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
+    exit 0
+}
+set noise_l [measure_noise 0]
 measure::print noise_l_uv [expr {1e6 * $noise_l}]
 measure::print noise_h_uv [expr {1e6 * $noise_h}]
 measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
-if {$range_h eq ""} {
-    exit 0
-}
 
 # capacitances: units and wiring from the netlist, one unit's value simulated
 set array [parameters::read_array $env(SIGNOFF_NETLIST)]

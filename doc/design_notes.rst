@@ -352,3 +352,37 @@ rejected a step after d_cosim had been called at its end, at 5.0 us and 7.6 us (
 KN edges). Delaying the sequencer's outputs by 1 ns, a 20 ns largest step and a clock with 10 ns
 edges each still gave reversals at one corner or another. The clock stays an analog pulse
 with 2 ns edges, whose short steps keep the co-simulation's time monotonic.
+
+Hysteresis search in whole rows
+-------------------------------
+
+The first hysteresis bench found the knee by bisection on partial conversions and then
+converted 22 whole rows 1 mV apart, up across the knee and back down, with every step
+limited to 5 ns. Each run took about 15 CPU minutes in CI and resolved only 1 mV. The bench
+now runs two bisections in one transient of whole rows with the product phases. A row that
+follows a row without the knee is a trial of the rising knee, and one that follows a knee
+row is a trial of the falling knee. ngspice pauses after each decision, and its control
+script sets the next row's swing through a bench source. Nine trials a search resolve
+0.156 mV across the 80 mV bracket. The decisions choose which search gets each row, so a
+search that finishes first makes the other wait on preparation rows at the far end of the
+bracket, 28 rows at most. The bench replays every row against its own rules and fails on
+any row that differs. With a 50 ns largest step the output at each decision agrees with a
+5 ns step to 20 uV, against about 625 uV a code.
+
+Time steps of the model bench
+-----------------------------
+
+The model bench's transients had no largest step, so ngspice never stepped more than 5 ns
+(2 ns in the step deck). The swing limits and the zero-input offsets are read at fixed
+times and now use a 50 ns step, as the transfer bench does. The trip ramp moves the output
+by 4 mV/us at most, so a 50 ns step leaves the level at the trip within 0.2 mV. The ramp
+stops once KFLAG is high, and a ramp whose KFLAG never rises runs to its end, where its
+measure fails. The slew rate and the time constant come from crossings interpolated
+between time points, so the step deck keeps a 5 ns step, and each figure fails unless the
+part it reads holds time points no farther apart than a tenth of its length. The run
+without a range computes only the range H noise that the dynamic range needs. A range
+run still computes both ranges, because the parameter file holds both. On the transistors
+the bench converts six of the transfer bench's eight rows, leaving out E - 20 mV and
+E + 20 mV. Along each segment the model and the transistors are straight, so their
+difference is largest at the segment's ends, and at every corner the left-out points lay
+within 0.08 mV of their neighbours at E - 5 mV and E + 5 mV.

@@ -146,6 +146,29 @@ test tau-slewed-start {a slewed start does not reach the part that is fitted} -b
 test tau-away {a trace that runs away from its final value fails} -body {
     parameters::time_constant [approach 60e-9 7e-6 0.6 0.4 12e-6 1200] 7e-6 0.62
 } -returnCodes error -match glob -result {*does not settle*}
+test slew-coarse {an edge of 195 ns sampled every 50 ns fails} -body {
+    set rows [piecewise {{0 2.35} {1e-6 2.35} {1.4875e-6 0.4} {3e-6 0.4}} 3e-6 60]
+    parameters::slew_rate $rows 1e-6 3e-6
+} -returnCodes error -match glob -result {the slewing edge, 195 ns long, has time points 50 ns apart*}
+test tau-coarse {an approach of 60 ns sampled every 20 ns fails} -body {
+    parameters::time_constant [approach 60e-9 7e-6 0.4 0.6 12e-6 600] 7e-6 0.6
+} -returnCodes error -match glob -result {the approach to the final value, * ns long, has time points 20 ns apart*}
+test tau-resolved {an approach of 60 ns sampled every 10 ns reads within 1 %} -body {
+    near [parameters::time_constant [approach 60e-9 7e-6 0.4 0.6 12e-6 1200] 7e-6 0.6] 60e-9 0.6e-9
+} -result 1
+test tau-coarse-elsewhere {steps of 1 us before the approach and after it do not count} -body {
+    set rows {}
+    foreach row [approach 60e-9 7e-6 0.4 0.6 12e-6 12000] {
+        lassign $row time value
+        if {$time < 7e-6 || $time > 8e-6} {
+            if {abs($time / 1e-6 - round($time / 1e-6)) > 1e-9} {
+                continue
+            }
+        }
+        lappend rows $row
+    }
+    near [parameters::time_constant $rows 7e-6 0.6] 60e-9 0.3e-9
+} -result 1
 test trace-backwards {a trace that goes back in time fails} -body {
     set path [file join [temporaryDirectory] backwards.txt]
     set channel [open $path w]
@@ -155,6 +178,55 @@ test trace-backwards {a trace that goes back in time fails} -body {
 } -cleanup {
     file delete $path
 } -returnCodes error -match glob -result {*goes back in time*}
+
+# comparator trip
+test trip-below {an output 3.6 mV below VKN at the trip} -body {
+    near [parameters::trip_offset {trip_time 17.1e-6 vout_trip 1.3464 vkn_trip 1.35} 5.05e-6 29e-6] -0.0036 1e-12
+} -result 1
+test trip-above {an output 2 mV above VKNH at the trip} -body {
+    near [parameters::trip_offset {trip_time 9e-6 vout_trip 1.552 vkn_trip 1.55} 5.05e-6 29e-6] 0.002 1e-12
+} -result 1
+test trip-none {a ramp without a trip time fails} -body {
+    parameters::trip_offset {vout_trip 1.3464 vkn_trip 1.35} 5.05e-6 29e-6
+} -returnCodes error -match glob -result {missing measurement 'trip_time'}
+test trip-late {a trip at the end of the ramp fails} -body {
+    parameters::trip_offset {trip_time 29e-6 vout_trip 1.3464 vkn_trip 1.35} 5.05e-6 29e-6
+} -returnCodes error -match glob -result {KFLAG rose at 2.9e-05 s, outside the ramp*}
+test trip-early {a trip before the ramp fails} -body {
+    parameters::trip_offset {trip_time 4e-6 vout_trip 1.3464 vkn_trip 1.35} 5.05e-6 29e-6
+} -returnCodes error -match glob -result {KFLAG rose at 4e-06 s, outside the ramp*}
+
+# rows of a deck
+proc deck_lines {} {
+    set channel [open [file join $::cases rows_three.sp] r]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    return $lines
+}
+proc kept_lines {lines} {
+    join [lsearch -all -inline -regexp $lines {^\.param swing|^tran|^foreach}] " | "
+}
+test rows-kept {the first and last of three rows, renumbered, and a run 20 us shorter} -body {
+    kept_lines [parameters::keep_rows [deck_lines] {0 2} 20e-6]
+} -result {.param swing0=0 | .param swing1=1.0 | .param swing2=1.0 | tran 5n 3.985e-05 0 50n | foreach row 0 1}
+test rows-reordered {rows keep the order given} -body {
+    kept_lines [parameters::keep_rows [deck_lines] {2 1 0} 20e-6]
+} -result {.param swing0=1.0 | .param swing1={knee / 2} | .param swing2=0 | tran 5n 5.985e-05 0 50n | foreach row 0 1 2}
+test rows-unknown {a row that the deck does not have fails} -body {
+    parameters::keep_rows [deck_lines] {0 3} 20e-6
+} -returnCodes error -match glob -result {the deck has no row '3'}
+test rows-repeated {a row given twice fails} -body {
+    parameters::keep_rows [deck_lines] {1 1} 20e-6
+} -returnCodes error -match glob -result {rows to keep must be distinct*}
+test rows-gap {swings not numbered from zero fail} -body {
+    parameters::keep_rows [lsearch -all -inline -not [deck_lines] {.param swing1=*}] {0} 20e-6
+} -returnCodes error -match glob -result {the deck's swings are not numbered from 0 to 1}
+test rows-loop {a loop over other rows than the swings fails} -body {
+    parameters::keep_rows [lmap line [deck_lines] {string map {"row 0 1 2" "row 0 1"} $line}] {0} 20e-6
+} -returnCodes error -match glob -result {the deck loops over rows '0 1', not over its 3 swings}
+test rows-no-run {a deck without its tran line fails} -body {
+    parameters::keep_rows [lsearch -all -inline -not [deck_lines] {tran 5n*}] {0} 20e-6
+} -returnCodes error -match glob -result {the deck has 0 tran lines and 1 loops*}
 
 # agreement of model and transistors
 proc transfer_points {} {

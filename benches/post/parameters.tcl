@@ -186,6 +186,21 @@ proc parameters::crossing {rows start level} {
     return ""
 }
 
+# A crossing is interpolated between time points, so the part of a trace that a figure
+# reads from must hold time points no farther apart than a tenth of that part.
+proc parameters::resolved {rows from to what} {
+    set limit [expr {($to - $from) / 10.0}]
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$previous ne "" && $time > $from && $previous < $to && $time - $previous > $limit} {
+            error "$what, [format %.4g [expr {1e9 * ($to - $from)}]] ns long, has time points\
+                [format %.4g [expr {1e9 * ($time - $previous)}]] ns apart at [format %.6g $previous] s"
+        }
+        set previous $time
+    }
+}
+
 # slew rate of the first edge after start, between 20 % and 60 % of its excursion, from
 # the level at start to the extreme that the trace reaches before stop
 proc parameters::slew_rate {rows start stop} {
@@ -213,6 +228,7 @@ proc parameters::slew_rate {rows start stop} {
     if {$low eq "" || $high eq "" || $high <= $low} {
         error "the edge after $start s has no clean 20 % to 60 % part"
     }
+    resolved $rows $low $high "the slewing edge"
     return [expr {0.4 * abs($excursion) / ($high - $low)}]
 }
 
@@ -238,7 +254,76 @@ proc parameters::time_constant {rows start final} {
     if {$upper eq "" || $lower eq "" || $lower <= $upper} {
         error "the output does not settle toward $final V after $start s"
     }
+    resolved $rows $upper $lower "the approach to the final value"
     return [expr {($lower - $upper) / log(10.0)}]
+}
+
+# lines of a deck that converts one swing a row (.param swing0 on, one tran over every row,
+# a foreach over the rows), changed to convert the given rows alone, in that order, and to
+# end its run after the last of them; period is the row's length
+proc parameters::keep_rows {lines rows period} {
+    set swings [dict create]
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+swing(\d+)\s*=\s*(\S.*)$} $line -> index value]} {
+            if {[dict exists $swings $index]} {
+                error "swing$index is set twice"
+            }
+            dict set swings $index $value
+        }
+    }
+    set count [dict size $swings]
+    set all {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $swings $index]} {
+            error "the deck's swings are not numbered from 0 to [expr {$count - 1}]"
+        }
+        lappend all $index
+    }
+    if {[llength $rows] == 0 || [llength [lsort -unique $rows]] != [llength $rows]} {
+        error "rows to keep must be distinct and at least one: '$rows'"
+    }
+    foreach index $rows {
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "the deck has no row '$index'"
+        }
+    }
+
+    set kept [llength $rows]
+    set runs 0
+    set loops 0
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+swing(\d+)\s*=} $line -> index]} {
+            if {$index < $kept} {
+                set line ".param swing$index=[dict get $swings [lindex $rows $index]]"
+            }
+        } elseif {[regexp -nocase {^(\s*tran\s+\S+\s+)(\S+)(.*)$} $line -> head stop tail]} {
+            set stop [expr {[spice_number $stop "the run's stop time"] - ($count - $kept) * $period}]
+            set line "$head[format %.9g $stop]$tail"
+            incr runs
+        } elseif {[regexp -nocase {^(\s*foreach\s+row)\s+(.*)$} $line -> head list]} {
+            if {[regexp -all -inline {\S+} $list] ne $all} {
+                error "the deck loops over rows '$list', not over its $count swings"
+            }
+            set line "$head [lrange $all 0 [expr {$kept - 1}]]"
+            incr loops
+        }
+        lappend result $line
+    }
+    if {$runs != 1 || $loops != 1} {
+        error "the deck has $runs tran lines and $loops loops over its rows, not one of each"
+    }
+    return $result
+}
+
+# offset of the comparator's trip at the output from the values of the trip deck: the
+# output at the time KFLAG rose less the knee level then, which must lie within the ramp
+proc parameters::trip_offset {values start stop} {
+    set time [measure::value $values trip_time]
+    if {$time <= $start || $time >= $stop} {
+        error "KFLAG rose at [format %.6g $time] s, outside the ramp from $start to $stop s"
+    }
+    return [expr {[measure::value $values vout_trip] - [measure::value $values vkn_trip]}]
 }
 
 # points: lists of {swing early late} for transistors and model, in the same order and
