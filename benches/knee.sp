@@ -34,7 +34,12 @@ cflag kflag vss 50f
 .control
 save v(col) v(vout) v(kflag) v(vknl) v(vknh)
 shell rm -f measures.txt
-tran 5n 21.0u
+* the run stops once KFLAG passes 2.5 V, well beyond the 1.5 V trip, because trip_time is
+* read back with 7 digits and a stop at 1.5 V can leave it past the last point. A run whose
+* KFLAG never rises goes on to 21 us and fails on its trip measure. ngspice logs the stop
+* with "Too many iterations without convergence", which is not a failure.
+stop when time > 5.05u when v(kflag) > 2.5
+tran 5n 21.0u 0 50n
 meas tran col_signal find v(col) at=3.95u
 meas tran trip_time when v(kflag)=1.5 rise=1 from=5.05u
 meas tran col_trip find v(col) at=trip_time

@@ -386,3 +386,19 @@ the bench converts six of the transfer bench's eight rows, leaving out E - 20 mV
 E + 20 mV. Along each segment the model and the transistors are straight, so their
 difference is largest at the segment's ends, and at every corner the left-out points lay
 within 0.08 mV of their neighbours at E - 5 mV and E + 5 mV.
+
+Knee bench run length and step
+------------------------------
+
+The knee run ends once KFLAG has passed 2.5 V and steps at most 50 ns. A stop at the 1.5 V
+trip level left the crossing a few picoseconds past the last point, because the trip time
+is read back with seven digits. Against a 5 ns step the trip moved by at most 2 uV at the
+column over 60 samples, and a 100 ns step moved it by 10 uV. A run whose KFLAG never rises
+goes on to 21 us and fails on its trip measure.
+
+At ``reltol=1e-4`` the stopped run failed 8 of 60 samples on the extracted core and 10 of 60
+on the schematic. Every failure came while the comparator's second stage left its rail or
+crossed the slicer threshold, before KFLAG moved. The failed Newton solution is NaN, and the
+accepted point before it evaluates cleanly. Capacitance on the slicer or latch nodes, 50 ns
+phase edges and a larger iteration limit only moved the failures, so the benches keep
+``reltol=1e-5``. Which device evaluation first turns NaN has not been found.
