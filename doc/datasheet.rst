@@ -23,7 +23,7 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit 620f544 with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
+commit 0d1fe0c with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
 ``signoff/sccore.toml``). Each figure says which view made it:
 
 - extracted: the core from its extracted layout, with the pixel, the column sink, the
@@ -242,7 +242,7 @@ Cu is an 8.1 um square cap_cmim, about 100 fF. The array holds 24 dummy units in
 .. image:: transfer.png
 
 The transfer bench drives the core through 20 kohm at zero, E/2, E - 20 mV, E - 5 mV,
-E + 5 mV, E + 20 mV, 0.6 V and 1.0 V. The channel bench converts a dark row, a row below
+E + 5 mV, E + 20 mV, 0.6 V and 1.0 V, one row each, as consecutive rows of one run. The channel bench converts a dark row, a row below
 the knee and a full-scale row from the photodiode, with the sequencer driving the phases.
 
 Results
@@ -312,13 +312,13 @@ view that the figure does not apply to or that was not run.
    * - Voff, mV, range L and H
      - 2.3 and 1.5 (budget)
      - -0.64, -0.35
-     - 1.34, 0.63
+     - 1.36, 0.63
      - –
      - -0.82, -0.43
-     - 1.49, 0.69
+     - 1.52, 0.70
      - –
      - 0.39, 0.10
-     - 3.21, 1.54
+     - 3.22, 1.54
      - –
    * - settling to 0.1 %, us from the column step
      - 5
@@ -440,10 +440,10 @@ standard-cell inverters have no layout, so the gap row is on their schematics in
 The model column's transfer error is the transfer bench's measure applied to the model's
 outputs at the same points in the model bench's runs of the CI run, and its agreement is
 against the extracted core. The knee placement and the supply current are judged at tt
-only, as the specification asks. The hysteresis bench steps 1 mV a conversion, so a width
-of 0 means less than 1 mV.
+only, as the specification asks. The hysteresis bench resolves each knee to 0.156 mV, so a
+width of 0 means that the rising and falling knees fell in the same 0.156 mV code.
 
-Voff at ff_hot is above its share of the transfer budget in both ranges (3.21 mV against
+Voff at ff_hot is above its share of the transfer budget in both ranges (3.22 mV against
 2.3 mV in range L, 1.54 mV against 1.5 mV in range H), and the transfer error there is
 0.43 %. The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with
 Cf and lowers G1 by about 0.3 %, which accounts for most of the difference between the
@@ -636,9 +636,9 @@ difference.
      - 0.02 to 2.99
      - 0.03 to 3.57
    * - Voff in range L and H, mV
-     - 1.34, 0.63
-     - 1.49, 0.69
-     - 3.21, 1.54
+     - 1.36, 0.63
+     - 1.52, 0.70
+     - 3.22, 1.54
    * - noise estimate in range L and H, uV rms
      - 264, 272
      - 238, 244
@@ -748,8 +748,9 @@ Plots
 Run time
 --------
 
-One conversion of the whole channel takes about 8 s of CPU at ss_cold on the schematic. The
-extracted core roughly doubles the time of a transient, and the sequencer with its
-inverters and shifters makes a channel run about 3.5 min at tt. In the CI run above
-``make check`` took 1,445 s in all, of which the spec check of ``signoff/atalum.toml`` took
-1,013 s with eight workers and its three planted faults 362 s.
+One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
+sequencer with its inverters and shifters makes a channel run of four rows about 2.5 min,
+because the steps around the 10 MHz clock's edges dominate. In the CI run above ``.ci/run``
+took 10.3 min of wall time on eight cores and 75.5 min of user and system CPU, ``make
+check`` took 615 s, and the spec check of ``signoff/atalum.toml`` took 556 s. The table of
+CPU by bench is in the records.

@@ -6,7 +6,9 @@ second time later. Each fault below was shown with a failing case by hand calcul
 table gives the fix that the design carries now and the bench, bench point or run that
 covers it. Rows 14 to 17 come from the second reading. Rows 18 to 22 and 24 come from a
 reading of the first cut, whose cases were rerun on its schematic, and row 23 from a
-reading of the level shifter once the sequencer was built.
+reading of the level shifter once the sequencer was built. Rows 25 to 28 come from a rerun
+of CI on a clean clone of the finished channel on another machine of the same kind, and
+from a third reading of the plan with the built circuits.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +86,9 @@ reading of the level shifter once the sequencer was built.
      - serious
      - A coarse ramp quantises hysteresis to about 4.3 mV, and a fast ramp reads its own lag
        as hysteresis.
-     - A command bench finds the knee by bisection on partial conversions, then steps 1 mV up
-       and down across it, one conversion a step.
+     - A command bench bisects for the knee from below and from above in whole rows of the
+       product phases, KN included, to 0.156 mV, and reads each decision at a fixed time
+       after the strobe.
      - hysteresis
    * - 10
      - minor
@@ -213,3 +216,43 @@ reading of the level shifter once the sequencer was built.
      - None needed, because the settle bench holds SH, TR and KN through the final value.
      - settle on the extracted core at every corner, 3.29 us at worst (ss_cold, range H, CI
        run of commit 8119c25)
+   * - 25
+     - serious
+     - ``time bash .ci/run`` on a clean clone of commit baba3cd failed after 51 minutes with
+       326 minutes of user and system CPU. Four transfer runs at ss_cold and ff_hot were cut
+       off by the bench's 5 minute limit, so transfer_error had no value and the floating Cs
+       unit fault could not run. A 2-core machine cannot fit 326 CPU minutes into CI's
+       120 minutes.
+     - The benches simulate less: a largest time step where the figure is read at a fixed
+       time, the transfer points as consecutive rows of one run, knee conversions that stop
+       at the decision, a whole-row bisection for hysteresis, and fewer transistor points in
+       the model bench. Every bench's minutes is at least three times its slowest run, and
+       CI is held at 120 CPU minutes.
+     - ``time bash .ci/run`` on a clean clone, commit 0d1fe0c: 10.3 min of wall time and 75.5 CPU
+       minutes on eight cores; the table of CPU by bench in the
+       records
+   * - 26
+     - serious
+     - Finishing the cut-off runs and the fault would have taken about 355 CPU minutes, and
+       a floating Cs unit was caught only by the transfer bench, rerun at every corner.
+     - The floating Cs unit is a layout slip and is caught by the core's LVS. The levers of
+       row 25 were measured bench by bench before CI was rerun.
+     - the records of each bench's change; both LVS faults take 11 s together
+   * - 27
+     - minor
+     - Hysteresis conversions that stop after the decision skip KN, so charge that Ck carries
+       into the next auto-zero would go unseen.
+     - Every hysteresis trial is a whole 20 us row with the product phases, KN included, and
+       follows a row with or without the knee as its search needs.
+     - hysteresis at every corner and range; at tt in range L the same 24 rows in a plain
+       transient, without the pauses of the search, gave the same decisions
+   * - 28
+     - minor
+     - The specification asks for two planted faults in circuits, one of which moves a
+       figure of the model. The floating Cs unit patches the layout, so the circuits held one.
+     - A second circuit fault: the column sink's bottom device at 0.8 um in place of 8 um. It
+       raises the column's noise, which the model takes as its readout noise parameter, and
+       the supply current, whose short bench catches it.
+     - signoff's faults check, spec:supply_current; 67.3 uA at tt in the CI run of commit 0d1fe0c.
+       With the patch, the noise bench read the column term at 318 uV against 137 uV at tt
+       (readout 390 against 264 uV), a scratch run on the extracted core

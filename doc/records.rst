@@ -286,3 +286,192 @@ At ss_cold in range L with the knee engaged, the loop bench's operating point of
 0.318 V against its level of 0.600 V, and the bench rejected it, so that case gave no
 margin. On the extracted core the same state sat 1.3 mV from its level in the CI run of commit
 620f544.
+
+Bench run time
+--------------
+
+A clean-clone run of ``.ci/run`` on commit baba3cd took 51 minutes and 326 CPU minutes on
+another 8-core machine of the same kind and failed, because four transfer runs were cut off
+at the bench's 5 minutes. The benches below were changed to simulate less. Each change was
+measured with ``signoff sim signoff/atalum.toml BENCH`` on the extracted core before and
+after it, one ngspice run a core, on this machine while other runs shared it. Run times are
+user CPU seconds of one run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figure before and after
+     - Run before and after, s
+   * - transfer
+     - 50 ns largest step, the eight points as consecutive rows of one run
+     - 0.4933 and 0.4922 % (tt, L), Voff 1.34 and 1.36 mV
+     - 102 and 43 (tt, L)
+   * - channel
+     - 50 ns largest step
+     - 0.5763 and 0.5763 % (tt, L)
+     - 177 and 151 (tt, L)
+   * - settle
+     - 20 ns largest step, settling interpolated at the band's edge
+     - 3.254 and 3.248 us (tt, H)
+     - 44 and 19 (tt, H)
+   * - supply
+     - 50 ns largest step
+     - 34.011 and 34.014 uA (tt)
+     - 29 and 16
+   * - knee
+     - the run stops once KFLAG has passed 2.5 V, 50 ns largest step
+     - 5.233 and 5.234 mV (mean and 3 sigma, range H, 30 samples); no sample moved by more
+       than 0.01 mV
+     - 14.2 and 5.4 (mean of 60), slowest 21.0 and 7.7
+   * - hysteresis
+     - bisection from below and from above in whole rows of one transient, 0.156 mV a code
+       in place of 1 mV steps, 50 ns largest step
+     - 0 and 0 mV (tt, L); knee 0.31 mV above its breakpoint before, 0.23 mV after
+     - 369 and 143 (tt, L)
+   * - model
+     - largest steps on its transients, trip ramp stopped at the decision, one noise deck
+       in the run without a range, six of the transfer bench's rows on the transistors
+     - agreement 0.1611 and 0.1609 % (tt, L), 0.1842 and 0.1840 % (ss_cold, L)
+     - 176 and 110 (tt, L), 45 and 23 (no range, tt)
+
+The settle bench's 5 ns run read 3.257 us with the same interpolation, and a 50 ns largest
+step read 3.243 us, so its 20 ns step keeps the figure within 10 ns of the fine one. The
+hysteresis bench's new figures at every corner and range are a width of 0 mV, with both
+knees 0.08 to 0.86 mV above the breakpoint, in 22 to 25 rows and 127 to 162 s a run. At tt
+in range L the same rows in a plain transient gave the same 24 decisions with a 50 ns and a
+5 ns largest step, and the whole search at 5 ns chose the same rows in 292 s. In the model
+bench the time constants moved by 0.13 % at most, the slew rates by 0.01 % and the
+zero-input offsets by 0.03 mV at most, where 0.1 mV moves the agreement by 0.009 points.
+The knee bench's 60 samples took 4.5 CPU minutes against 14.1. A second draw of 60 samples
+(``--seed 2``) also passed every sample, with a row figure of 5.87 mV.
+
+Two levers were tried and not kept. At ``reltol=1e-4`` the stopped knee run failed 8 of 60
+samples on the extracted core with "timestep too small" (design notes, Knee bench run
+length and step), so every bench keeps ``reltol=1e-5``. A digital clock for the sequencer
+cut the channel bench's time points to about 40 % but broke the co-simulation's time order
+(design notes, Digital clock for the sequencer). A 50 ns largest step in the lshift bench
+moved its least gap at tt from 97.78 to 97.29 ns for a saving of 12 s a run, and was not
+kept, because that bench times edges.
+
+The floating Cs unit, a layout slip, is now caught by the core's LVS. Both of the core's
+LVS faults took 11 s together, where the transfer bench would have run at every corner.
+
+CPU by bench in the CI run
+-------------------------
+
+``time bash .ci/run`` on a clean clone of commit 0d1fe0c, with ``shared`` beside it and an
+empty HOME, on this 8-core machine: exit 0 in 10.3 minutes of wall time, with 74.9 minutes
+of user and 0.6 minutes of system CPU. ``make check`` took 615 s. Both configurations gave
+SIGNOFF PASS. Each run's length is the time between its command file and its log in the run
+folders under ``build/signoff``, and each run is one single-threaded ngspice, Icarus or
+OpenROAD process, so the sums below are CPU minutes. The tests, the layout and the rule
+check take a few seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - CPU, min
+     - Slowest run, s
+     - minutes
+   * - atalum
+     - model
+     - 9
+     - 17.0
+     - 160 (ss_cold, L)
+     - 10
+   * - atalum
+     - hysteresis
+     - 6
+     - 16.0
+     - 185 (ss_cold, H)
+     - 15
+   * - atalum
+     - channel
+     - 6
+     - 15.4
+     - 160 (tt, L)
+     - 12
+   * - atalum
+     - loop
+     - 12
+     - 6.8
+     - 52 (ss_cold, L, knee)
+     - 3
+   * - atalum
+     - knee
+     - 60
+     - 5.3
+     - 8 (tt, L)
+     - 3
+   * - atalum
+     - transfer
+     - 6
+     - 5.2
+     - 57 (tt, H)
+     - 5
+   * - sccore
+     - settle
+     - 6
+     - 2.2
+     - 27 (ff_hot, L)
+     - 5
+   * - atalum
+     - settle
+     - 6
+     - 1.7
+     - 18 (ss_cold, H)
+     - 3
+   * - atalum
+     - lshift
+     - 3
+     - 1.7
+     - 35 (tt)
+     - 3
+   * - atalum
+     - noise
+     - 3
+     - 1.4
+     - 30 (tt)
+     - 3
+   * - atalum
+     - flow
+     - 1
+     - 1.3
+     - 77
+     - 10
+   * - atalum
+     - supply
+     - 1
+     - 0.3
+     - 18
+     - 3
+   * - atalum
+     - faults (two supply reruns, the logic bench)
+     - 3
+     - 0.6
+     - 20
+     - as their benches
+   * - sccore
+     - DRC, LVS, extraction, two LVS faults
+     - –
+     - 0.4
+     - 7
+     - –
+   * - atalum
+     - reset, logic
+     - 2
+     - 0.0
+     - 1
+     - 2
+
+The sum over the run folders is 76.1 minutes. Every bench's ``minutes`` is at least three
+times its slowest run. The runs of the old benches that both machines made (the transfer,
+channel, knee and hysteresis benches) took 2.2 to 3 times as long on the machine where
+commit baba3cd took 326 CPU minutes as they take here, so this run would take about 170 to
+230 CPU minutes there, which is more than the 120 that CI allows. That machine's speed has
+not been measured apart from those runs.

@@ -35,9 +35,10 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 620f544 with an empty HOME. `signoff run signoff/atalum.toml` gave SIGNOFF PASS
-(spec check 1,013 s, three planted faults caught in 362 s), `signoff run signoff/sccore.toml`
-gave SIGNOFF PASS, and `make check` took 1,445 s. The core is simulated from its extracted
+commit 0d1fe0c with an empty HOME, which took 10.3 min of wall time and 75.5 min of user and
+system CPU on eight cores. `signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check
+556 s, three planted faults caught in 20 s), `signoff run signoff/sccore.toml` gave SIGNOFF
+PASS (two planted faults caught by LVS), and `make check` took 615 s. The core is simulated from its extracted
 layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
 are simulated from their schematics, which signoff reports as met on the schematic. The
 noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
@@ -49,7 +50,7 @@ figures come from the model with parameters from block simulations at the same c
 | function | channel error at most 1 % at every corner | 0.62 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
 | transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | transfer bench |
 | knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | knee bench |
-| knee_hysteresis | at most 5 mV at the column | 0 mV (below the 1 mV step) | every corner and range | hysteresis bench |
+| knee_hysteresis | at most 5 mV at the column | 0 mV (both knees in one 0.156 mV code) | every corner and range | hysteresis bench |
 | settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | settle bench |
 | phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | loop bench, double injection |
 | readout_noise | at most 500 uV rms, range L, estimate | 294 uV | ff_hot | noise bench |
@@ -66,9 +67,10 @@ figures come from the model with parameters from block simulations at the same c
 
 The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and the
 project's own check finds no N+ area more than 20 um from a substrate tie and no wide-metal
-spacing below its rule. The three planted faults of the channel (a column sink ten times
-too wide, a floating Cs unit in the layout, a knee phase that opens inside the strobe) and
-the one of the core (a bottom plate without its via) are caught. The stretch row of the
+spacing below its rule. The three planted faults of the channel (a column sink bottom ten
+times too wide, one ten times too short, a knee phase that opens inside the strobe) and the
+two of the core's layout (a bottom plate without its via, a Cs unit whose top plate
+floats) are caught. The stretch row of the
 dynamic range in range H is unmet and stands in `signoff/pending`, which CI prints.
 
 ## Build and test
