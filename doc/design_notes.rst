@@ -402,3 +402,48 @@ crossed the slicer threshold, before KFLAG moved. The failed Newton solution is 
 accepted point before it evaluates cleanly. Capacitance on the slicer or latch nodes, 50 ns
 phase edges and a larger iteration limit only moved the failures, so the benches keep
 ``reltol=1e-5``. Which device evaluation first turns NaN has not been found.
+
+Noise by device in range H
+--------------------------
+
+The readout estimate's events were split by device with ngspice's per-source noise summary
+(``noise ... 1``), summing the sources of each device (drain, flicker, gate, resistances)
+as squares, because the line named after a device alone is wrong for the kit's MOS models.
+The run was the noise bench at range_h=1 with every block on its schematic (``signoff sim
+... noise --schematic``, cells of commit 0d1fe0c), whose events lie within 6 % of the
+extracted core's (AZ 234 against 222 uV at ff_hot). The extracted core gives the AZ switch
+the same share, 31 %. Figures are referred to the column, in uV rms, at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Total
+     - Devices, largest first (share of the event's variance)
+   * - AZ opening
+     - 234
+     - AZ switch xazsn 128 (30 %), input pair xpip 79 (12 %) and xpin 64 (7 %), folding
+       sinks xnso 64 (7 %) and xnsm 55 (5 %), SH switch xshsp 66 (8 %) and xshsn 45 (4 %),
+       Cf plate switches xfarp and xfbrp 56 each (6 % each), mirror xpto 45 and xptm 39
+   * - amplifier in TR
+     - 103
+     - folding sinks xnso 49 (22 %) and xnsm 46 (20 %), input pair xpip 43 (17 %) and xpin
+       36 (13 %), mirror xpto 35 (12 %) and xptm 33 (10 %)
+   * - column, single-sided before double sampling
+     - 124
+     - pixel follower 88 (51 %), column sink reference bottom xbottom 60 (23 %), sink
+       bottom xsinkbottom 38 (9 %), SH switch xshsn 30 (6 %) and xshsp 22 (3 %)
+
+At tt and ss_cold the shares are within a few points of these, with the AZ switch at 33 to
+34 % of the AZ event. The AZ switch's channel noise reaches the summing node only between
+the auto-zero loop's crossover (2.6 MHz) and the switch's own RC pole, so it behaves as a
+kT/C share of the node, and the rest of the AZ event is the amplifier's white noise over
+the loop's bandwidth. The SH and Cf plate switches reach the summing node through Cs and Cf
+above the loop's crossover. The AZ event is taken as the summing node's noise times
+(Cs + Cf + parasitics) / Cs. Taken instead as the noise of the charge that AZ leaves on
+the node, Cs (v(inn) - v(csb)) + Cf (v(inn) - v(cfa)) + Cf (v(inn) - v(cfb)) plus the
+parasitics, over Cs, it reads 222.2 against 222.4 uV at ff_hot and 204.9 against 204.1 uV
+at tt (range H, extracted core, a bench-only B-source as the noise output), so the noise
+on the plates of Cs and Cf when AZ opens adds nothing that the summing node does not
+already show. The column's noise at Cs's plate would count the SH switch's own noise,
+which the SH event already holds, so the column event stays on the column node.
