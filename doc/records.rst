@@ -475,3 +475,41 @@ channel, knee and hysteresis benches) took 2.2 to 3 times as long on the machine
 commit baba3cd took 326 CPU minutes as they take here, so this run would take about 170 to
 230 CPU minutes there, which is more than the 120 that CI allows. That machine's speed has
 not been measured apart from those runs.
+
+Range H noise, attempts not yet taken into the design
+-----------------------------------------------------
+
+A larger unit capacitor was tried with the array drawn again (DRC and LVS clean) and the
+noise bench's SH term taken from the array's units, on the extracted core. Estimates are
+in uV rms at the column (AZ, SH, amplifier in TR, column, next stage, total). The change is
+not in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Unit 100 fF (design)
+     - Unit 200 fF (11.5 um)
+   * - tt, H
+     - 204 / 72 / 87 / 137 / 23, 271.6
+     - 187 / 51 / 78 / 133 / 23, 248.5
+   * - ss_cold, H
+     - 187 / 63 / 75 / 121 / 20, 244.2
+     - 172 / 45 / 67 / 118 / 20, 224.5
+   * - ff_hot, H
+     - 222 / 83 / 102 / 155 / 26, 302.6
+     - 201 / 59 / 91 / 151 / 26, 275.2
+   * - ff_hot, L
+     - 293.8
+     - 267.6
+
+At 200 fF every locked row was met (settling 3.44 us, phase margin 68.6 degrees, supply
+33.9 uA, transfer 0.26 %, knee 5.34 mV, channel 0.35 %, model agreement 0.11 %), the core
+grew from 375.2 x 163.7 um to 395.6 x 190.9 um, and the dynamic range in range H was 72.1,
+73.0 and 71.2 dB at tt, ss_cold and ff_hot. The AZ term fell by only 10 % for twice the
+unit, against 29 % for a kT/C term, because most of it is the amplifier's noise over the
+auto-zero loop's bandwidth. A 436 fF unit (17 um) reached 250.1 uV at ff_hot with settling
+at 3.77 us, but the model bench then stopped in range L on its own check of the step
+trace's time points, so that run gave no agreement figure. A wider AZ switch, tried on the
+schematic alone with its half-size dummy scaled, lowered the range H estimate at ff_hot
+from 311.9 to 283.6 uV at 3 um and to 260 uV at 12 um, with Voff at -7 mV and -54 mV.
