@@ -513,3 +513,16 @@ at 3.77 us, but the model bench then stopped in range L on its own check of the 
 trace's time points, so that run gave no agreement figure. A wider AZ switch, tried on the
 schematic alone with its half-size dummy scaled, lowered the range H estimate at ff_hot
 from 311.9 to 283.6 uV at 3 um and to 260 uV at 12 um, with Voff at -7 mV and -54 mV.
+
+A series resistor on the column side of Cs was tried as well, with the core drawn again
+(16 rppd segments of 0.5 x 36.2 um in series, 300 kohm at tt, under the switch band; DRC
+and LVS clean, core size unchanged). The noise bench then weighted the column spectrum by
+|v(csb) / v(pcol)|^2 from an AC run. On today's design that weighting alone lowers the
+column term from 155.3 to 143.7 uV at ff_hot, because the SH switch and Cs already cut
+the column's noise above 10 MHz. With the resistor, range H read 253.4, 227.6 and
+282.3 uV at tt, ss_cold and ff_hot. The column term fell to 85 uV at ff_hot, but the AZ
+term rose from 222 to 232 uV, because above the resistor's pole Cs no longer loads the
+summing node. Settling at ss_cold in range H grew to 4.56 us against 5 us, which bounds
+the resistor, and the model bench gave no agreement in three of its six runs (its step
+trace check in range L and an operating point at ff_hot in range H). The change is not
+in the design.
