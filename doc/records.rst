@@ -480,7 +480,9 @@ Range H noise, attempts not yet taken into the design
 -----------------------------------------------------
 
 A larger unit capacitor was tried with the array drawn again (DRC and LVS clean) and the
-noise bench's SH term taken from the array's units, on the extracted core. Estimates are
+noise bench's SH term taken from the array's units, on the extracted core, in a copy of
+commit cc0eefb (the noise bench at both ranges and ``signoff run signoff/atalum.toml --only
+spec``). Estimates are
 in uV rms at the column (AZ, SH, amplifier in TR, column, next stage, total). The change is
 not in the design.
 
@@ -514,7 +516,8 @@ trace's time points, so that run gave no agreement figure. A wider AZ switch, tr
 schematic alone with its half-size dummy scaled, lowered the range H estimate at ff_hot
 from 311.9 to 283.6 uV at 3 um and to 260 uV at 12 um, with Voff at -7 mV and -54 mV.
 
-A series resistor on the column side of Cs was tried as well, with the core drawn again
+A series resistor on the column side of Cs was tried as well, in another copy of commit
+cc0eefb with the same runs, with the core drawn again
 (16 rppd segments of 0.5 x 36.2 um in series, 300 kohm at tt, under the switch band; DRC
 and LVS clean, core size unchanged). The noise bench then weighted the column spectrum by
 |v(csb) / v(pcol)|^2 from an AC run. On today's design that weighting alone lowers the
