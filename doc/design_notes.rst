@@ -301,8 +301,9 @@ referred to the column through G1 = 2, so they are larger than in range L. A lar
 capacitor lowers the AZ and SH terms by about the square root of its ratio and leaves the
 others, so 150 fF would give about 269 uV at ff_hot and 200 fF about 252 uV, with twice the
 array's area and a slower loop. Reaching 72 dB at every corner also needs less noise from
-the pixel and the column sink, or from the amplifier in TR. No such change has been tried,
-and the row stands unmet in the pending list.
+the pixel and the column sink, or from the amplifier in TR. Three such changes have been
+measured (records, Range H noise, attempts not yet taken into the design), none reached
+251 uV at ff_hot, and the row stands unmet in the pending list.
 
 Range of the model bench in Icarus
 ----------------------------------

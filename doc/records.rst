@@ -482,9 +482,8 @@ Range H noise, attempts not yet taken into the design
 A larger unit capacitor was tried with the array drawn again (DRC and LVS clean) and the
 noise bench's SH term taken from the array's units, on the extracted core, in a copy of
 commit cc0eefb (the noise bench at both ranges and ``signoff run signoff/atalum.toml --only
-spec``). Estimates are
-in uV rms at the column (AZ, SH, amplifier in TR, column, next stage, total). The change is
-not in the design.
+spec``). Estimates are in uV rms at the column (AZ, SH, amplifier in TR, column, next
+stage, total). The change is not in the design.
 
 .. list-table::
    :header-rows: 1
@@ -512,13 +511,16 @@ grew from 375.2 x 163.7 um to 395.6 x 190.9 um, and the dynamic range in range H
 unit, against 29 % for a kT/C term, because most of it is the amplifier's noise over the
 auto-zero loop's bandwidth. A 436 fF unit (17 um) reached 250.1 uV at ff_hot with settling
 at 3.77 us, but the model bench then stopped in range L on its own check of the step
-trace's time points, so that run gave no agreement figure. A wider AZ switch, tried on the
-schematic alone with its half-size dummy scaled, lowered the range H estimate at ff_hot
-from 311.9 to 283.6 uV at 3 um and to 260 uV at 12 um, with Voff at -7 mV and -54 mV.
+trace's time points, so that run gave no agreement figure.
+
+A wider AZ switch was tried on the schematic alone, with its half-size dummy scaled (noise
+and transfer benches with ``--schematic`` on scratch copies of the cells of commit 0d1fe0c).
+At 3 um in place of 1 um the range H estimate at ff_hot fell from 311.9 to 283.6 uV and
+Voff became -7.2 mV in range L. At 12 um it fell to 260 uV, but Voff reached -54 mV and the
+transfer error 2.1 %, because the dummy no longer takes back the switch's channel charge.
 
 A series resistor on the column side of Cs was tried as well, in another copy of commit
-cc0eefb with the same runs, with the core drawn again
-(16 rppd segments of 0.5 x 36.2 um in series, 300 kohm at tt, under the switch band; DRC
+cc0eefb with the same runs, with the core drawn again (16 rppd segments of 0.5 x 36.2 um in series, 300 kohm at tt, under the switch band; DRC
 and LVS clean, core size unchanged). The noise bench then weighted the column spectrum by
 |v(csb) / v(pcol)|^2 from an AC run. On today's design that weighting alone lowers the
 column term from 155.3 to 143.7 uV at ff_hot, because the SH switch and Cs already cut
