@@ -383,7 +383,7 @@ check take a few seconds.
      - 9
      - 17.0
      - 160 (ss_cold, L)
-     - 10
+     - 12
    * - atalum
      - hysteresis
      - 6
@@ -395,13 +395,13 @@ check take a few seconds.
      - 6
      - 15.4
      - 160 (tt, L)
-     - 12
+     - 15
    * - atalum
      - loop
      - 12
      - 6.8
      - 52 (ss_cold, L, knee)
-     - 3
+     - 5
    * - atalum
      - knee
      - 60
@@ -469,8 +469,10 @@ check take a few seconds.
      - 1
      - 2
 
-The sum over the run folders is 76.1 minutes. Every bench's ``minutes`` is at least three
-times its slowest run. The runs of the old benches that both machines made (the transfer,
+The sum over the run folders is 76.1 minutes. A second clean-clone run, of commit 390acfb
+with the same benches, took 12.5 minutes of wall time and 93.3 CPU minutes, with its slowest
+runs at 238 s (hysteresis), 211 s (channel), 175 s (model) and 68 s (loop). The minutes in
+the table are at least three times the slowest run of either. The runs of the old benches that both machines made (the transfer,
 channel, knee and hysteresis benches) took 2.2 to 3 times as long on the machine where
 commit baba3cd took 326 CPU minutes as they take here, so this run would take about 170 to
 230 CPU minutes there, which is more than the 120 that CI allows. That machine's speed has
