@@ -5,6 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.transfer/spec/transfer
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
+# one signoff worker a core, so that a run's time-out holds on a machine with fewer cores
+JOBS ?= $(shell nproc)
 
 # the layout scripts import each other; no bytecode is left beside them
 export PYTHONDONTWRITEBYTECODE := 1
@@ -65,7 +67,7 @@ rules: build/layout/sccore.gds
 
 signoff:
 	@status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j 8 || status=1; done; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
