@@ -54,8 +54,12 @@ plots: plot-tools layout
 
 layout: build/layout/sccore.gds
 
+# The kit's PCell library writes each preprocessed module to a fixed name in the temporary
+# folder and removes it after loading, so two layouts drawn at once (the faults' builds) can
+# load each other's half-written or removed files. Each run gets a temporary folder of its own.
 build/layout/sccore.gds: $(wildcard layout/*.py) | layout-tools
-	$(PYTHON_EXE) layout/sccore.py $@
+	@scratch=$$(mktemp -d) && echo "TMPDIR=$$scratch $(PYTHON_EXE) layout/sccore.py $@" && \
+	    TMPDIR=$$scratch $(PYTHON_EXE) layout/sccore.py $@; status=$$?; rm -rf $$scratch; exit $$status
 
 check: tests layout rules signoff
 
