@@ -347,7 +347,7 @@ proc measure_noise {range} {
     file rename -force measures.txt ${name}_measures.txt
     file rename -force column_spectrum.txt ${name}_spectrum.txt
     set spectrum [measure::read_spectrum [file join $::directory ${name}_spectrum.txt]]
-    return [parameters::readout_noise $values $spectrum $temperature $cap_factor]
+    return [parameters::readout_noise $values $spectrum $range $temperature $cap_factor]
 }
 
 # The transfer bench's points on the transistors, as {swing early late}. The model and the

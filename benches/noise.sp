@@ -48,13 +48,30 @@ set supply = "$&v(vdd)"
 alter @vvcm[acmag] = 1
 noise v(inn) vvcm dec 20 1k 1g
 echo "az_v $&onoise_total" >> measures.txt
+setplot previous
+let az_gain = onoise_spectrum[20] / inoise_spectrum[20]
+echo "az_gain $&az_gain" >> measures.txt
+let gain_frequency = real(frequency[20])
+echo "gain_frequency $&gain_frequency" >> measures.txt
 
 * transfer phase: output noise that the next stage samples, and the core's gains
+* With AZ and STB low the decision latch has two stable states, and the operating point,
+* reached by gmin stepping, picks either whatever its nodesets say. STB is held high here,
+* so that the latch follows the comparator (cleared, with VOUT above the knee level); KN is
+* low, so the latch moves no charge. The post checks the state.
 alter vaz dc = 0
 alter vtr dc = $supply
+alter vstb dc = $supply
+op
+echo "transfer_kflag $&v(kflag)" >> measures.txt
+echo "transfer_pflag $&v(pflag)" >> measures.txt
+echo "supply_level $&v(vdd)" >> measures.txt
 alter @vvcm[acmag] = 1
 noise v(vout) vvcm dec 20 1k 1g
 echo "transfer_v $&onoise_total" >> measures.txt
+setplot previous
+let transfer_gain = onoise_spectrum[20] / inoise_spectrum[20]
+echo "transfer_gain $&transfer_gain" >> measures.txt
 ac lin 1 10k 10k
 let noise_gain = mag(v(vout) / v(vcm))
 echo "noise_gain $&noise_gain" >> measures.txt

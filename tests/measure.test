@@ -221,6 +221,71 @@ test events-missing {a missing event fails} -body {
     dict unset values az_v
     measure::readout_events $values 27.0 1.0
 } -returnCodes error -match glob -result {missing measurement*}
+
+# states of the noise runs
+proc noise_state {range_h} {
+    set g1 [expr {$range_h ? 2.0 : 4.0}]
+    dict create signal_gain [list $g1] noise_gain {5.2} az_gain {1.003} transfer_gain {5.21} \
+        gain_frequency {10000.0} supply_level {3.6} transfer_kflag {2e-8} transfer_pflag {1e-7}
+}
+test noise-state-good {gains within 2 % of their states pass in both ranges} -body {
+    set low [noise_state 0]
+    dict set low signal_gain {3.93}
+    set high [noise_state 1]
+    dict set high signal_gain {2.035}
+    list [measure::check_noise_state $low 0] [measure::check_noise_state $high 1.0]
+} -result {{} {}}
+test noise-state-latched-gain {the gain of a run whose latch came up set is refused} -body {
+    set values [noise_state 1]
+    dict set values signal_gain {0.023}
+    measure::check_noise_state $values 1
+} -returnCodes error -result {signal gain 0.023 is more than 2 % off 2 in range H}
+test noise-state-gain-off-low {a signal gain 2.5 % below G1 is refused in range L} -body {
+    set values [noise_state 0]
+    dict set values signal_gain {3.9}
+    measure::check_noise_state $values 0
+} -returnCodes error -result {signal gain 3.9 is more than 2 % off 4 in range L}
+test noise-state-gain-off-high {a signal gain 2.5 % above G1 is refused in range H} -body {
+    set values [noise_state 1]
+    dict set values signal_gain {2.05}
+    measure::check_noise_state $values 1
+} -returnCodes error -result {signal gain 2.05 is more than 2 % off 2 in range H}
+test noise-state-ranges-swapped {range L's gain read as range H is refused} -body {
+    measure::check_noise_state [noise_state 0] 1
+} -returnCodes error -result {signal gain 4 is more than 2 % off 2 in range H}
+test noise-state-auto-zero {an auto-zero gain off unity is refused} -body {
+    set values [noise_state 0]
+    dict set values az_gain {0.5}
+    measure::check_noise_state $values 0
+} -returnCodes error -match glob -result {auto-zero gain 0.5 is more than 2 %*}
+test noise-state-runs-differ {a noise run whose gain differs from the AC run's is refused} -body {
+    set values [noise_state 0]
+    dict set values transfer_gain {5.4}
+    measure::check_noise_state $values 0
+} -returnCodes error -match glob -result {noise gain of the noise run 5.4 is more than 2 % off 5.2*}
+test noise-state-latch-set {a set latch in either channel is refused} -body {
+    set core [noise_state 0]
+    dict set core transfer_kflag {3.6}
+    set pixel [noise_state 0]
+    dict set pixel transfer_pflag {3.59}
+    list [catch {measure::check_noise_state $core 0} one] $one \
+        [catch {measure::check_noise_state $pixel 0} two] $two
+} -result {1 {the decision latch of transfer_kflag is set in the transfer phase} 1 {the decision latch of transfer_pflag is set in the transfer phase}}
+test noise-state-missing-gain {a missing gain fails} -body {
+    set values [noise_state 0]
+    dict unset values signal_gain
+    measure::check_noise_state $values 0
+} -returnCodes error -result {missing measurement 'signal_gain'}
+test noise-state-wrong-frequency {gains read away from 10 kHz fail} -body {
+    set values [noise_state 0]
+    dict set values gain_frequency {1000.0}
+    measure::check_noise_state $values 0
+} -returnCodes error -match glob -result {*not 10 kHz}
+test noise-estimate-checks-state {the estimate refuses a doctored signal gain} -body {
+    set values [dict merge [noise_values] [noise_state 1]]
+    dict set values signal_gain {0.023}
+    measure::readout_estimate $values {{10.0 0.0} {1e9 0.0}} 1 27.0 1.0
+} -returnCodes error -match glob -result {signal gain 0.023 *}
 # double sampling of the column's noise, on logarithmic grids as .noise gives them
 proc spectrum {start stop density_of} {
     set points {}

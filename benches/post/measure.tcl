@@ -410,10 +410,41 @@ proc measure::readout_events {values temperature cap_factor} {
         next_stage [expr {[kt_over_c $load $temperature] / $signal_gain}]]
 }
 
+# The noise runs take their states from operating points, and a latch or an amplifier that
+# comes up in another state gives a wrong estimate with no error. Each run's gain at 10 kHz
+# must be the one of its state within 2 %: the auto-zero loop's unity gain, the transfer
+# phase's signal gain G1 of the range, and the same noise gain in the noise run as in the AC
+# run. Both decision latches must be cleared in the transfer phase.
+proc measure::check_noise_state {values range_h} {
+    set g1 [range $range_h g1]
+    set tolerance 0.02
+    set frequency [value $values gain_frequency]
+    if {abs($frequency - 1e4) > 1e-3 * 1e4} {
+        error "the noise runs' gains were read at $frequency Hz, not 10 kHz"
+    }
+    set supply [value $values supply_level]
+    foreach flag {transfer_kflag transfer_pflag} {
+        if {[flag_level [value $values $flag] $supply]} {
+            error "the decision latch of $flag is set in the transfer phase"
+        }
+    }
+    set checks [list \
+        "auto-zero gain" [value $values az_gain] 1.0 \
+        "signal gain" [value $values signal_gain] $g1 \
+        "noise gain of the noise run" [value $values transfer_gain] [value $values noise_gain]]
+    foreach {what gain expected} $checks {
+        if {$expected <= 0 || abs($gain / $expected - 1.0) > $tolerance} {
+            error [format "%s %.4g is more than 2 %% off %.4g in range %s" $what $gain $expected \
+                [expr {$range_h ? "H" : "L"}]]
+        }
+    }
+}
+
 # every sampling event of the readout, with the column's noise weighted by the double
 # sampling because it is present at both column samples
-proc measure::readout_estimate {values spectrum temperature cap_factor} {
+proc measure::readout_estimate {values spectrum range_h temperature cap_factor} {
     variable column_interval
+    check_noise_state $values $range_h
     set variance [double_sampled_variance $spectrum $column_interval]
     dict set values column_v [list [expr {sqrt($variance)}]]
     return [readout_events $values $temperature $cap_factor]
@@ -512,13 +543,25 @@ proc measure::injection_response {voltage_path current_path} {
     return [list $frequencies $magnitudes $phases]
 }
 
-# operating point of a loop state: the output must sit within 20 mV of its level
-proc measure::check_state {line} {
-    if {![regexp {^state (\d+) target (\S+) vout (\S+) inn (\S+) kflag (\S+)$} $line -> state target vout]} {
+# operating point of a loop state: the output must sit within 20 mV of its level, and
+# KFLAG must hold the latch state that the state stands for (set in a knee state after
+# auto-zero, cleared otherwise), because a cleared latch leaves Ck out of the loop
+proc measure::check_state {line knee vdd} {
+    if {![regexp {^state (\d+) target (\S+) vout (\S+) inn (\S+) kflag (\S+)$} $line -> state target vout - kflag]} {
         error "unreadable state line: '$line'"
+    }
+    if {![string is double -strict $knee] || ($knee != 0 && $knee != 1)} {
+        error "knee must be 0 or 1, not '$knee'"
     }
     set target [number $target "target of state $state"]
     set vout [number $vout "output of state $state"]
+    set kflag [number $kflag "KFLAG of state $state"]
+    set expected [expr {$state == 0 ? 0 : int($knee)}]
+    set latched [flag_level $kflag $vdd]
+    if {$latched != $expected} {
+        error [format "state %d has KFLAG at %.3f V, where the latch must be %s" \
+            $state $kflag [expr {$expected ? "set" : "cleared"}]]
+    }
     if {abs($vout - $target) > 0.020} {
         error [format "state %d puts VOUT at %.4f V, %.1f mV from its level %.3f V" \
             $state $vout [expr {1000.0 * ($vout - $target)}] $target]
