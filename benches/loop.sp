@@ -19,7 +19,10 @@ vrng rng 0 {range_h * vdd}
 vaz az 0 {az_on * vdd}
 vsh sh 0 {sh_on * vdd}
 vtr tr 0 {(1 - az_on) * vdd}
-vstb stb 0 {(1 - az_on) * knee * vdd}
+* STB is high outside auto-zero, so that the latch follows the comparator: with STB low it
+* has two stable states at the operating point and comes up in either. Every state without
+* the knee sits 0.1 V or more above the knee level, and every knee state below it.
+vstb stb 0 {(1 - az_on) * vdd}
 vkn kn 0 {(1 - az_on) * knee * vdd}
 
 vcol col_drv 0 {vdd - 1.3}

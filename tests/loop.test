@@ -87,4 +87,31 @@ test injection-garbled {a garbled injection file fails} -setup {
     removeDirectory twopole
 } -returnCodes error -match glob -result {*unreadable*}
 
+# operating point of each loop state
+test state-good {a state at its level with the latch as the state wants passes} -body {
+    list [format %.4f [measure::check_state "state 0 target 1.0 vout 1.0031 inn 1.0 kflag 1e-9" 1 3.3]] \
+        [format %.4f [measure::check_state "state 3 target 1.65 vout 1.6420 inn 1.0 kflag 3.3" 1 3.3]] \
+        [format %.4f [measure::check_state "state 1 target 2.35 vout 2.3500 inn 1.0 kflag 0.001" 0.0 3.3]]
+} -result {0.0031 -0.0080 0.0000}
+test state-knee-cleared {a knee state whose latch came up cleared fails} -body {
+    measure::check_state "state 2 target 1.25 vout 1.2510 inn 1.0 kflag 0.0002" 1 3.6
+} -returnCodes error -match glob -result {state 2 has KFLAG at 0.000 V, where the latch must be set}
+test state-plain-set {a state without the knee whose latch came up set fails} -body {
+    measure::check_state "state 4 target 1.65 vout 1.6490 inn 1.0 kflag 3.59" 0 3.6
+} -returnCodes error -match glob -result {state 4 has KFLAG at 3.590 V, where the latch must be cleared}
+test state-auto-zero-set {auto-zero with the latch set fails in a knee run too} -body {
+    measure::check_state "state 0 target 1.0 vout 1.0 inn 1.0 kflag 3.0" 1 3.0
+} -returnCodes error -match glob -result {*where the latch must be cleared}
+test state-flag-between {KFLAG between the rails is no state} -body {
+    measure::check_state "state 1 target 1.5 vout 1.5 inn 1.0 kflag 1.6" 1 3.3
+} -returnCodes error -match glob -result {KFLAG at 1.6 V is no decision*}
+test state-off-level {an output 25 mV from its level fails} -body {
+    measure::check_state "state 1 target 2.35 vout 2.325 inn 1.0 kflag 0.0" 0 3.3
+} -returnCodes error -match glob -result {state 1 puts VOUT at 2.3250 V, -25.0 mV from its level*}
+test state-garbled {a garbled state line or knee fails} -body {
+    list [catch {measure::check_state "state 1 target 2.35 vout 2.35 inn 1.0" 0 3.3}] \
+        [catch {measure::check_state "state 1 target 2.35 vout 2.35 inn 1.0 kflag x" 0 3.3}] \
+        [catch {measure::check_state "state 1 target 2.35 vout 2.35 inn 1.0 kflag 0" 0.5 3.3}]
+} -result {1 1 1}
+
 cleanupTests

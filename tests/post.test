@@ -5,10 +5,10 @@ set here [file dirname [file normalize [info script]]]
 set post [file join $here .. benches post]
 
 # runs a post script on the files of a run folder and returns its figures as a dict
-proc run_post {script folder range_h} {
+proc run_post {script folder range_h {knee 0}} {
     global post
     set output [exec env SIGNOFF_DIR=$folder SIGNOFF_RANGE_H=$range_h SIGNOFF_TEMP=27 \
-        SIGNOFF_CAP=typ tclsh [file join $post $script] 2>@1]
+        SIGNOFF_CAP=typ SIGNOFF_KNEE=$knee SIGNOFF_VDD=3.3 tclsh [file join $post $script] 2>@1]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -64,10 +64,10 @@ proc write_loop {folder state gain pole second {r 0.5}} {
     write_file [file join $folder loop_i_$state.txt] $current
 }
 
-proc write_states {folder {offset 0.0}} {
+proc write_states {folder {offset 0.0} {flags {0 0 0 0 0}}} {
     set text ""
-    foreach state {0 1 2 3 4} target {1.0 2.35 1.45 2.35 1.45} {
-        append text "state $state target $target vout [expr {$target + $offset}] inn 1.0 kflag 0\n"
+    foreach state {0 1 2 3 4} target {1.0 2.35 1.45 2.35 1.45} flag $flags {
+        append text "state $state target $target vout [expr {$target + $offset}] inn 1.0 kflag $flag\n"
     }
     write_file [file join $folder states.txt] $text
 }
@@ -160,6 +160,42 @@ test post-loop-operating-point {an output 25 mV from its level fails} -setup {
 } -cleanup {
     removeDirectory looprun
 } -returnCodes error -match glob -result {*state 0 puts VOUT at 1.0250 V*}
+
+test post-loop-knee-set {a knee run whose states hold the latch set reports its margin} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder 0.0 {0 3.3 3.3 3.3 3.3}
+    foreach state {0 1 2 3 4} {
+        write_loop $folder $state 1e4 100 10e6
+    }
+} -body {
+    expr {[dict get [run_post loop.tcl $folder 1 1] pm_deg] > 80}
+} -cleanup {
+    removeDirectory looprun
+} -result 1
+
+test post-loop-knee-cleared {a knee state whose latch came up cleared fails} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder 0.0 {0 3.3 3.3 0 3.3}
+    foreach state {0 1 2 3 4} {
+        write_loop $folder $state 1e4 100 10e6
+    }
+} -body {
+    run_post loop.tcl $folder 1 1
+} -cleanup {
+    removeDirectory looprun
+} -returnCodes error -match glob -result {*state 3 has KFLAG at 0.000 V, where the latch must be set*}
+
+test post-loop-plain-set {a state without the knee whose latch came up set fails} -setup {
+    set folder [makeDirectory looprun]
+    write_states $folder 0.0 {0 0 3.3 0 0}
+    foreach state {0 1 2 3 4} {
+        write_loop $folder $state 1e4 100 10e6
+    }
+} -body {
+    run_post loop.tcl $folder 0 0
+} -cleanup {
+    removeDirectory looprun
+} -returnCodes error -match glob -result {*state 2 has KFLAG at 3.300 V, where the latch must be cleared*}
 
 test post-loop-wrong-sign {a loop of the wrong sign fails} -setup {
     set folder [makeDirectory looprun]

@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set directory $env(SIGNOFF_DIR)
+set knee $env(SIGNOFF_KNEE)
+set vdd $env(SIGNOFF_VDD)
 set states [file join $directory states.txt]
 if {![file exists $states]} {
     error "no operating points $states"
@@ -15,7 +17,7 @@ if {[llength $lines] != 5} {
 set names {az high low hold_high hold_low}
 set lowest ""
 foreach state {0 1 2 3 4} name $names line $lines {
-    set offset [measure::check_state $line]
+    set offset [measure::check_state $line $knee $vdd]
     measure::print vout_${name}_mv [expr {1000.0 * $offset}]
     lassign [measure::injection_response [file join $directory loop_v_$state.txt] \
         [file join $directory loop_i_$state.txt]] frequencies magnitudes phases
