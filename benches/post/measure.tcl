@@ -240,41 +240,44 @@ proc measure::phase_margin {frequencies magnitudes phases} {
     error "loop gain never crosses one"
 }
 
-# Two bisections of the knee share one sequence of whole rows. A row that follows a row
-# without the knee is a trial of the rising knee, and one that follows a knee row is a trial
-# of the falling knee. Swings are codes from 0 to 2^trials across the search bracket. The
-# first row, and any row owed to a search that is already complete, is placed at the far end
-# of the bracket, so that the row after it belongs to the other search.
-proc measure::search_start {trials} {
+# One bisection of the knee in whole rows, from below (rising) or from above (falling).
+# A trial of the rising knee must follow a row without the knee, and one of the falling
+# knee a knee row. Swings are codes from 0 to 2^trials across the search bracket. The first
+# row, and every row after a trial that left the other state, conditions the latch at the
+# far end of the bracket: the lower end for the rising search, the upper for the falling.
+proc measure::search_start {trials direction} {
     if {![string is integer -strict $trials] || $trials < 1 || $trials > 20} {
         error "a knee search needs 1 to 20 trials, not '$trials'"
     }
-    set top [expr {1 << $trials}]
-    set bracket [dict create low 0 high $top count 0]
-    return [dict create trials $trials top $top rising $bracket falling $bracket previous "" rows 0]
-}
-
-# one search can finish first, and each later trial of the other that hands the next row
-# back then costs a preparation row
-proc measure::search_rows_most {trials} {
-    return [expr {3 * $trials + 1}]
-}
-
-# the next row as {role code}, role rising, falling or prepare; empty once both are complete
-proc measure::search_next {state} {
-    set trials [dict get $state trials]
-    set previous [dict get $state previous]
-    if {$previous eq ""} {
-        return [list prepare 0]
+    if {$direction ni {rising falling}} {
+        error "a knee search is rising or falling, not '$direction'"
     }
-    if {[dict get $state rising count] >= $trials && [dict get $state falling count] >= $trials} {
+    set top [expr {1 << $trials}]
+    return [dict create trials $trials top $top direction $direction low 0 high $top count 0 \
+        previous "" rows 0]
+}
+
+# the first row, every trial, and a conditioning row after each trial but the last
+proc measure::search_rows_most {trials} {
+    return [expr {2 * $trials}]
+}
+
+# the state that a trial must follow: 1 for a knee row
+proc measure::search_needs {state} {
+    return [expr {[dict get $state direction] eq "falling"}]
+}
+
+# the next row as {role code}, role rising, falling or prepare; empty once complete
+proc measure::search_next {state} {
+    if {[dict get $state count] >= [dict get $state trials]} {
         return {}
     }
-    set role [expr {$previous ? "falling" : "rising"}]
-    if {[dict get $state $role count] < $trials} {
-        return [list $role [expr {([dict get $state $role low] + [dict get $state $role high]) / 2}]]
+    set needs [search_needs $state]
+    if {[dict get $state previous] ne $needs} {
+        return [list prepare [expr {$needs ? [dict get $state top] : 0}]]
     }
-    return [list prepare [expr {$previous ? 0 : [dict get $state top]}]]
+    set code [expr {([dict get $state low] + [dict get $state high]) / 2}]
+    return [list [dict get $state direction] $code]
 }
 
 # the state after the next row gave flag, 1 where the knee was engaged
@@ -295,35 +298,32 @@ proc measure::search_record {state flag} {
             error "the knee is not within the search bracket: a row at its $end end $outcome the knee"
         }
     } else {
-        dict set state $role [expr {$flag ? "high" : "low"}] $code
-        dict set state $role count [expr {[dict get $state $role count] + 1}]
+        dict set state [expr {$flag ? "high" : "low"}] $code
+        dict incr state count
     }
     dict set state previous $flag
     dict incr state rows
     return $state
 }
 
-# rising and falling knees in codes, halfway across the last bracket of each search
-proc measure::search_knees {state} {
+# the knee in codes, halfway across the last bracket
+proc measure::search_knee {state} {
+    set direction [dict get $state direction]
     if {[search_next $state] ne ""} {
-        error "the knee search is incomplete after [dict get $state rows] rows"
+        error "the $direction knee search is incomplete after [dict get $state rows] rows"
     }
-    set knees {}
-    foreach role {rising falling} {
-        set low [dict get $state $role low]
-        set high [dict get $state $role high]
-        if {$low == 0 || $high == [dict get $state top]} {
-            error "the $role knee is not within the search bracket"
-        }
-        lappend knees [expr {0.5 * ($low + $high)}]
+    set low [dict get $state low]
+    set high [dict get $state high]
+    if {$low == 0 || $high == [dict get $state top]} {
+        error "the $direction knee is not within the search bracket"
     }
-    return $knees
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # rows as the deck wrote them, {row role code level} with role 0 to prepare, 1 rising and
 # 2 falling; each must be the row that the search asks for
-proc measure::search_replay {records trials vdd} {
-    set state [search_start $trials]
+proc measure::search_replay {records trials direction vdd} {
+    set state [search_start $trials $direction]
     foreach record $records {
         if {[llength $record] != 4} {
             error "a search row needs a row, a role, a code and a level, not '$record'"
@@ -331,11 +331,15 @@ proc measure::search_replay {records trials vdd} {
         lassign $record row role code level
         set expected [search_next $state]
         if {$expected eq ""} {
-            error "row $row comes after the end of the knee search"
+            error "row $row comes after the end of the $direction knee search"
         }
-        set ran [list [lindex {prepare rising falling} [expr {int($role)}]] [expr {int($code)}]]
-        if {$row != [dict get $state rows] || $role != int($role) || $code != int($code) || $ran ne $expected} {
-            error [format "row %g ran as role %g and code %g, where the search asks for '%s'" $row $role $code $expected]
+        set ran {}
+        if {$role == int($role) && $code == int($code)} {
+            set ran [list [lindex {prepare rising falling} [expr {int($role)}]] [expr {int($code)}]]
+        }
+        if {$row != [dict get $state rows] || $ran ne $expected} {
+            error [format "row %g ran as role %g and code %g, where the %s search asks for '%s'" \
+                $row $role $code $direction $expected]
         }
         set state [search_record $state [flag_level $level $vdd]]
     }
