@@ -370,6 +370,19 @@ bracket, 28 rows at most. The bench replays every row against its own rules and 
 any row that differs. With a 50 ns largest step the output at each decision agrees with a
 5 ns step to 20 uV, against about 625 uV a code.
 
+One such run took 617 s on the slowest machine that ran CI, too long for a time-out of
+three times the run within 20 minutes. The two searches now run as two transients started
+together. The search from below finds the rising knee, and each of its trials follows a row
+without the knee. The search from above finds the falling knee, and each of its trials
+follows a knee row. Each run begins with a conditioning row at the far end of the bracket
+(the lower end for the rising search, the upper end for the falling one), and a trial that
+leaves the other state is followed by another conditioning row there, 14 rows at most. The
+bracket is now plus and minus 10 mV in 128 codes of 0.156 mV, which still holds the knee's
+3-sigma placement of 5.2 mV. A conditioning row that decides wrong, or a bisection that
+never leaves an end of the bracket, puts the knee outside the bracket and fails the run. At
+tt in both ranges and at ss_cold in range H the knees and the width were unchanged, and a
+run took about half its former wall time at about the same CPU (records, Bench run time).
+
 Time steps of the model bench
 -----------------------------
 
@@ -448,3 +461,39 @@ at tt (range H, extracted core, a bench-only B-source as the noise output), so t
 on the plates of Cs and Cf when AZ opens adds nothing that the summing node does not
 already show. The column's noise at Cs's plate would count the SH switch's own noise,
 which the SH event already holds, so the column event stays on the column node.
+
+Latch state at the noise and loop operating points
+--------------------------------------------------
+
+With AZ and STB low the comparator's decision latch has two stable states, and an operating
+point may settle in either. Every operating point of the noise bench is reached by gmin
+stepping, which releases nodesets, and a ``.nodeset`` on KFLAG and on the latch's own nodes
+still left the core's latch set at tt in range H. The noise bench's transfer phase and the
+loop bench's states outside auto-zero now hold STB high, so that the latch follows the
+comparator. VOUT sits above the knee level in every state without the knee and below it in
+every knee state, so the latch comes up cleared or set as the state needs. KN stays low in
+the noise bench, so the latch moves no charge and the estimate is unchanged (302.59 uV at
+ff_hot in range H and 293.81 uV in range L, extracted core), and the loop margins without
+the knee are unchanged as well (80.60 and 72.67 degrees at tt).
+
+Each bench checks the state it got. The loop bench fails unless KFLAG is low in auto-zero
+and in every state without the knee, and high in every knee state. The noise bench reads
+the gain of each run at 10 kHz, where the noise analysis gives it as the ratio of its output
+and input spectra, and fails unless the auto-zero gain is within 2 % of unity, the signal
+gain within 2 % of G1 of the range, and the noise gain of the noise run within 2 % of the
+AC run's, with both latches cleared. A copy of the noise bench with 2 pF from IBN to VSS
+read 294.15 uV at ff_hot in range H, and a measurement file doctored to a signal gain of
+0.023 is refused.
+
+Layouts drawn at the same moment
+--------------------------------
+
+Two builds of the core's layout at once, as signoff's two layout faults run, failed now and
+then with "module 'sg13g2_pycell_lib.ihp.via_stack_code' has no attribute 'via_stack'". The
+kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
+folder, loads it and removes it, so two processes load each other's half-written or removed
+files. Four draws started together failed twice with the shared folder. The Makefile now
+gives every layout run a temporary folder of its own, and 16 draws in four rounds of four
+then all passed. This was the cause of the failed layouts of three clones built at once
+that the earlier records left unexplained.
+
