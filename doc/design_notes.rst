@@ -494,6 +494,6 @@ kit's PCell library writes each preprocessed PCell module to a fixed name in the
 folder, loads it and removes it, so two processes load each other's half-written or removed
 files. Four draws started together failed twice with the shared folder. The Makefile now
 gives every layout run a temporary folder of its own, and 16 draws in four rounds of four
-then all passed. This was the cause of the failed layouts of three clones built at once
-that the earlier records left unexplained.
+then all passed. Clones whose layouts were drawn at the same moment share the folder too,
+which explains layouts that had failed there.
 
