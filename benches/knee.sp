@@ -22,9 +22,9 @@ rtr tr_drv tr 200 noisy=0
 rstrobe stb_drv stb 200 noisy=0
 rkn kn_drv kn 200 noisy=0
 
-* column: reset step to 40 mV short of the knee, then 5 mV/us across it
-vcol col_drv 0 pwl(0 {signal_level} 4.2u {signal_level} 4.22u {signal_level + knee_swing - 0.04}
-+ 5.0u {signal_level + knee_swing - 0.04} 21.0u {signal_level + knee_swing + 0.04})
+* column: reset step to 20 mV short of the knee, then 5 mV/us across it
+vcol col_drv 0 pwl(0 {signal_level} 4.2u {signal_level} 4.22u {signal_level + knee_swing - 0.02}
++ 5.0u {signal_level + knee_swing - 0.02} 13.0u {signal_level + knee_swing + 0.02})
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
@@ -36,10 +36,10 @@ save v(col) v(vout) v(kflag) v(vknl) v(vknh)
 shell rm -f measures.txt
 * the run stops once KFLAG passes 2.5 V, well beyond the 1.5 V trip, because trip_time is
 * read back with 7 digits and a stop at 1.5 V can leave it past the last point. A run whose
-* KFLAG never rises goes on to 21 us and fails on its trip measure. ngspice logs the stop
+* KFLAG never rises goes on to 13 us and fails on its trip measure. ngspice logs the stop
 * with "Too many iterations without convergence", which is not a failure.
 stop when time > 5.05u when v(kflag) > 2.5
-tran 5n 21.0u 0 50n
+tran 5n 13.0u 0 50n
 meas tran col_signal find v(col) at=3.95u
 meas tran trip_time when v(kflag)=1.5 rise=1 from=5.05u
 meas tran col_trip find v(col) at=trip_time

@@ -408,7 +408,13 @@ The knee run ends once KFLAG has passed 2.5 V and steps at most 50 ns. A stop at
 trip level left the crossing a few picoseconds past the last point, because the trip time
 is read back with seven digits. Against a 5 ns step the trip moved by at most 2 uV at the
 column over 60 samples, and a 100 ns step moved it by 10 uV. A run whose KFLAG never rises
-goes on to 21 us and fails on its trip measure.
+goes on to the end of the ramp and fails on its trip measure.
+
+The ramp starts 20 mV short of the breakpoint, where it started 40 mV short, at the same
+5 mV/us, so a nominal run at tt ends after 9.6 us in place of 13.6 us and takes 5 s of CPU
+in place of 8 s. Every sample placed its knee 2.7 to 4.5 mV above the breakpoint, well
+inside the ramp, and a knee outside it still fails the run. The row's figure moved from
+5.234 to 5.126 mV, because the loop has had 4 us less to drift when the trip comes.
 
 At ``reltol=1e-4`` the stopped run failed 8 of 60 samples on the extracted core and 10 of 60
 on the schematic. Every failure came while the comparator's second stage left its rail or
