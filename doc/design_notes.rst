@@ -414,7 +414,7 @@ The ramp starts 20 mV short of the breakpoint, where it started 40 mV short, at 
 5 mV/us, so a nominal run at tt ends after 9.6 us in place of 13.6 us and takes 5 s of CPU
 in place of 8 s. Every sample placed its knee 2.7 to 4.5 mV above the breakpoint, well
 inside the ramp, and a knee outside it still fails the run. The row's figure moved from
-5.234 to 5.126 mV, because the loop has had 4 us less to drift when the trip comes.
+5.234 to 5.126 mV (tt, range H, 30 samples), with the trip 4 us nearer the auto-zero.
 
 At ``reltol=1e-4`` the stopped run failed 8 of 60 samples on the extracted core and 10 of 60
 on the schematic. Every failure came while the comparator's second stage left its rail or
