@@ -421,7 +421,25 @@ on the schematic. Every failure came while the comparator's second stage left it
 crossed the slicer threshold, before KFLAG moved. The failed Newton solution is NaN, and the
 accepted point before it evaluates cleanly. Capacitance on the slicer or latch nodes, 50 ns
 phase edges and a larger iteration limit only moved the failures, so the benches keep
-``reltol=1e-5``. Which device evaluation first turns NaN has not been found.
+``reltol=1e-5``.
+
+The cause was then traced by logging every Newton iterate of the kit's compiled MOS model
+in a failing sample (range H, sample 10, extracted core). A failure starts when one time
+step spans the comparator's decision, so that the slicer, the latch and the KFLAG driver
+must all flip within one Newton solve. The model gives ngspice no limiting, so the
+iteration overshoots at the slicer output (``above``), then at ``below``, and the inner
+nodes of the stacked gates, which have almost no conductance while both of their
+transistors are off, reach hundreds of volts. After a failed solve ngspice retries a
+smaller step from the last iterate, not from the accepted point, so the divergence grows
+until a junction evaluates to NaN at 1e5 V or more (XIDN in that sample, other gates of the
+latch in others), and every later retry starts from NaN. At ``reltol=1e-5`` the decision
+takes steps of a few picoseconds and no solve needs more than six iterations. With
+``reltol=1e-4 trtol=0.7``, which keeps the step control of ``1e-5`` and loosens only the
+Newton tolerance, all 60 samples passed with every figure within 0.01 mV of the tighter
+run, and the CPU moved by -12 to +5 % a run. The saving of ``reltol=1e-4`` came only from
+the steps that the decision cannot take, so every bench keeps ``reltol=1e-5``. No change to
+the slicer or the latch was made, because any gate chain that flips within one step of a
+model without limiting fails the same way.
 
 Noise by device in range H
 --------------------------
