@@ -5,15 +5,22 @@
 .csparam row_start={row_start}
 vvddl vddl 0 {vddl}
 
-* clock, reset and start at VDDL, with real edges; the deck drives range_drv
-vclk clk_drv 0 pulse(0 {vddl} 0 2n 2n 48n 100n)
+* clock, reset and start at VDDL; the deck drives range_drv
 vrstn rstn_drv 0 pwl(0 0 0.35u 0 0.352u {vddl})
 vstart start_drv 0 pulse(0 {vddl} {row_start - 50n} 2n 2n 98n 20u)
-aseqin [clk_drv rstn_drv start_drv range_drv] [clk_d rstn_d start_d range_d] seq_in
+aseqin [rstn_drv start_drv range_drv] [rstn_d start_d range_d] seq_in
 .model seq_in adc_bridge in_low={vddl / 2} in_high={vddl / 2}
 
+* The clock is a triangle with its first peak at 2 ns, and its bridge reads high only near
+* the peaks, so every rising edge lands on a breakpoint of the source. Square edges of 2 ns
+* cut the time step at four breakpoints a cycle and took twice the time points, and a
+* threshold inside a slow edge would move the clock by up to a time step.
+vclk clk_drv 0 pwl(0 0 2n {vddl} 52n 0 102n {vddl}) r=2n
+aclkin [clk_drv] [clk_d] clk_in
+.model clk_in adc_bridge in_low={0.99 * vddl} in_high={0.99 * vddl}
+
 * The bridges drive each phase's complement, and the kit inverter restores it with real edges.
-* The sequencer's outputs read 0 until its reset is clocked at 1 ns, so RSTB holds the pixel
+* The sequencer's outputs read 0 until the first clock edge at 3 ns, so RSTB holds the pixel
 * in reset for those first few ns.
 aseq [clk_d rstn_d start_d range_d] [~sel_d ~rstb_d ~sh_d ~az_d ~tr_d ~stb_d ~kn_d ~rng_d busy_d] seq
 .model seq d_cosim simulation="ivlng" sim_args=["atalum_seq.vvp"]
