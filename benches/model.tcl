@@ -257,25 +257,26 @@ proc measure_step {range} {
     set signal [level [expr {$reset_level - 1.0}]]
     set body [join [list \
         "vrng rng 0 [level [expr {$range * $vdd}]]" \
-        [phase_lines "pwl(0 $high 4.0u $high 4.005u 0)" $high "pwl(0 0 4.1u 0 4.105u $high)" \
-            "pwl(0 0 6.4u 0 6.405u $high 6.8u $high 6.805u 0)" "pwl(0 0 7.0u 0 7.005u $high)"] \
-        "vcol col_drv 0 pwl(0 $signal 4.2u $signal 4.22u [level $reset_level])" \
+        [phase_lines "pwl(0 $high 1.0u $high 1.005u 0)" $high "pwl(0 0 1.1u 0 1.105u $high)" \
+            "pwl(0 0 3.4u 0 3.405u $high 3.8u $high 3.805u 0)" "pwl(0 0 4.0u 0 4.005u $high)"] \
+        "vcol col_drv 0 pwl(0 $signal 1.2u $signal 1.22u [level $reset_level])" \
         [core_lines]] \n]
-    # A 5 ns step leaves ten time points or more in the edge's 20 % to 60 % part and in the
-    # approach after KN down to 50 ns each (110 ns and 130 ns at ff_hot), which the figures
-    # check.
+    # The operating point is already the auto-zero state, so AZ lasts 1 us where the product
+    # row gives it 4 us; every 5 ns step of that wait would be idle. A 5 ns step leaves ten
+    # time points or more in the edge's 20 % to 60 % part and in the approach after KN down
+    # to 50 ns each (110 ns and 130 ns at ff_hot), which the figures check.
     set control [join {
         "save v(vout)"
-        "tran 2n 12.05u 0 5n"
-        "meas tran final find v(vout) at=12u"
+        "tran 2n 9.05u 0 5n"
+        "meas tran final find v(vout) at=9u"
         "echo \"final $&final\" >> step.txt"
         "wrdata step_trace.txt v(vout)"
     } \n]
     set deck [write_deck step "full-scale step of the output" $body $control]
     set values [simulate $deck step.txt]
     set rows [parameters::read_trace [file join $::directory step_trace.txt]]
-    set slew [parameters::slew_rate $rows 4.2e-6 6.4e-6]
-    set tau [parameters::time_constant $rows 7.02e-6 [measure::value $values final]]
+    set slew [parameters::slew_rate $rows 1.2e-6 3.4e-6]
+    set tau [parameters::time_constant $rows 4.02e-6 [measure::value $values final]]
     return [list $slew $tau]
 }
 
@@ -304,37 +305,28 @@ proc measure_swing {} {
     return [list [measure::value $values vmin] [measure::value $values vmax]]
 }
 
-# zero-input conversion of each range, read 0.5 us after SH opens as the transfer bench does
-proc measure_offsets {} {
+# zero-input conversion of one range, read 0.5 us after SH opens as the transfer bench does;
+# the run's own range takes its zero-input row of the transfer deck instead
+proc measure_offset {range} {
     global vdd reset_level
     set body [join [list \
-        ".param range_h=0" \
+        ".param range_h=[expr {int($range)}]" \
         "vrng rng_drv 0 {range_h * vdd}" \
         "rrng rng_drv rng 200 noisy=0" \
         ".include [file join $::root benches lib phases.spice]" \
         "vcol col_drv 0 [level $reset_level]" \
         [core_lines]] \n]
-    # read at a fixed time, between time points, as in the transfer bench
     set control [join {
         "save v(vout) v(vref)"
-        "foreach range 0 1"
-        "  alterparam range_h = $range"
-        "  reset"
-        "  tran 5n 12.55u 0 50n"
-        "  meas tran vout_zero find v(vout) at=12.5u"
-        "  meas tran vref_zero find v(vref) at=12.5u"
-        "  echo \"offset $&vout_zero\" >> offset.txt"
-        "  echo \"reference $&vref_zero\" >> offset.txt"
-        "end"
+        "tran 5n 12.55u 0 50n"
+        "meas tran vout_zero find v(vout) at=12.5u"
+        "meas tran vref_zero find v(vref) at=12.5u"
+        "echo \"offset $&vout_zero\" >> offset.txt"
+        "echo \"reference $&vref_zero\" >> offset.txt"
     } \n]
-    set deck [write_deck offset "zero-input output of each range" $body $control]
+    set deck [write_deck offset "zero-input output of one range" $body $control]
     set values [simulate $deck offset.txt]
-    set outputs [measure::series $values offset]
-    set references [measure::series $values reference]
-    if {[llength $outputs] != 2 || [llength $references] != 2} {
-        error "the offset deck gave [llength $outputs] conversions, not 2"
-    }
-    return [lmap output $outputs reference $references {expr {$output - $reference}}]
+    return [expr {[measure::value $values offset] - [measure::value $values reference]}]
 }
 
 # the noise bench's deck in one range, and its estimate referred to the column
@@ -350,10 +342,10 @@ proc measure_noise {range} {
     return [parameters::readout_noise $values $spectrum $temperature $cap_factor]
 }
 
-# The transfer bench's points on the transistors, as {swing early late}. The model and the
-# transistors are each straight along a segment, so their difference is largest at a
-# segment's ends (zero, E - 5 mV, E + 5 mV, 1 V). E - 20 mV and E + 20 mV are left out,
-# while E/2 and 0.6 V stay to show that each segment is straight.
+# The transfer bench's points on the transistors, as {swing early late}, and the offset of
+# its zero-input row. The model and the transistors are each straight along a segment, so
+# their difference is largest at a segment's ends (zero, E - 5 mV, E + 5 mV, 1 V). E - 20 mV
+# and E + 20 mV are left out, while E/2 and 0.6 V stay to show that each segment is straight.
 proc transistor_transfer {range} {
     set rows {0 1 3 4 6 7}
     set deck [adapt_deck transfer benches/transfer.sp $range $rows]
@@ -370,7 +362,8 @@ proc transistor_transfer {range} {
         }
         lappend points [list [expr {$reset - $signal}] $early $late]
     }
-    return $points
+    set offset [parameters::zero_offset $points [measure::series $values vref_level]]
+    return [list $points $offset]
 }
 
 # the same swings on the model, with the sequencer making the phases
@@ -429,7 +422,14 @@ dict set values tau $tau
 lassign [measure_swing] vmin vmax
 dict set values vmin $vmin
 dict set values vmax $vmax
-lassign [measure_offsets] voff_l voff_h
+lassign [transistor_transfer $range_h] transistors own_offset
+if {$range_h} {
+    set voff_l [measure_offset 0]
+    set voff_h $own_offset
+} else {
+    set voff_l $own_offset
+    set voff_h [measure_offset 1]
+}
 dict set values voff_l $voff_l
 dict set values voff_h $voff_h
 dict set values noise_l $noise_l
@@ -439,7 +439,6 @@ set parameter_file [file join $directory parameters.txt]
 parameters::write_file $parameter_file $values
 
 # transfer on both
-set transistors [transistor_transfer $range_h]
 set model [model_transfer $range_h $transistors $parameter_file]
 lassign [parameters::agreement $transistors $model [measure::range $range_h fullscale]] worst swing sample
 

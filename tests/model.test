@@ -196,6 +196,26 @@ test trip-early {a trip before the ramp fails} -body {
     parameters::trip_offset {trip_time 4e-6 vout_trip 1.3464 vkn_trip 1.35} 5.05e-6 29e-6
 } -returnCodes error -match glob -result {KFLAG rose at 4e-06 s, outside the ramp*}
 
+# offset from the transfer deck's zero-input row
+test zero-offset-above {the first row 1.52 mV above VREF, the later rows ignored} -body {
+    near [parameters::zero_offset {{0.0 2.35152 2.35225} {0.125 1.851 1.852}} {2.35 2.35}] 0.00152 1e-12
+} -result 1
+test zero-offset-below {the first row 0.8 mV below VREF, with the reference of that row} -body {
+    near [parameters::zero_offset {{0.0002 2.3412 2.3415} {1.0 0.5 0.5}} {2.342 2.35}] -0.0008 1e-12
+} -result 1
+test zero-offset-swing {a first row with a swing fails} -body {
+    parameters::zero_offset {{0.125 1.851 1.852} {0.0 2.35152 2.35225}} {2.35 2.35}
+} -returnCodes error -match glob -result {the first transfer row has a swing of 0.125 V*}
+test zero-offset-count {references that do not match the rows fail} -body {
+    parameters::zero_offset {{0.0 2.35152 2.35225} {0.125 1.851 1.852}} {2.35}
+} -returnCodes error -match glob -result {2 transfer points with 1 reference levels}
+test zero-offset-garbled {a reference that is no number fails} -body {
+    parameters::zero_offset {{0.0 2.35152 2.35225}} {nan}
+} -returnCodes error -match glob -result {zero-input row is not a number*}
+test zero-offset-empty {no rows fail} -body {
+    parameters::zero_offset {} {}
+} -returnCodes error -match glob -result {0 transfer points*}
+
 # rows of a deck
 proc deck_lines {} {
     set channel [open [file join $::cases rows_three.sp] r]

@@ -326,6 +326,27 @@ proc parameters::trip_offset {values start stop} {
     return [expr {[measure::value $values vout_trip] - [measure::value $values vkn_trip]}]
 }
 
+# offset at the output from the transfer deck's first row, which must have no swing: its
+# early output less VREF, both read 0.5 us after SH opens
+proc parameters::zero_offset {points references} {
+    if {[llength $points] == 0 || [llength $points] != [llength $references]} {
+        error "[llength $points] transfer points with [llength $references] reference levels"
+    }
+    set point [lindex $points 0]
+    if {[llength $point] != 3} {
+        error "a point needs swing, early and late outputs: '$point'"
+    }
+    lassign $point swing early
+    set reference [lindex $references 0]
+    foreach value [list $swing $early $reference] {
+        measure::number $value "zero-input row"
+    }
+    if {abs($swing) > 1e-3} {
+        error "the first transfer row has a swing of $swing V, not zero"
+    }
+    return [expr {$early - $reference}]
+}
+
 # points: lists of {swing early late} for transistors and model, in the same order and
 # at the same swings; returns the largest difference in % of full scale, with the swing
 # and the sample (early or late) where it lies
