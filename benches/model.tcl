@@ -128,6 +128,11 @@ proc simulate {deck measures} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $deck: $message"
     }
+    check_log $log
+    return [measure::read_values [file join $::directory $measures]]
+}
+
+proc check_log {log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -137,7 +142,6 @@ proc simulate {deck measures} {
     if {[string match "*Transient op started*" $text]} {
         error "an operating point in $log converged only by the transient fallback"
     }
-    return [measure::read_values [file join $::directory $measures]]
 }
 
 proc level {value} {
@@ -329,17 +333,37 @@ proc measure_offset {range} {
     return [expr {[measure::value $values offset] - [measure::value $values reference]}]
 }
 
-# the noise bench's deck in one range, and its estimate referred to the column
-proc measure_noise {range} {
+# The noise bench's deck in each range runs in a folder of its own, one range after the
+# other, beside the block decks of the run, which takes a third off the run's time. The
+# handle's close waits for them.
+proc start_noise {ranges} {
+    set script "status=0"
+    foreach range $ranges {
+        set deck [adapt_deck noise_$range benches/noise.sp $range]
+        set folder [file join $::directory noise_$range]
+        file delete -force $folder
+        file mkdir $folder
+        append script "; (cd '$folder' && ngspice -b '$deck' > '$folder/noise.log' 2>&1) || status=1"
+    }
+    append script {; exit $status}
+    return [open |[list sh -c $script] r]
+}
+
+# each range's estimate referred to the column, as {range noise ...}
+proc finish_noise {handle ranges} {
     global temperature cap_factor
-    set name noise_$range
-    set deck [adapt_deck $name benches/noise.sp $range]
-    file delete column_spectrum.txt
-    set values [simulate $deck measures.txt]
-    file rename -force measures.txt ${name}_measures.txt
-    file rename -force column_spectrum.txt ${name}_spectrum.txt
-    set spectrum [measure::read_spectrum [file join $::directory ${name}_spectrum.txt]]
-    return [parameters::readout_noise $values $spectrum $range $temperature $cap_factor]
+    if {[catch {close $handle} message]} {
+        error "ngspice failed on a noise deck: $message"
+    }
+    set estimates {}
+    foreach range $ranges {
+        set folder [file join $::directory noise_$range]
+        check_log [file join $folder noise.log]
+        set values [measure::read_values [file join $folder measures.txt]]
+        set spectrum [measure::read_spectrum [file join $folder column_spectrum.txt]]
+        lappend estimates $range [parameters::readout_noise $values $spectrum $range $temperature $cap_factor]
+    }
+    return $estimates
 }
 
 # The transfer bench's points on the transistors, as {swing early late}, and the offset of
@@ -395,43 +419,54 @@ proc model_transfer {range points parameters} {
 
 # noise: range H for the dynamic range, and range L as well for a parameter file, which
 # holds both ranges
-set noise_h [measure_noise 1]
-puts "noise: estimate from .noise plus kT/C, referred to the column"
 if {$range_h eq ""} {
+    set noise_h [dict get [finish_noise [start_noise 1] 1] 1]
+    puts "noise: estimate from .noise plus kT/C, referred to the column"
     measure::print noise_h_uv [expr {1e6 * $noise_h}]
     measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
     exit 0
 }
-set noise_l [measure_noise 0]
+set noise_run [start_noise {1 0}]
+
+# a failed block deck still waits for the noise decks, so that no run is left behind
+if {[catch {
+    # capacitances: units and wiring from the netlist, one unit's value simulated
+    set array [parameters::read_array $env(SIGNOFF_NETLIST)]
+    set measured [measure_capacitance [dict get $array size]]
+    set unit [measure::value $measured unit]
+    set values [parameters::array_capacitances $array $unit]
+    dict set values cin [measure::value $measured node]
+
+    dict set values gain [measure_gain $range_h]
+    dict set values vtrip [measure_trip $range_h]
+    lassign [measure_step $range_h] slew tau
+    dict set values slew $slew
+    dict set values tau $tau
+    lassign [measure_swing] vmin vmax
+    dict set values vmin $vmin
+    dict set values vmax $vmax
+    lassign [transistor_transfer $range_h] transistors own_offset
+    if {$range_h} {
+        set voff_l [measure_offset 0]
+        set voff_h $own_offset
+    } else {
+        set voff_l $own_offset
+        set voff_h [measure_offset 1]
+    }
+    dict set values voff_l $voff_l
+    dict set values voff_h $voff_h
+} message options]} {
+    catch {close $noise_run}
+    return -options $options $message
+}
+
+set noise [finish_noise $noise_run {1 0}]
+set noise_h [dict get $noise 1]
+set noise_l [dict get $noise 0]
+puts "noise: estimate from .noise plus kT/C, referred to the column"
 measure::print noise_l_uv [expr {1e6 * $noise_l}]
 measure::print noise_h_uv [expr {1e6 * $noise_h}]
 measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
-
-# capacitances: units and wiring from the netlist, one unit's value simulated
-set array [parameters::read_array $env(SIGNOFF_NETLIST)]
-set measured [measure_capacitance [dict get $array size]]
-set unit [measure::value $measured unit]
-set values [parameters::array_capacitances $array $unit]
-dict set values cin [measure::value $measured node]
-
-dict set values gain [measure_gain $range_h]
-dict set values vtrip [measure_trip $range_h]
-lassign [measure_step $range_h] slew tau
-dict set values slew $slew
-dict set values tau $tau
-lassign [measure_swing] vmin vmax
-dict set values vmin $vmin
-dict set values vmax $vmax
-lassign [transistor_transfer $range_h] transistors own_offset
-if {$range_h} {
-    set voff_l [measure_offset 0]
-    set voff_h $own_offset
-} else {
-    set voff_l $own_offset
-    set voff_h [measure_offset 1]
-}
-dict set values voff_l $voff_l
-dict set values voff_h $voff_h
 dict set values noise_l $noise_l
 dict set values noise_h $noise_h
 
