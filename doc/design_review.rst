@@ -8,7 +8,9 @@ covers it. Rows 14 to 17 come from the second reading. Rows 18 to 22 and 24 come
 reading of the first cut, whose cases were rerun on its schematic, and row 23 from a
 reading of the level shifter once the sequencer was built. Rows 25 to 28 come from a rerun
 of CI on a clean clone of the finished channel on another machine of the same kind, and
-from a third reading of the plan with the built circuits.
+from a third reading of the plan with the built circuits. Rows 34 to 40 come from a CI run on
+a slower machine of the same kind, scratch runs of the noise bench, and a fourth reading of
+the plan's CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +258,67 @@ from a third reading of the plan with the built circuits.
      - signoff's faults check, spec:supply_current; 67.3 uA at tt in the CI run of commit 0d1fe0c.
        With the patch, the noise bench read the column term at 318 uV against 137 uV at tt
        (readout 390 against 264 uV), a scratch run on the extracted core
+   * - 34
+     - serious
+     - The noise bench's transfer-phase operating point was not unique. With 2 pF from IBN to
+       VSS (no DC change), ff_hot, range H, extracted core, the comparator's latch came up
+       set, VOUT sat at 1.5 mV, and the bench read a signal gain of 0.023 and 3391 uV.
+     - With AZ and STB low the latch has two stable states, and every operating point of the
+       bench is reached by gmin stepping, which releases nodesets (a nodeset on KFLAG and on
+       the latch's own nodes still left it set at tt in range H). STB is held high in the
+       transfer phase, so that the latch follows the comparator. The post reads each run's
+       gain at 10 kHz and refuses an auto-zero gain more than 2 % off unity, a signal gain
+       more than 2 % off G1, a noise run whose gain differs from the AC run's by more than
+       2 %, and a set latch.
+     - noise at every corner; a copy with 2 pF on IBN read 294.15 uV at ff_hot in range H
+       against the design's 302.59 uV (scratch run, extracted core); the post's tests,
+       among them a signal gain of 0.023
+   * - 35
+     - minor
+     - The noise post printed "referred to the column in range L" at range H too.
+     - The post names the range that it ran.
+     - noise at range_h=1 (scratch runs at tt and ff_hot)
+   * - 36
+     - serious
+     - On the slower machine CI took 30.2 minutes and 229 CPU minutes, and runs came within
+       1.46 times of their time-outs (hysteresis 617 s of 900 s, transfer 182 of 300, model
+       411 of 720). A 2-core machine of that speed would need about 115 of CI's 120 minutes.
+     - @BUDGET@
+     - @CIRUN@
+   * - 37
+     - serious
+     - A first budget of 290 CPU minutes on the slower machine does not fit CI's time on a
+       2-core machine, and later parts add runs with no allowance.
+     - CI is held at 80 CPU minutes on the machine of the records (200 on the slower one),
+       and signoff runs one worker a core (``nproc``), so that a run's time-out holds on a
+       machine with fewer cores. Each later part states its CPU before it lands.
+     - the CPU table of the records, from the CI run of row 36
+   * - 38
+     - serious
+     - Three times the slowest hysteresis run is 31 minutes, longer than the whole CI run,
+       so a hung run would be cut only after the rest of CI.
+     - The hysteresis bench runs its search from below and its search from above as two
+       transients started together, each of whole rows with KN and its own conditioning
+       rows, over plus and minus 10 mV in 0.156 mV codes. The channel bench's clock is a
+       triangle whose peaks are breakpoints, which halves its time points. The model bench
+       runs its noise decks beside its block decks. No bench has more than 20 minutes.
+     - hysteresis, channel and model at every corner and range; the records' bench run
+       times
+   * - 39
+     - minor
+     - A machine-speed reference taken from a product run moves with the design.
+     - A frozen reference deck (the core's transfer rows at tt in range L on the schematic
+       of commit 79d4677), which ``.ci/run`` times before the checks and prints with the
+       run's total CPU.
+     - ``.ci/run`` output; the records' CPU table
+   * - 40
+     - serious
+     - The loop bench recorded KFLAG in each state but checked only VOUT, so a knee state
+       whose latch came up cleared would leave Ck out of the loop and read a margin near
+       65 degrees where the true one is near 51.
+     - Each state's KFLAG is checked against the state (high in a knee state, low in
+       auto-zero and without the knee) before the margin is reported. STB is high outside
+       auto-zero, so that the latch follows the comparator; with STB low the states without
+       the knee had come up with KFLAG set at tt.
+     - loop at every corner, range and knee state; the post's tests of a wrong KFLAG in
+       both directions
