@@ -358,6 +358,81 @@ kept, because that bench times edges.
 The floating Cs unit, a layout slip, is now caught by the core's LVS. Both of the core's
 LVS faults took 11 s together, where the transfer bench would have run at every corner.
 
+Bench run time, second round
+----------------------------
+
+A clean-clone run of ``.ci/run`` on commit 79d4677 took 229 CPU minutes and 30.2 minutes of
+wall time on a slower 8-core machine of the same kind, with its slowest runs within 1.46
+times of their time-outs, where commit 390acfb, with the same benches, had taken 93 CPU
+minutes on the machine of the first round. The benches below
+were changed again, each measured before and after with ``signoff sim`` on the extracted
+core, one run a core, while other runs shared the machine. Run times are seconds of one
+run, and where a bench runs two simulations at once the CPU of each is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figure before and after
+     - Run before and after, s
+   * - hysteresis
+     - the search from below and the search from above as two transients started
+       together, each with its own conditioning rows, over plus and minus 10 mV in 128
+       codes of 0.156 mV
+     - width 0 and 0 mV; rising and falling knees 0.234 mV (tt, L), 0.391 mV (tt, H) and
+       0.234 mV (ss_cold, H) above the breakpoint, before and after
+     - wall 166 and 93 (tt, L), 199 to 223 and 108 (ss_cold, H); CPU 172 and 93 + 69
+       (tt, L), 199 to 222 and 108 + 86 (ss_cold, H)
+   * - hysteresis
+     - then plus and minus 5 mV in 64 codes of 0.156 mV
+     - width 0 mV at every corner and range, both knees 0.08 (ss_cold, L) to 0.86 mV
+       (ff_hot, H) above the breakpoint, as in the first round
+     - 106 and 92 of wall time side by side (ss_cold, H), 19 rows in place of 22
+   * - channel
+     - the sequencer's clock a triangle whose peaks are breakpoints, read by its bridge at
+       0.99 VDDL; time points 27,800 before and 15,000 after at every corner and range
+     - 0.5763 and 0.5752 % (tt, L), 0.4456 and 0.4460 % (ss_cold, H)
+     - 163 and 121 (tt, L); beside each other at ss_cold 166 and 112 (L), 155 and 115 (H)
+   * - lshift
+     - the same clock
+     - 97.78 and 97.78 ns (tt), 97.31 and 97.31 ns (ss_cold)
+     - 33 and 24
+   * - model
+     - the offset of the run's own range from the transfer deck's zero-input row, 1 us of
+       auto-zero before the step deck, and the two noise decks in a process beside the
+       block decks
+     - agreement 0.18396 and 0.18396 % (ss_cold, L), 0.096014 and 0.096014 % (ss_cold, H)
+     - ss_cold, L: 134 and 129 with the first two changes, then 77 of wall time with the
+       noise decks beside
+   * - knee
+     - the ramp starts 20 mV short of the breakpoint, where it started 40 mV short, at the
+       same 5 mV/us
+     - 5.234 and 5.126 mV (mean and 3 sigma, range H, 30 samples); every knee 2.7 to
+       4.5 mV above the breakpoint
+     - 8 and 5 (tt, nominal)
+   * - noise
+     - STB high in the transfer phase, one more operating point, each run's gain read
+     - 302.59 and 302.59 uV (ff_hot, H), 293.81 and 293.81 uV (ff_hot, L)
+     - about 30 before and after (tt)
+   * - loop
+     - STB high outside auto-zero, KFLAG checked in every state
+     - 80.60 and 80.60 degrees (tt, L, without the knee), 72.67 and 72.67 (tt, H)
+     - about 31 before and after (tt)
+
+The model bench's two noise decks take about 50 s of its run, and its transfer deck about
+40 s. They now run one after the other in a second process, so a range run uses two cores
+for most of its length, as a hysteresis run does.
+
+``reltol=1e-4`` was tried once more, after the cause of its failures was found (design
+notes, Knee bench run length and step). Alone it failed 8 of 60 knee samples and the
+transfer bench in range H at tt, and it moved every knee sample that finished by +0.06 mV
+and the transfer error in range L from 0.492 to 0.481 %. With ``reltol=1e-4 trtol=0.7``,
+which keeps the step control of ``1e-5``, every run passed and every figure stayed within
+0.01 mV or 0.001 %, but each run's CPU moved by -12 to +5 %, within the spread of a shared
+machine (knee 385 and 368 s for 60 runs, transfer 53 and 52 s in range L, settle 20 and
+21 s, supply 15 and 15 s). Every bench keeps ``reltol=1e-5``.
+
 CPU by bench in the CI run
 -------------------------
 
