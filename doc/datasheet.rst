@@ -345,7 +345,7 @@ view that the figure does not apply to or that was not run.
    * - knee placement, mean and 3 sigma, mV at the column
      - within 30
      - 1.9 to 5.1 (H)
-     - 2.6 to 5.2 (H)
+     - 2.5 to 5.1 (H), run of commit 0458b50
      - –
      - –
      - –
@@ -526,9 +526,10 @@ Knee placement
 
 .. image:: knee.png
 
-The knee bench converts one partial row with a slow column ramp and reads the trip point
-less E, on 30 fixed-seed mismatch samples a range at tt. The histogram holds every sample of
-the CI run. The limit is 30 mV at the column.
+The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
+E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
+histogram and the table hold every sample of the run of ``.ci/run`` on commit 0458b50
+(extracted core). The limit is 30 mV at the column.
 
 .. list-table::
    :header-rows: 1
@@ -539,14 +540,14 @@ the CI run. The limit is 30 mV at the column.
      - Mean and 3 sigma, mV
      - Comparator offset sigma at the output, mV
    * - L
-     - 3.48
+     - 3.38
      - 0.28
-     - 2.6 to 4.3
+     - 2.5 to 4.2
      - 0.88
    * - H
-     - 3.91
+     - 3.80
      - 0.44
-     - 2.6 to 5.2
+     - 2.5 to 5.1
      - 0.87
 
 The comparator's budget is 1.5 mV of offset sigma at the output. The comparator offset is
@@ -749,8 +750,10 @@ Run time
 --------
 
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
-sequencer with its inverters and shifters makes a channel run of four rows about 2.5 min,
-because the steps around the 10 MHz clock's edges dominate. In the CI run above ``.ci/run``
-took 10.3 min of wall time on eight cores and 75.5 min of user and system CPU, ``make
-check`` took 615 s, and the spec check of ``signoff/atalum.toml`` took 556 s. The table of
-CPU by bench is in the records.
+sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so a channel
+run of four rows with the sequencer, its inverters and shifters takes under 2 min. The run
+of ``.ci/run`` on a clean clone of commit 0458b50 took 9.8 min of wall time on eight cores
+and 67.7 min of user and system CPU, with 28.7 s of CPU for the frozen reference deck that
+it times first. ``make check`` took 559 s, and the spec check of ``signoff/atalum.toml``
+took 510 s. A machine whose reference deck takes twice as long needs about twice the CPU.
+The table of CPU by bench is in the records.

@@ -283,8 +283,15 @@ the plan's CI budget.
      - On the slower machine CI took 30.2 minutes and 229 CPU minutes, and runs came within
        1.46 times of their time-outs (hysteresis 617 s of 900 s, transfer 182 of 300, model
        411 of 720). A 2-core machine of that speed would need about 115 of CI's 120 minutes.
-     - @BUDGET@
-     - @CIRUN@
+     - CI is held at 80 CPU minutes on the machine of the records and 200 on the slower
+       one, and every bench's minutes is at least three times its slowest run there, taken
+       as 2.5 times its slowest run in the records' CI run (the ratio of the unchanged
+       benches' slowest runs), and at most 20. The hysteresis, channel, model and knee
+       benches simulate less for the same figures, and the model and hysteresis benches run
+       two simulations at once (records, Bench run time, second round).
+     - ``time bash .ci/run`` on a clean clone of commit 0458b50: 9.8 min of wall time and
+       67.7 CPU minutes on eight cores, reference deck 28.7 s; slowest runs hysteresis
+       149 s, model 128 s, channel 99 s; the records' CPU table
    * - 37
      - serious
      - A first budget of 290 CPU minutes on the slower machine does not fit CI's time on a

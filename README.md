@@ -35,10 +35,11 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 0d1fe0c with an empty HOME, which took 10.3 min of wall time and 75.5 min of user and
-system CPU on eight cores. `signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check
-556 s, three planted faults caught in 20 s), `signoff run signoff/sccore.toml` gave SIGNOFF
-PASS (two planted faults caught by LVS), and `make check` took 615 s. The core is simulated from its extracted
+commit 0458b50 with an empty HOME, which took 9.8 min of wall time and 67.7 min of user and
+system CPU on eight cores, with 28.7 s for the reference deck (records, CPU by bench).
+`signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 510 s, three planted
+faults caught in 16 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS (two planted
+faults caught by LVS), and `make check` took 559 s. The core is simulated from its extracted
 layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
 are simulated from their schematics, which signoff reports as met on the schematic. The
 noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
@@ -49,7 +50,7 @@ figures come from the model with parameters from block simulations at the same c
 | function_typical | channel error at most 1 % of full scale at tt | 0.58 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
 | function | channel error at most 1 % at every corner | 0.62 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
 | transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | knee bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.1 mV | tt, range H, 30 samples | knee bench |
 | knee_hysteresis | at most 5 mV at the column | 0 mV (both knees in one 0.156 mV code) | every corner and range | hysteresis bench |
 | settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | settle bench |
 | phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | loop bench, double injection |
@@ -86,6 +87,10 @@ transfer bench at tt on the extracted core, and draws the transfer plot
 module where they are missing. `make check` runs what CI runs: the measurement tests, the
 layout, the project's own check of rules LU.b and the wide-metal spacing on it, then
 `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+`.ci/run` first times the frozen reference deck `tests/cases/reference.sp` (the core's
+transfer rows at tt on its schematic, never changed), and prints its CPU time beside the
+user and system CPU of the whole run, so that a run can be scaled to another machine.
+`make check` runs one signoff worker a core.
 
 | Target | Runs |
 |---|---|
