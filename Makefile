@@ -5,8 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.transfer/spec/transfer
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
-# one signoff worker a core, so that a run's time-out holds on a machine with fewer cores
-JOBS ?= $(shell nproc)
+# Signoff workers leave a quarter of the cores (none on fewer than four) to the second
+# simulation that each hysteresis and model run starts, so that a run's time-out holds as
+# the cores' count changes.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores - cores / 4 )))
 
 # the layout scripts import each other; no bytecode is left beside them
 export PYTHONDONTWRITEBYTECODE := 1
