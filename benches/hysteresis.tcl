@@ -7,10 +7,10 @@ set root [pwd]
 set knee [measure::range $range_h knee]
 set reset_level [expr {$vdd - 1.3}]
 
-# search bracket at the column and bisection depth: 10 mV in 2^6 codes of 0.156 mV. The nominal
+# search bracket at the column and bisection depth: 5 mV in 2^5 codes of 0.156 mV. The nominal
 # knee lies within 1 mV of the breakpoint at every corner, and one outside the bracket fails.
-set window 0.005
-set trials 6
+set window 0.0025
+set trials 5
 set top [expr {1 << $trials}]
 set lowest [expr {$knee - $window}]
 set step [expr {2.0 * $window / $top}]

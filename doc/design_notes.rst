@@ -376,17 +376,16 @@ together. The search from below finds the rising knee, and each of its trials fo
 without the knee. The search from above finds the falling knee, and each of its trials
 follows a knee row. Each run begins with a conditioning row at the far end of the bracket
 (the lower end for the rising search, the upper end for the falling one), and a trial that
-leaves the other state is followed by another conditioning row there, 12 rows at most. The
-bracket is now plus and minus 5 mV in 64 codes of 0.156 mV. The bench runs nominal devices,
+leaves the other state is followed by another conditioning row there, 10 rows at most. The
+bracket is now plus and minus 2.5 mV in 32 codes of 0.156 mV. The bench runs nominal devices,
 whose knee lies within 1 mV of the breakpoint at every corner and range, and a conditioning
 row that decides wrong, or a bisection that never leaves an end of the bracket, puts the
-knee outside the bracket and fails the run. A bracket of plus and minus 10 mV was tried
-first. At ss_cold in range H its run took 177 s in a CI run, where the two searches share
-the cores with the other workers, which is about 450 s on the slowest machine that ran CI
-and more than a 20 minute time-out allows at three times the run. Against it the narrower
-bracket took 92 s against 106 s when run side by side, and a 100 ns largest step in place
-of 50 ns saved only 3 s. The knees and the width were unchanged in every case (records,
-Bench run time).
+knee outside the bracket and fails the run. Brackets of plus and minus 10 mV and 5 mV were
+tried first. The two searches share the cores with the other workers in CI, and at ss_cold
+in range H a run took 177 s and 149 s there, about 450 s and 430 s on the slowest machine
+that ran CI, more than a 20 minute time-out allows at three times the run. A 100 ns largest
+step in place of 50 ns saved only 3 s of 106 s. The knees and the width were unchanged at
+every corner and range with each bracket (records, Bench run time).
 
 Time steps of the model bench
 -----------------------------

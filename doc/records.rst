@@ -385,10 +385,13 @@ run, and where a bench runs two simulations at once the CPU of each is given.
      - wall 166 and 93 (tt, L), 199 to 223 and 108 (ss_cold, H); CPU 172 and 93 + 69
        (tt, L), 199 to 222 and 108 + 86 (ss_cold, H)
    * - hysteresis
-     - then plus and minus 5 mV in 64 codes of 0.156 mV
+     - then plus and minus 5 mV in 64 codes, and then plus and minus 2.5 mV in 32 codes,
+       each of 0.156 mV
      - width 0 mV at every corner and range, both knees 0.08 (ss_cold, L) to 0.86 mV
-       (ff_hot, H) above the breakpoint, as in the first round
-     - 106 and 92 of wall time side by side (ss_cold, H), 19 rows in place of 22
+       (ff_hot, H) above the breakpoint with each bracket, as in the first round
+     - plus and minus 5 mV: 106 and 92 of wall time side by side (ss_cold, H), 19 rows in
+       place of 22; plus and minus 2.5 mV: 16 rows, 93 at worst with eight simulations on
+       the machine
    * - channel
      - the sequencer's clock a triangle whose peaks are breakpoints, read by its bridge at
        0.99 VDDL; time points 27,800 before and 15,000 after at every corner and range
