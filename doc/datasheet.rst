@@ -345,7 +345,7 @@ view that the figure does not apply to or that was not run.
    * - knee placement, mean and 3 sigma, mV at the column
      - within 30
      - 1.9 to 5.1 (H)
-     - 2.5 to 5.1 (H), run of commit 0458b50
+     - 2.5 to 5.1 (H), run of commit bf6e8ce
      - –
      - –
      - –
@@ -528,7 +528,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit 0458b50
+histogram and the table hold every sample of the run of ``.ci/run`` on commit bf6e8ce
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -751,9 +751,9 @@ Run time
 
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
 sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so a channel
-run of four rows with the sequencer, its inverters and shifters takes under 2 min. The run
-of ``.ci/run`` on a clean clone of commit 0458b50 took 9.8 min of wall time on eight cores
-and 67.7 min of user and system CPU, with 28.7 s of CPU for the frozen reference deck that
-it times first. ``make check`` took 559 s, and the spec check of ``signoff/atalum.toml``
-took 510 s. A machine whose reference deck takes twice as long needs about twice the CPU.
-The table of CPU by bench is in the records.
+run of four rows with the sequencer, its inverters and shifters takes under 2.5 min. The
+run of ``.ci/run`` on a clean clone of commit bf6e8ce took 13.5 min of wall time on eight
+cores and 79.0 min of user and system CPU, with 26.9 s of CPU for the frozen reference deck
+that it times first. ``make check`` took 781 s, and the spec check of
+``signoff/atalum.toml`` took 712 s. The same benches have taken from 68 to 79 CPU minutes
+on this machine from one run to the next. The table of CPU by bench is in the records.

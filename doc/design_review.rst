@@ -285,13 +285,13 @@ the plan's CI budget.
        411 of 720). A 2-core machine of that speed would need about 115 of CI's 120 minutes.
      - CI is held at 80 CPU minutes on the machine of the records and 200 on the slower
        one, and every bench's minutes is at least three times its slowest run there, taken
-       as 2.5 times its slowest run in the records' CI run (the ratio of the unchanged
-       benches' slowest runs), and at most 20. The hysteresis, channel, model and knee
+       taken as 2.56 times its slowest run in the records' CI run (the median ratio of the
+       unchanged benches' slowest runs), and at most 20. The hysteresis, channel, model and knee
        benches simulate less for the same figures, and the model and hysteresis benches run
        two simulations at once (records, Bench run time, second round).
-     - ``time bash .ci/run`` on a clean clone of commit 0458b50: 9.8 min of wall time and
-       67.7 CPU minutes on eight cores, reference deck 28.7 s; slowest runs hysteresis
-       149 s, model 128 s, channel 99 s; the records' CPU table
+     - ``time bash .ci/run`` on a clean clone of commit bf6e8ce: 13.5 min of wall time and
+       79.0 CPU minutes on eight cores, reference deck 26.9 s; slowest runs channel 145 s,
+       model 129 s, hysteresis 114 s; the records' CPU table
    * - 37
      - serious
      - A first budget of 290 CPU minutes on the slower machine does not fit CI's time on a
@@ -306,9 +306,10 @@ the plan's CI budget.
        so a hung run would be cut only after the rest of CI.
      - The hysteresis bench runs its search from below and its search from above as two
        transients started together, each of whole rows with KN and its own conditioning
-       rows, over plus and minus 10 mV in 0.156 mV codes. The channel bench's clock is a
+       rows, over plus and minus 2.5 mV in 0.156 mV codes. The channel bench's clock is a
        triangle whose peaks are breakpoints, which halves its time points. The model bench
-       runs its noise decks beside its block decks. No bench has more than 20 minutes.
+       runs its noise decks beside its block decks. Signoff's workers leave a quarter of the
+       cores to those second simulations. No bench has more than 20 minutes.
      - hysteresis, channel and model at every corner and range; the records' bench run
        times
    * - 39

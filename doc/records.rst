@@ -437,15 +437,20 @@ machine (knee 385 and 368 s for 60 runs, transfer 53 and 52 s in range L, settle
 21 s, supply 15 and 15 s). Every bench keeps ``reltol=1e-5``.
 
 CPU by bench in the CI run
--------------------------
+--------------------------
 
-``time bash .ci/run`` on a clean clone of commit 0d1fe0c, with ``shared`` beside it and an
-empty HOME, on this 8-core machine: exit 0 in 10.3 minutes of wall time, with 74.9 minutes
-of user and 0.6 minutes of system CPU. ``make check`` took 615 s. Both configurations gave
-SIGNOFF PASS. Each run's length is the time between its command file and its log in the run
-folders under ``build/signoff``, and each run is one single-threaded ngspice, Icarus or
-OpenROAD process, so the sums below are CPU minutes. The tests, the layout and the rule
-check take a few seconds.
+``time bash .ci/run`` on a clean clone of commit bf6e8ce, with ``shared`` beside it and an
+empty HOME, on this 8-core machine: exit 0 in 13.5 minutes of wall time, with 78.3 minutes
+of user and 0.7 minutes of system CPU, 79.0 in all. The frozen reference deck took 26.9 s
+of CPU, timed first. ``make check`` took 781 s, and both configurations gave SIGNOFF PASS
+with six signoff workers. The run before this round, commit e24bce9 (the benches of commit
+79d4677 and the reference deck), took 11.5 minutes and 81.4 CPU minutes here with the
+reference deck at 32.1 s.
+
+Each run's length is the time between its command file and its log in the run folders
+under ``build/signoff``. A run is one single-threaded process, except that a hysteresis run
+and a model run each hold a second simulation for most of their length, so their CPU is up
+to twice their length, while every run's length also holds the time it waited for a core.
 
 .. list-table::
    :header-rows: 1
@@ -453,108 +458,144 @@ check take a few seconds.
    * - Configuration
      - Bench
      - Runs
-     - CPU, min
-     - Slowest run, s
+     - Length before, min
+     - Length after, min
+     - Slowest run before, s
+     - Slowest run after, s
      - minutes
-   * - atalum
-     - model
-     - 9
-     - 17.0
-     - 160 (ss_cold, L)
-     - 12
    * - atalum
      - hysteresis
      - 6
-     - 16.0
-     - 185 (ss_cold, H)
-     - 15
+     - 21.1
+     - 10.4
+     - 226 (tt, H)
+     - 114 (ss_cold, H)
+     - 20
+   * - atalum
+     - model
+     - 9
+     - 14.4
+     - 14.3
+     - 133 (ss_cold, L)
+     - 129 (ss_cold, H)
+     - 19
    * - atalum
      - channel
      - 6
-     - 15.4
-     - 160 (tt, L)
-     - 15
+     - 16.9
+     - 14.0
+     - 177 (tt, H)
+     - 145 (tt, L)
+     - 19
    * - atalum
      - loop
      - 12
      - 6.8
-     - 52 (ss_cold, L, knee)
-     - 5
+     - 7.6
+     - 53 (ss_cold, L, knee)
+     - 57 (tt, H, knee)
+     - 10
    * - atalum
      - knee
      - 60
-     - 5.3
-     - 8 (tt, L)
+     - 6.0
+     - 7.1
+     - 8
+     - 9
      - 3
    * - atalum
      - transfer
      - 6
-     - 5.2
-     - 57 (tt, H)
-     - 5
+     - 5.9
+     - 6.6
+     - 62 (tt, H)
+     - 71 (ss_cold, H)
+     - 10
    * - sccore
      - settle
      - 6
-     - 2.2
-     - 27 (ff_hot, L)
+     - 2.5
+     - 2.6
+     - 28 (tt, L)
+     - 30 (tt, L)
      - 5
    * - atalum
      - settle
      - 6
-     - 1.7
-     - 18 (ss_cold, H)
-     - 3
-   * - atalum
-     - lshift
-     - 3
-     - 1.7
-     - 35 (tt)
-     - 3
+     - 2.6
+     - 2.4
+     - 31 (ff_hot, H)
+     - 29 (ss_cold, H)
+     - 8
    * - atalum
      - noise
      - 3
-     - 1.4
-     - 30 (tt)
+     - 1.2
+     - 1.7
+     - 25 (ss_cold)
+     - 39 (ff_hot)
+     - 7
+   * - atalum
+     - lshift
      - 3
+     - 1.3
+     - 1.4
+     - 29 (ff_hot)
+     - 29 (tt)
+     - 5
    * - atalum
      - flow
      - 1
-     - 1.3
-     - 77
-     - 10
-   * - atalum
-     - supply
-     - 1
-     - 0.3
-     - 18
-     - 3
+     - 1.1
+     - 1.4
+     - 69
+     - 82
+     - 11
    * - atalum
      - faults (two supply reruns, the logic bench)
      - 3
-     - 0.6
-     - 20
+     - 1.2
+     - 1.4
+     - 18
+     - 24
      - as their benches
+   * - atalum
+     - supply
+     - 1
+     - 0.2
+     - 0.2
+     - 13
+     - 15
+     - 4
    * - sccore
      - DRC, LVS, extraction, two LVS faults
      - –
-     - 0.4
+     - 0.5
+     - 0.5
      - 7
+     - 8
      - –
    * - atalum
      - reset, logic
      - 2
      - 0.0
+     - 0.0
+     - 1
      - 1
      - 2
 
-The sum over the run folders is 76.1 minutes. A second clean-clone run, of commit 390acfb
-with the same benches, took 12.5 minutes of wall time and 93.3 CPU minutes, with its slowest
-runs at 238 s (hysteresis), 211 s (channel), 175 s (model) and 68 s (loop). The minutes in
-the table are at least three times the slowest run of either. The runs of the old benches that both machines made (the transfer,
-channel, knee and hysteresis benches) took 2.2 to 3 times as long on the machine where
-commit baba3cd took 326 CPU minutes as they take here, so this run would take about 170 to
-230 CPU minutes there, which is more than the 120 that CI allows. That machine's speed has
-not been measured apart from those runs.
+The same benches gave different totals from one clean run to the next on this machine:
+67.7 CPU minutes for commit 0458b50 (reference deck 28.7 s, hysteresis bracket of plus and
+minus 5 mV, eight workers), 77.6 for commit 48a7dd9 (32.8 s, six workers) and 79.0 for
+commit bf6e8ce. The reference deck is timed once before the checks, so it does not follow
+a machine whose speed changes during the run, as it did in the last of these, whose
+unchanged benches ran up to 15 % longer than in the run before it.
+
+The minutes of each bench are at least three times its slowest run on the slower machine
+and at most 20. That machine's slowest runs of the unchanged benches (transfer, loop, settle,
+supply and flow) took 2.17 to 2.93 times those of this run, 2.56 as the median, which makes
+the slowest hysteresis, model and channel runs there about 290, 330 and 370 s. At the
+largest ratio the channel run would take 425 s and want 21 minutes.
 
 Range H noise, attempts not yet taken into the design
 -----------------------------------------------------

@@ -35,11 +35,11 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 0458b50 with an empty HOME, which took 9.8 min of wall time and 67.7 min of user and
-system CPU on eight cores, with 28.7 s for the reference deck (records, CPU by bench).
-`signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 510 s, three planted
-faults caught in 16 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS (two planted
-faults caught by LVS), and `make check` took 559 s. The core is simulated from its extracted
+commit bf6e8ce with an empty HOME, which took 13.5 min of wall time and 79.0 min of user and
+system CPU on eight cores, with 26.9 s for the reference deck (records, CPU by bench).
+`signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 712 s, three planted
+faults caught in 24 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS (two planted
+faults caught by LVS), and `make check` took 781 s. The core is simulated from its extracted
 layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
 are simulated from their schematics, which signoff reports as met on the schematic. The
 noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
