@@ -418,7 +418,7 @@ The ramp starts 20 mV short of the breakpoint, where it started 40 mV short, at 
 5 mV/us, so a nominal run at tt ends after 9.6 us in place of 13.6 us and takes 5 s of CPU
 in place of 8 s. Every sample placed its knee 2.7 to 4.5 mV above the breakpoint, well
 inside the ramp, and a knee outside it still fails the run. The row's figure moved from
-5.234 to 5.126 mV (tt, range H, 30 samples), with the trip 4 us nearer the auto-zero.
+5.234 to 5.126 mV (tt, range H, 30 samples, extracted core), with the trip 4 us nearer the auto-zero.
 
 At ``reltol=1e-4`` the stopped run failed 8 of 60 samples on the extracted core and 10 of 60
 on the schematic. Every failure came while the comparator's second stage left its rail or
@@ -502,7 +502,7 @@ comparator. VOUT sits above the knee level in every state without the knee and b
 every knee state, so the latch comes up cleared or set as the state needs. KN stays low in
 the noise bench, so the latch moves no charge and the estimate is unchanged (302.59 uV at
 ff_hot in range H and 293.81 uV in range L, extracted core), and the loop margins without
-the knee are unchanged as well (80.60 and 72.67 degrees at tt).
+the knee are unchanged as well (80.60 and 72.67 degrees at tt, extracted core).
 
 Each bench checks the state it got. The loop bench fails unless KFLAG is low in auto-zero
 and in every state without the knee, and high in every knee state. The noise bench reads
