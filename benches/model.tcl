@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] post parameters.tcl]
+source [file join [file dirname [info script]] post noiseruns.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -333,35 +334,26 @@ proc measure_offset {range} {
     return [expr {[measure::value $values offset] - [measure::value $values reference]}]
 }
 
-# The noise bench's deck in each range runs in a folder of its own, one range after the
-# other, beside the block decks of the run, which takes a third off the run's time. The
-# handle's close waits for them.
+# The noise bench's decks (the core in each range, and the column once) run one after the
+# other in a second process beside the block decks of the run, which takes a third off the
+# run's time.
 proc start_noise {ranges} {
-    set script "status=0"
-    foreach range $ranges {
-        set deck [adapt_deck noise_$range benches/noise.sp $range]
-        set folder [file join $::directory noise_$range]
-        file delete -force $folder
-        file mkdir $folder
-        append script "; (cd '$folder' && ngspice -b '$deck' > '$folder/noise.log' 2>&1) || status=1"
-    }
-    append script {; exit $status}
-    return [open |[list sh -c $script] r]
+    return [noiseruns::start $::root $::directory $ranges]
 }
 
-# each range's estimate referred to the column, as {range noise ...}
-proc finish_noise {handle ranges} {
+# prints each range's events and returns its estimate referred to the column, as
+# {range noise ...}
+proc finish_noise {run ranges} {
     global temperature cap_factor
-    if {[catch {close $handle} message]} {
-        error "ngspice failed on a noise deck: $message"
-    }
+    set result [noiseruns::finish $run $ranges $temperature $cap_factor]
+    puts "noise: estimate from .noise plus kT/C, referred to the column"
     set estimates {}
-    foreach range $ranges {
-        set folder [file join $::directory noise_$range]
-        check_log [file join $folder noise.log]
-        set values [measure::read_values [file join $folder measures.txt]]
-        set spectrum [measure::read_spectrum [file join $folder column_spectrum.txt]]
-        lappend estimates $range [parameters::readout_noise $values $spectrum $range $temperature $cap_factor]
+    dict for {range events} [dict get $result events] {
+        set suffix [expr {$range ? "h" : "l"}]
+        dict for {event value} $events {
+            measure::print noise_${suffix}_${event}_uv [expr {1e6 * $value}]
+        }
+        lappend estimates $range [measure::total [dict values $events]]
     }
     return $estimates
 }
@@ -421,7 +413,6 @@ proc model_transfer {range points parameters} {
 # holds both ranges
 if {$range_h eq ""} {
     set noise_h [dict get [finish_noise [start_noise 1] 1] 1]
-    puts "noise: estimate from .noise plus kT/C, referred to the column"
     measure::print noise_h_uv [expr {1e6 * $noise_h}]
     measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
     exit 0
@@ -456,14 +447,13 @@ if {[catch {
     dict set values voff_l $voff_l
     dict set values voff_h $voff_h
 } message options]} {
-    catch {close $noise_run}
+    catch {close [lindex $noise_run 0]}
     return -options $options $message
 }
 
 set noise [finish_noise $noise_run {1 0}]
 set noise_h [dict get $noise 1]
 set noise_l [dict get $noise 0]
-puts "noise: estimate from .noise plus kT/C, referred to the column"
 measure::print noise_l_uv [expr {1e6 * $noise_l}]
 measure::print noise_h_uv [expr {1e6 * $noise_h}]
 measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]

@@ -202,31 +202,48 @@ test read-missing-key {a missing measurement fails} -body {
 
 # noise events
 proc noise_values {} {
-    dict create signal_gain {4.0} noise_gain {6.0} az_v {100e-6} transfer_v {200e-6} \
-        column_v {50e-6} pd_capacitance {16e-15} follower_gain {0.8}
+    dict create signal_gain {4.0} noise_gain {6.0} az_charge_v {96e-6} charge_gain {5e12} \
+        transfer_v {200e-6} column_v {50e-6} pd_capacitance {16e-15} follower_gain {0.8}
 }
 test events-known {each event scales as designed} -body {
+    # 96 uV on the probe's 1 pF is 96 aC; 5 V/pC over a signal gain of 4 puts it at the
+    # column over 0.8 pF: 120 uV
     set events [measure::readout_events [noise_values] 27.0 1.0]
-    list [near [dict get $events az] 150e-6 1e-12] [near [dict get $events amplifier] 50e-6 1e-12] \
+    list [near [dict get $events az] 120e-6 1e-12] [near [dict get $events amplifier] 50e-6 1e-12] \
         [near [dict get $events column] 50e-6 1e-12] \
         [near [dict get $events sh] 71.96e-6 0.05e-6] [near [dict get $events next_stage] 11.38e-6 0.02e-6]
 } -result {1 1 1 1 1}
+test events-charge-gain {twice the charge gain doubles the auto-zero event alone} -body {
+    set values [noise_values]
+    dict set values charge_gain {10e12}
+    set events [measure::readout_events $values 27.0 1.0]
+    list [near [dict get $events az] 240e-6 1e-12] [near [dict get $events amplifier] 50e-6 1e-12]
+} -result {1 1}
 test events-gains-swapped {noise gain below signal gain is refused} -body {
     set values [noise_values]
     dict set values noise_gain {3.0}
     measure::readout_events $values 27.0 1.0
 } -returnCodes error -match glob -result {*not those of the core*}
+test events-charge-gain-sign {a charge gain that is not positive is refused} -body {
+    set values [noise_values]
+    dict set values charge_gain {-5e12}
+    measure::readout_events $values 27.0 1.0
+} -returnCodes error -match glob -result {charge gain -5e12 is not that of the core}
 test events-missing {a missing event fails} -body {
     set values [noise_values]
-    dict unset values az_v
+    dict unset values az_charge_v
     measure::readout_events $values 27.0 1.0
 } -returnCodes error -match glob -result {missing measurement*}
 
-# states of the noise runs
+# states of the noise runs: the probe sees 1.04 pF and the charge gain is 5 V/pC, which
+# gives the noise gain of 5.2
 proc noise_state {range_h} {
     set g1 [expr {$range_h ? 2.0 : 4.0}]
     dict create signal_gain [list $g1] noise_gain {5.2} az_gain {1.003} transfer_gain {5.21} \
-        gain_frequency {10000.0} supply_level {3.6} transfer_kflag {2e-8} transfer_pflag {1e-7}
+        gain_frequency {10000.0} transfer_frequency {10000.0} supply_level {3.6} \
+        transfer_kflag {2e-8} column_pflag {1e-7} vcm_level {1.0} az_inn_level {1.0001} \
+        az_probe_level {1.0001} transfer_inn_level {1.00007} column_level {1.80} \
+        probe_gain {1.04} charge_gain {5e12}
 }
 test noise-state-good {gains within 2 % of their states pass in both ranges} -body {
     set low [noise_state 0]
@@ -263,24 +280,68 @@ test noise-state-runs-differ {a noise run whose gain differs from the AC run's i
     dict set values transfer_gain {5.4}
     measure::check_noise_state $values 0
 } -returnCodes error -match glob -result {noise gain of the noise run 5.4 is more than 2 % off 5.2*}
-test noise-state-latch-set {a set latch in either channel is refused} -body {
+test noise-state-latch-set {a set latch in either deck is refused} -body {
     set core [noise_state 0]
     dict set core transfer_kflag {3.6}
     set pixel [noise_state 0]
-    dict set pixel transfer_pflag {3.59}
+    dict set pixel column_pflag {3.59}
     list [catch {measure::check_noise_state $core 0} one] $one \
         [catch {measure::check_noise_state $pixel 0} two] $two
-} -result {1 {the decision latch of transfer_kflag is set in the transfer phase} 1 {the decision latch of transfer_pflag is set in the transfer phase}}
+} -result {1 {the decision latch of transfer_kflag is set} 1 {the decision latch of column_pflag is set}}
 test noise-state-missing-gain {a missing gain fails} -body {
     set values [noise_state 0]
     dict unset values signal_gain
     measure::check_noise_state $values 0
 } -returnCodes error -result {missing measurement 'signal_gain'}
-test noise-state-wrong-frequency {gains read away from 10 kHz fail} -body {
+test noise-state-wrong-frequency {gains read away from 10 kHz fail, in the AC runs and in the noise run} -body {
+    set ac [noise_state 0]
+    dict set ac gain_frequency {1000.0}
+    set noise [noise_state 0]
+    dict set noise transfer_frequency {12589.0}
+    list [catch {measure::check_noise_state $ac 0} one] $one \
+        [catch {measure::check_noise_state $noise 0} two] $two
+} -result {1 {the noise runs' gains were read at 1000.0 Hz, not 10 kHz (gain_frequency)} 1 {the noise runs' gains were read at 12589.0 Hz, not 10 kHz (transfer_frequency)}}
+test noise-state-probe-at-zero {a probe on a node that floats at 0 V is refused} -body {
     set values [noise_state 0]
-    dict set values gain_frequency {1000.0}
+    dict set values az_probe_level {0.0}
     measure::check_noise_state $values 0
-} -returnCodes error -match glob -result {*not 10 kHz}
+} -returnCodes error -result {az_probe_level is 0 V, not within 0.3 V of VCM at 1 V}
+test noise-state-probe-off-node {a probe whose switch side is 2 mV off the summing node is refused} -body {
+    set values [noise_state 0]
+    dict set values az_probe_level {1.0021}
+    measure::check_noise_state $values 0
+} -returnCodes error -result {the probe's switch side is 0.002 V off the summing node}
+test noise-state-summing-node {a summing node away from VCM in either phase is refused} -body {
+    set az [noise_state 0]
+    dict set az az_inn_level {1.4}
+    dict set az az_probe_level {1.4}
+    set transfer [noise_state 0]
+    dict set transfer transfer_inn_level {0.6}
+    list [catch {measure::check_noise_state $az 0} one] $one \
+        [catch {measure::check_noise_state $transfer 0} two] $two
+} -result {1 {az_inn_level is 1.4 V, not within 0.3 V of VCM at 1 V} 1 {transfer_inn_level is 0.6 V, not within 0.3 V of VCM at 1 V}}
+test noise-state-column-floats {a column at 0 V or at the supply is refused} -body {
+    set low [noise_state 0]
+    dict set low column_level {0.0}
+    set high [noise_state 0]
+    dict set high column_level {3.5}
+    list [catch {measure::check_noise_state $low 0} one] [catch {measure::check_noise_state $high 0} two]
+} -result {1 1}
+test noise-state-probe-half {a probe that sees half or twice the node's capacitance is refused} -body {
+    set half [noise_state 0]
+    dict set half probe_gain {0.52}
+    set twice [noise_state 1]
+    dict set twice probe_gain {2.08}
+    list [catch {measure::check_noise_state $half 0} one] [string range $one 0 40] \
+        [catch {measure::check_noise_state $twice 1} two] [string range $two 0 40]
+} -result {1 {the probe sees 5.2e-13 F, whose charge ga} 1 {the probe sees 2.08e-12 F, whose charge g}}
+test noise-state-probe-edge {a probe 4 % off the noise gain passes, 6 % off is refused} -body {
+    set near_one [noise_state 0]
+    dict set near_one probe_gain {1.0816}
+    set far [noise_state 0]
+    dict set far probe_gain {0.9776}
+    list [measure::check_noise_state $near_one 0] [catch {measure::check_noise_state $far 0}]
+} -result {{} 1}
 test noise-estimate-checks-state {the estimate refuses a doctored signal gain} -body {
     set values [dict merge [noise_values] [noise_state 1]]
     dict set values signal_gain {0.023}

@@ -341,9 +341,11 @@ test parameters-empty-swing {vmin above vmax fails} -body {
 
 # readout noise and dynamic range
 proc noise_values {} {
-    dict create signal_gain {4.0} noise_gain {6.0} az_v {100e-6} transfer_v {200e-6} \
-        az_gain {1.0} transfer_gain {6.0} gain_frequency {1e4} supply_level {3.3} \
-        transfer_kflag {0.0} transfer_pflag {0.0}
+    dict create signal_gain {4.0} noise_gain {6.0} az_charge_v {120e-6} charge_gain {5e12} \
+        transfer_v {200e-6} az_gain {1.0} transfer_gain {6.0} gain_frequency {1e4} \
+        transfer_frequency {1e4} supply_level {3.3} transfer_kflag {0.0} column_pflag {0.0} \
+        vcm_level {1.0} az_inn_level {1.0} az_probe_level {1.0} transfer_inn_level {1.0} \
+        column_level {1.8} probe_gain {1.2}
 }
 proc white {density} {
     set points {}

@@ -9,6 +9,9 @@ namespace eval measure {
 
     # the column is sampled when AZ opens (4.0 us) and again when SH opens (12.0 us)
     variable column_interval 8.0e-6
+
+    # the charge probe's integrating capacitor: its voltage is the charge over 1 pF
+    variable charge_integrator 1e-12
 }
 
 proc measure::range {range_h key} {
@@ -394,20 +397,27 @@ proc measure::cap_factor {corner} {
     error "unknown capacitor corner '$corner'"
 }
 
-# each sampling event of range L referred to the column, in volts rms. The auto-zero
-# sample is frozen on the whole summing node, so it reaches the column through the
-# noise gain over the signal gain. column_v is the column's noise already weighted by
-# the double sampling.
+# each sampling event of a range referred to the column, in volts rms. The auto-zero
+# sample is the charge that the auto-zero switch let onto the summing node (the probe's
+# noise times its 1 pF), carried to the output by the charge gain of the transfer phase
+# and back to the column by the signal gain: q / Cs on an ideal core. column_v is the
+# column's noise already weighted by the double sampling.
 proc measure::readout_events {values temperature cap_factor} {
+    variable charge_integrator
     set signal_gain [value $values signal_gain]
     set noise_gain [value $values noise_gain]
     if {$signal_gain <= 0 || $noise_gain < $signal_gain} {
         error "signal gain $signal_gain and noise gain $noise_gain are not those of the core"
     }
+    set charge_gain [value $values charge_gain]
+    if {$charge_gain <= 0} {
+        error "charge gain $charge_gain is not that of the core"
+    }
     set sampling [expr {0.8e-12 * $cap_factor}]
     set load [expr {2.0e-12 * $cap_factor}]
+    set charge [expr {[value $values az_charge_v] * $charge_integrator}]
     return [dict create \
-        az [expr {[value $values az_v] * $noise_gain / $signal_gain}] \
+        az [expr {$charge * $charge_gain / $signal_gain}] \
         sh [kt_over_c $sampling $temperature] \
         amplifier [expr {[value $values transfer_v] / $signal_gain}] \
         column [value $values column_v] \
@@ -415,22 +425,48 @@ proc measure::readout_events {values temperature cap_factor} {
 }
 
 # The noise runs take their states from operating points, and a latch or an amplifier that
-# comes up in another state gives a wrong estimate with no error. Each run's gain at 10 kHz
-# must be the one of its state within 2 %: the auto-zero loop's unity gain, the transfer
-# phase's signal gain G1 of the range, and the same noise gain in the noise run as in the AC
-# run. Both decision latches must be cleared in the transfer phase.
+# comes up in another state, or a probe on a node that is not there, gives a wrong estimate
+# with no error.
+# - Gains at 10 kHz must be those of their states within 2 %: the auto-zero loop's unity
+#   gain, the transfer phase's signal gain G1 of the range, and the same noise gain in the
+#   noise run as in the AC run.
+# - Both decision latches must be cleared.
+# - The summing node and the probe's switch side must sit within 0.3 V of VCM, and within
+#   1 mV of each other; the column must sit 0.5 V inside the rails.
+# - The probe must see the summing node's capacitance: its charge over the node's voltage
+#   in auto-zero, times the charge gain of the transfer phase, is the noise gain within 5 %
+#   (both are the node's whole capacitance over Cf).
 proc measure::check_noise_state {values range_h} {
+    variable charge_integrator
     set g1 [range $range_h g1]
+    set name [expr {$range_h ? "H" : "L"}]
     set tolerance 0.02
-    set frequency [value $values gain_frequency]
-    if {abs($frequency - 1e4) > 1e-3 * 1e4} {
-        error "the noise runs' gains were read at $frequency Hz, not 10 kHz"
+    foreach key {gain_frequency transfer_frequency} {
+        set frequency [value $values $key]
+        if {abs($frequency - 1e4) > 1e-3 * 1e4} {
+            error "the noise runs' gains were read at $frequency Hz, not 10 kHz ($key)"
+        }
     }
     set supply [value $values supply_level]
-    foreach flag {transfer_kflag transfer_pflag} {
+    foreach flag {transfer_kflag column_pflag} {
         if {[flag_level [value $values $flag] $supply]} {
-            error "the decision latch of $flag is set in the transfer phase"
+            error "the decision latch of $flag is set"
         }
+    }
+    set vcm [value $values vcm_level]
+    foreach key {az_inn_level az_probe_level transfer_inn_level} {
+        set level [value $values $key]
+        if {abs($level - $vcm) > 0.3} {
+            error [format "%s is %.4g V, not within 0.3 V of VCM at %.4g V" $key $level $vcm]
+        }
+    }
+    set step [expr {[value $values az_probe_level] - [value $values az_inn_level]}]
+    if {abs($step) > 1e-3} {
+        error [format "the probe's switch side is %.4g V off the summing node" $step]
+    }
+    set column [value $values column_level]
+    if {$column < 0.5 || $column > $supply - 0.5} {
+        error [format "the column sits at %.4g V, not 0.5 V inside the rails of %.4g V" $column $supply]
     }
     set checks [list \
         "auto-zero gain" [value $values az_gain] 1.0 \
@@ -438,9 +474,15 @@ proc measure::check_noise_state {values range_h} {
         "noise gain of the noise run" [value $values transfer_gain] [value $values noise_gain]]
     foreach {what gain expected} $checks {
         if {$expected <= 0 || abs($gain / $expected - 1.0) > $tolerance} {
-            error [format "%s %.4g is more than 2 %% off %.4g in range %s" $what $gain $expected \
-                [expr {$range_h ? "H" : "L"}]]
+            error [format "%s %.4g is more than 2 %% off %.4g in range %s" $what $gain $expected $name]
         }
+    }
+    set node [expr {[value $values probe_gain] * $charge_integrator}]
+    set through [expr {$node * [value $values charge_gain]}]
+    set noise_gain [value $values noise_gain]
+    if {$noise_gain <= 0 || abs($through / $noise_gain - 1.0) > 0.05} {
+        error [format "the probe sees %.4g F, whose charge gain gives %.4g against a noise gain of %.4g in range %s" \
+            $node $through $noise_gain $name]
     }
 }
 
