@@ -88,7 +88,7 @@ crossings: layout
 	mkdir -p build/records
 	$(SIGNOFF) sim benches/crossings/blocks.toml ota_gain comparator_cin comparator_trip pixel_column \
 	    -j 4 --out build/records/crossings_blocks 2>&1 | tee build/records/crossings_blocks.log
-	$(SIGNOFF) sim benches/crossings/core.toml transfer settle \
+	$(SIGNOFF) sim benches/crossings/core.toml transfer settle noise \
 	    -j 8 --out build/records/crossings_core 2>&1 | tee build/records/crossings_core.log
 
 mismatch: layout

@@ -7,4 +7,9 @@ xcascode IBN IBN tail VSS sg13_hv_nmos w=4u l=2u   ; 16 times the bottom's w/l, 
 * sink, five reference units
 xsinkbottom drain IBN VSS VSS sg13_hv_nmos w=5u l=8u ng=5   ; 1u fingers match xbottom, 5 uA from 1 uA
 xsinkcascode COL IBN drain VSS sg13_hv_nmos w=20u l=2u ng=5   ; 4u fingers match xcascode, holds 1 % down to about 0.4 V
+
+* filter on the gate line: on the reference's 220 kohm it puts a pole near 330 kHz at tt, so
+* the reference's white noise reaches the sink only in the lowest part of the band that the
+* double sampling passes; the sink starts within 5 us of its bias
+xcibn IBN VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
 .ends colbias
