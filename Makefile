@@ -13,7 +13,7 @@ JOBS ?= $(shell cores=$$(nproc); echo $$(( cores - cores / 4 )))
 # the layout scripts import each other; no bytecode is left beside them
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all plot-tools layout-tools channel transfer plot plots layout check tests rules signoff blocks crossings mismatch clean
+.PHONY: all plot-tools layout-tools channel transfer plot plots layout check tests rules signoff blocks crossings costs mismatch clean
 
 all: plot
 
@@ -90,6 +90,12 @@ crossings: layout
 	    -j 4 --out build/records/crossings_blocks 2>&1 | tee build/records/crossings_blocks.log
 	$(SIGNOFF) sim benches/crossings/core.toml transfer settle noise \
 	    -j 8 --out build/records/crossings_core 2>&1 | tee build/records/crossings_core.log
+
+# the column step's settling and the sink's start-up at the three corners
+costs: layout
+	mkdir -p build/records
+	$(SIGNOFF) sim benches/costs/costs.toml column bias \
+	    -j 6 --out build/records/costs 2>&1 | tee build/records/costs.log
 
 mismatch: layout
 	mkdir -p build/records
