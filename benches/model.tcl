@@ -68,7 +68,7 @@ proc auto_zero_lines {range} {
         "rfeedback vout inn 10G noisy=0" \
         "rdcbias inn vbias 10G noisy=0" \
         "vbias vbias 0 [level [expr {2.0 - 2.35}]]" \
-        ".options reltol=1e-4"] \n]
+        ".options reltol=1e-4 itl1=1000"] \n]
 }
 
 proc write_deck {name title body control} {
