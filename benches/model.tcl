@@ -90,31 +90,13 @@ proc write_deck {name title body control} {
 # header and netlist; rows, where given, are the 20 us rows of the deck to convert
 proc adapt_deck {name source range {rows {}}} {
     global root
-    set channel [open [file join $root $source] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set body {}
-    set replaced 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
-            set line ".include [file join $root $path]"
-        } elseif {[regexp -nocase {^\.param\s+range_h\s*=} $line]} {
-            set line ".param range_h=$range"
-            incr replaced
-        } elseif {[regexp -nocase {^\.end\s*$} $line]} {
-            continue
-        }
-        lappend body $line
-    }
-    if {$replaced != 1} {
-        error "$source sets range_h $replaced times, not once"
-    }
+    lassign [noiseruns::deck_lines $root $source $range] title body
     if {[llength $rows] > 0} {
         set body [parameters::keep_rows $body $rows 20e-6]
     }
     set deck [file join $::directory $name.sp]
     set channel [open $deck w]
-    puts $channel "[lindex $lines 0], for the model's parameters"
+    puts $channel "$title, for the model's parameters"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
     puts $channel [join $body \n]

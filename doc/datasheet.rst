@@ -23,13 +23,13 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit 0d1fe0c with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
+commit 68ff9be with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
 ``signoff/sccore.toml``). Each figure says which view made it:
 
 - extracted: the core from its extracted layout, with the pixel, the column sink, the
   level shifters and the standard-cell inverters from their schematics;
 - schematic: every block from its schematic (``make schematic``, a record of the same
-  commit);
+  cells and benches);
 - model: the real-number model with parameters from the block simulations of the model
   bench at the same corner.
 
@@ -268,36 +268,36 @@ view that the figure does not apply to or that was not run.
    * - channel error, % of full scale
      - 1
      - not run
-     - 0.58 (L)
+     - 0.59 (L)
      - –
      - not run
-     - 0.52 (L)
+     - 0.53 (L)
      - –
      - not run
-     - 0.62 (L)
+     - 0.64 (L)
      - –
    * - full-scale column swing sampled, V
      - at least 1
      - not run
-     - 1.11
-     - –
-     - not run
-     - 1.10
+     - 1.12
      - –
      - not run
      - 1.11
+     - –
+     - not run
+     - 1.12
      - –
    * - transfer error, % of full scale
      - 1
      - 0.23 (H)
-     - 0.49 (L)
-     - 0.37 (H)
+     - 0.51 (L)
+     - 0.39 (H)
      - 0.15 (H)
-     - 0.48 (L)
-     - 0.33 (H)
-     - 0.35 (H)
-     - 0.43 (L)
-     - 0.35 (H)
+     - 0.49 (L)
+     - 0.34 (H)
+     - 0.34 (H)
+     - 0.46 (L)
+     - 0.37 (H)
    * - model against transistors, % of full scale
      - 1
      - –
@@ -311,25 +311,25 @@ view that the figure does not apply to or that was not run.
      - 0.14 (L)
    * - Voff, mV, range L and H
      - 2.3 and 1.5 (budget)
-     - -0.64, -0.35
-     - 1.36, 0.63
+     - -0.79, -0.43
+     - 0.86, 0.38
      - –
-     - -0.82, -0.43
-     - 1.52, 0.70
+     - -0.92, -0.48
+     - 1.25, 0.56
      - –
-     - 0.39, 0.10
-     - 3.22, 1.54
+     - 0.25, 0.03
+     - 2.53, 1.19
      - –
    * - settling to 0.1 %, us from the column step
      - 5
-     - 3.23 (H)
-     - 3.25 (H)
+     - 3.35 (H)
+     - 3.37 (H)
      - –
-     - 3.27 (H)
-     - 3.29 (H)
+     - 3.40 (H)
+     - 3.42 (H)
      - –
-     - 3.20 (L)
-     - 3.23 (L)
+     - 3.30 (H)
+     - 3.33 (H)
      - –
    * - phase margin, lowest state, degrees
      - at least 55
@@ -345,7 +345,7 @@ view that the figure does not apply to or that was not run.
    * - knee placement, mean and 3 sigma, mV at the column
      - within 30
      - 1.9 to 5.1 (H)
-     - 2.5 to 5.1 (H), run of commit bf6e8ce
+     - 2.5 to 5.2 (H)
      - –
      - –
      - –
@@ -366,37 +366,37 @@ view that the figure does not apply to or that was not run.
      - –
    * - readout noise, range L, uV rms at the column (estimate)
      - 500
-     - 276
-     - 264
+     - 187
+     - 187
      - –
-     - 252
-     - 238
+     - 163
+     - 163
      - –
-     - 303
-     - 294
+     - 217
+     - 217
      - –
    * - readout noise, range H, uV rms at the column (estimate)
      - none
      - not run
-     - 272
+     - 197
      - –
      - not run
-     - 244
+     - 171
      - –
      - not run
-     - 303
+     - 228
      - –
    * - dynamic range, range H, dB
      - 72 (stretch)
      - –
      - –
-     - 71.3
+     - 74.1
      - –
      - –
-     - 72.2
+     - 75.3
      - –
      - –
-     - 70.4
+     - 72.8
    * - photodiode reset noise, uV rms at the column (estimate)
      - none
      - 575
@@ -431,8 +431,8 @@ view that the figure does not apply to or that was not run.
      - 97.9
      - –
 
-The schematic column is the record ``make schematic`` of commit 8e79e3c (the same cells and
-core benches). In it the loop bench's operating point of one state at ss_cold, in range L
+The schematic column is the record ``make schematic`` of commit 4251bb8 (the cells and core
+benches of the CI run's commit, run with six workers). In it the loop bench's operating point of one state at ss_cold, in range L
 with the knee engaged (Cs on the column near the bottom of the segment), landed on the
 clipped output at 0.318 V, and the bench rejects a state more than 20 mV from its level, so
 that case has no margin. The extracted column is the CI run. The level shifters and
@@ -443,9 +443,10 @@ against the extracted core. The knee placement and the supply current are judged
 only, as the specification asks. The hysteresis bench resolves each knee to 0.156 mV, so a
 width of 0 means that the rising and falling knees fell in the same 0.156 mV code.
 
-Voff at ff_hot is above its share of the transfer budget in both ranges (3.22 mV against
-2.3 mV in range L, 1.54 mV against 1.5 mV in range H), and the transfer error there is
-0.43 %. The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with
+Voff at ff_hot is above its share of the transfer budget in range L (2.53 mV against
+2.3 mV) and within it in range H (1.19 mV against 1.5 mV), and the transfer error there is
+0.46 %. The 4 pF on the column lowered Voff at every corner (3.22 to 2.53 mV at ff_hot in
+range L) and raised the settling time by up to 0.13 us (ss_cold, range H). The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with
 Cf and lowers G1 by about 0.3 %, which accounts for most of the difference between the
 schematic and the extracted transfer error.
 
@@ -476,50 +477,57 @@ plot shows the state with the lowest margin of the CI run.
 Noise
 -----
 
-The readout noise is an estimate from .noise plus the kT/C of each sampling event, in range
-L, referred to the column line. The column's noise is present at both column samples, 8 us
-apart, and is weighted by 2 - 2 cos(2 pi f dt) from 10 Hz. The photodiode is held through a
-noiseless 100 kohm so that its leakage stays out of the band, and its reset noise is
-reported apart.
+The readout noise is an estimate from .noise plus the kT/C of each sampling event, referred
+to the column line. The AZ event is the charge that the auto-zero switch lets onto the
+summing node, the time integral of its current to 10 GHz, carried to the column by the
+transfer phase's charge gain over its signal gain (about the charge over Cs). The column's
+noise is present at both column samples, 8 us apart, and is weighted by
+2 - 2 cos(2 pi f dt) from 10 Hz. The photodiode is held through a noiseless 100 kohm so
+that its leakage stays out of the band, and its reset noise is reported apart. The
+channel's 4 pF on the column and the 2 pF filter on the sink's gate line set the column
+event.
 
 .. list-table::
    :header-rows: 1
 
-   * - Event, uV rms at the column
+   * - Event, uV rms at the column, range L (range H)
      - tt
      - ss_cold
      - ff_hot
-   * - AZ opening, switch and amplifier, frozen on the summing node
-     - 204
-     - 187
-     - 222
+   * - AZ opening, charge through the auto-zero switch
+     - 138 (138)
+     - 119 (119)
+     - 162 (162)
    * - SH opening, kT/C on Cs
-     - 72
-     - 63
-     - 83
+     - 72 (72)
+     - 63 (63)
+     - 83 (83)
    * - amplifier in TR, sampled by the next stage
-     - 65
-     - 55
-     - 76
+     - 64 (87)
+     - 55 (74)
+     - 75 (102)
    * - pixel follower, row select and column sink, double sampled
-     - 137
-     - 121
-     - 155
+     - 80 (80)
+     - 72 (72)
+     - 89 (89)
    * - next stage kT/C on 2 pF
-     - 11
-     - 10
-     - 13
+     - 11 (23)
+     - 10 (20)
+     - 13 (26)
    * - total
-     - 264
-     - 238
-     - 294
+     - 187 (197)
+     - 163 (171)
+     - 217 (228)
+   * - dynamic range in range H, 1 V at the column, dB
+     - 74.1
+     - 75.3
+     - 72.8
 
-The table is range L on the extracted core in the CI run.
-
-The amplifier's noise at AZ and in TR is counted as two independent events, which
-overstates its share. Range H has the larger AZ gain and reads 272 uV at tt (model bench),
-so its dynamic range is 71.3 dB, short of the 72 dB stretch row. A unit capacitor of 125 to
-150 fF would lower the AZ and SH terms enough, and has not been tried.
+Range L is the noise bench and range H the model bench, both on the extracted core in the CI
+run; the model bench's range L figures are the same. In range H the terms after AZ reach
+the column through G1 = 2, so they are larger than in range L. At the corners between the
+locked ones range H reads at most 227 uV (ff at 3.0 V and 85 C; records). The amplifier's
+noise at AZ and in TR is counted as two independent events, which overstates its share.
 
 Knee placement
 --------------
@@ -528,7 +536,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit bf6e8ce
+histogram and the table hold every sample of the run of ``.ci/run`` on commit 68ff9be
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -540,14 +548,14 @@ histogram and the table hold every sample of the run of ``.ci/run`` on commit bf
      - Mean and 3 sigma, mV
      - Comparator offset sigma at the output, mV
    * - L
-     - 3.38
+     - 3.41
      - 0.28
-     - 2.5 to 4.2
+     - 2.6 to 4.3
      - 0.88
    * - H
-     - 3.80
+     - 3.83
      - 0.44
-     - 2.5 to 5.1
+     - 2.5 to 5.2
      - 0.87
 
 The comparator's budget is 1.5 mV of offset sigma at the output. The comparator offset is
@@ -619,31 +627,31 @@ difference.
    * - open-loop gain at VREF, dB
      - 84.3
      - 84.0
-     - 84.8
+     - 84.9
    * - Vtrip in range L and H, mV
      - -3.59, -2.47
      - -3.47, -2.39
-     - -3.73, -2.56
+     - -3.73, -2.57
    * - slew rate in range L and H, V/us
-     - 4.54, 4.06
-     - 4.11, 3.73
-     - 5.03, 4.39
+     - 4.48, 3.70
+     - 4.06, 3.40
+     - 4.93, 4.02
    * - time constant in range L and H, ns
-     - 77, 60
-     - 81, 63
-     - 75, 56
+     - 65, 55
+     - 65, 58
+     - 66, 52
    * - output swing, V
      - 0.02 to 3.29
      - 0.02 to 2.99
      - 0.03 to 3.57
    * - Voff in range L and H, mV
-     - 1.36, 0.63
-     - 1.52, 0.70
-     - 3.22, 1.54
+     - 0.86, 0.38
+     - 1.25, 0.56
+     - 2.53, 1.19
    * - noise estimate in range L and H, uV rms
-     - 264, 272
-     - 238, 244
-     - 294, 303
+     - 187, 197
+     - 163, 171
+     - 217, 228
    * - agreement with the transistors, range L and H, % of full scale
      - 0.16, 0.09
      - 0.18, 0.10
@@ -657,9 +665,9 @@ value measured at VREF cannot follow it.
 
 Two records run on the model with the parameters of tt (``make model-transfer`` and
 ``make model-dr``, see the records). A 1,000-point transfer departs from the two-segment
-transfer by 0.35 % of full scale at most in range L and 0.37 % in range H, both at 1.0 V.
-5,000 conversions at 0.2 V in range H with the model's noise give 269.9 uV rms at the column
-against the 271.5 uV estimate, 71.4 dB of dynamic range.
+transfer by 0.37 % of full scale at most in range L and 0.39 % in range H, both at 1.0 V.
+5,000 conversions at 0.2 V in range H with the model's noise give 195.7 uV rms at the column
+against the 196.8 uV estimate, 74.2 dB of dynamic range at tt.
 
 Sequencer and level shifters
 ----------------------------
@@ -733,6 +741,12 @@ the amplifier and the comparator are interdigitated ABBA rows with a dummy finge
 end, each in an n-well of its own tied to its tail. Substrate ties run along every NMOS row
 and around the array.
 
+Two capacitors of the channel lie outside the core and are not drawn yet: the channel's 4 pF
+on the column and the column sink's 2 pF filter on its gate line, three 36.5 um squares of
+cap_cmim. With their Metal5 enclosure and spacing they take about 4,400 um2 (an estimate),
+so the core and these capacitors come to about 65,800 um2, before the pixel, the column
+sink's transistors, the level shifters and the sequencer.
+
 The image is drawn from the GDS by ``doc/plot/layout.py``. The kit's DRC finds no error,
 LVS matches the schematic, and the project's own check (``make rules``) finds no N+ area
 more than 20 um from a substrate tie and no space below the wide-metal rules, in the CI run
@@ -752,8 +766,9 @@ Run time
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
 sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so a channel
 run of four rows with the sequencer, its inverters and shifters takes under 2.5 min. The
-run of ``.ci/run`` on a clean clone of commit bf6e8ce took 13.5 min of wall time on eight
-cores and 79.0 min of user and system CPU, with 26.9 s of CPU for the frozen reference deck
-that it times first. ``make check`` took 781 s, and the spec check of
-``signoff/atalum.toml`` took 712 s. The same benches have taken from 68 to 79 CPU minutes
-on this machine from one run to the next. The table of CPU by bench is in the records.
+run of ``.ci/run`` on a clean clone of commit 68ff9be took 12.3 min of wall time on eight
+cores and 70.4 min of user and system CPU, with 28.6 s of CPU for the frozen reference deck
+that it times first. ``make check`` took 707 s, and the spec check of
+``signoff/atalum.toml`` took 645 s. The benches before the noise decks were split took
+from 68 to 79 CPU minutes on this machine from one run to the next. The table of CPU by
+bench is in the records.

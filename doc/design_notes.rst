@@ -302,8 +302,10 @@ capacitor lowers the AZ and SH terms by about the square root of its ratio and l
 others, so 150 fF would give about 269 uV at ff_hot and 200 fF about 252 uV, with twice the
 array's area and a slower loop. Reaching 72 dB at every corner also needs less noise from
 the pixel and the column sink, or from the amplifier in TR. Three such changes have been
-measured (records, Range H noise, attempts not yet taken into the design), none reached
-251 uV at ff_hot, and the row stands unmet in the pending list.
+measured (records, Range H noise, attempts not yet taken into the design), and none reached
+251 uV at ff_hot. The row was met later by taking the AZ event as the charge that the
+auto-zero switch lets onto the summing node and by two levers on the column (The AZ event
+as a charge; Column capacitor and gate-line filter).
 
 Range of the model bench in Icarus
 ----------------------------------
@@ -481,14 +483,18 @@ At tt and ss_cold the shares are within a few points of these, with the AZ switc
 the auto-zero loop's crossover (2.6 MHz) and the switch's own RC pole, so it behaves as a
 kT/C share of the node, and the rest of the AZ event is the amplifier's white noise over
 the loop's bandwidth. The SH and Cf plate switches reach the summing node through Cs and Cf
-above the loop's crossover. The AZ event is taken as the summing node's noise times
-(Cs + Cf + parasitics) / Cs. Taken instead as the noise of the charge that AZ leaves on
-the node, Cs (v(inn) - v(csb)) + Cf (v(inn) - v(cfa)) + Cf (v(inn) - v(cfb)) plus the
-parasitics, over Cs, it reads 222.2 against 222.4 uV at ff_hot and 204.9 against 204.1 uV
-at tt (range H, extracted core, a bench-only B-source as the noise output), so the noise
-on the plates of Cs and Cf when AZ opens adds nothing that the summing node does not
-already show. The column's noise at Cs's plate would count the SH switch's own noise,
-which the SH event already holds, so the column event stays on the column node.
+above the loop's crossover. The column's noise at Cs's plate would count the SH switch's
+own noise, which the SH event already holds, so the column event stays on the column node.
+
+The AZ event of this table, and of the bench when it was written, was the summing node's
+noise times (Cs + Cf + parasitics) / Cs. An earlier version of this note compared it with
+the charge on the node, Cs (v(inn) - v(csb)) + Cf (v(inn) - v(cfa)) + Cf (v(inn) - v(cfb))
+plus the parasitics, over Cs, and found 222.2 against 222.4 uV at ff_hot. That comparison
+does not reproduce, and its probes' names were not recorded. A probe named
+``xcore.xcore.csb`` in a deck that signoff runs on the extracted core is rewritten into a
+new node that floats at 0 V (tool notes), and the plan (Range H noise) reports that such
+probes read about 223 uV. The bench now takes the AZ event as the charge through the
+auto-zero switch (The AZ event as a charge, below).
 
 Latch state at the noise and loop operating points
 --------------------------------------------------
@@ -525,3 +531,93 @@ gives every layout run a temporary folder of its own, and 16 draws in four round
 then all passed. Clones whose layouts were drawn at the same moment share the folder too,
 which explains layouts that had failed there.
 
+The AZ event as a charge
+------------------------
+
+When AZ opens, the summing node keeps whatever charge it holds, and while AZ is high that
+charge can change only through the auto-zero switch's channel: every other device on the
+node is a capacitor, a gate, a junction or a switch that is off. So the charge that AZ
+freezes is the time integral of the switch's current. The noise bench runs on a copy of the
+cells' netlist in which the switch's summing-node terminal goes through a 0 V source, and a
+noiseless current-controlled source copies its current into 1 pF with a 1 Tohm noiseless
+path to ground; the voltage there is the charge over 1 pF, and ``.noise`` integrates it
+from 1 kHz to 10 GHz. The transfer phase's charge gain (VOUT over a charge put on the
+summing node, from an AC current at 10 kHz), over the signal gain, refers that charge to
+the column; on an ideal core that is the charge over Cs. The copy is made by the bench
+(``benches/post/charge.tcl``), because signoff's netlist of the extracted core has no place
+for the source: it finds the MOS devices whose gate is AZ and which have exactly one channel
+terminal on INN, and fails when there is none.
+
+The old method, v(inn) times (Cs + Cf + Cp) / Cs, counted the summing node's noise up to
+1 GHz. Above a few MHz the plates of Cs and Cf follow the summing node (through the
+column's 20 kohm, the SH switch and the Cf plate switches), so much of that noise moves no
+charge. On the extracted core at ff_hot in range H the bench's AZ event was 222.4 uV, and
+the charge reads 156.5 uV (noise bench, cells of commit a54bced, extracted core). Of the
+charge, 147.5 uV lies below 100 MHz and 155.5 uV below 1 GHz. The plan (Range H noise)
+expected about 145.6 uV at ff_hot. Its figures divide the charge by Cs at its nominal
+0.8 pF, while the bench divides by the Cs that the run's own gains give, 0.726 pF with the
+ff_hot corner's capacitors. 156.5 uV times 0.726 over 0.8 is 142 uV, in line with the plan's
+141.7 uV for the capacitors on the node.
+
+Each run checks its probes before it reports:
+- the summing node and the probe's switch side sit within 0.3 V of VCM, and within 1 mV of
+  each other (a probe on a node that does not exist, or floats at 0 V, fails);
+- the probe sees the node's capacitance: its charge over the node's voltage in auto-zero,
+  times the charge gain, equals the transfer phase's noise gain within 5 %, since both are
+  the node's whole capacitance over Cf (1.143 pF, 6.262 against 6.290 at ff_hot, range L);
+- the gains of the auto-zero loop, the signal path and the noise run, and both latches, as
+  before.
+A test runs the probe on a passive network in ngspice, a 10 kohm resistor into 1.2 pF,
+whose charge noise is the square root of kT C: 70.47 aC rms against 70.51.
+
+The series source also carries the displacement current of the switch's own capacitance on
+the summing node (a junction and an overlap of about 1 fF), which is part of the node. That
+charge is left out of the integral; it is about 0.1 % of the node's capacitance.
+
+The column event and the range
+------------------------------
+
+The core deck runs in each range, and the column deck once, in range L. In the sampling
+state RNG moves only the feedback and knee units' far plates, which the column does not
+see: the column deck at tt read 77.7367 uV in range L and 77.7371 uV in range H (scratch
+run of the column deck, cells of commit aff74f9, extracted core). The two decks were one
+deck before; apart, each noise analysis solves half the circuit, and the amplifier and
+column events moved by up to 2 % because the two circuits no longer share the reference
+buffers' nodes.
+
+Operating points of the noise decks
+-----------------------------------
+
+With 4 pF on the column, the core deck's transfer-phase operating point at ff_hot in range H
+failed: dynamic gmin stepping, true gmin stepping, source stepping and the transient
+operating point all gave up. A capacitor does not enter the DC solution, so this is how the
+iteration fell, not a change of the circuit's state. With ``itl1=1000`` (1,000 Newton
+iterations before gmin stepping, in place of 100) the point was found directly, and the
+decks keep that option. ``reltol=1e-3`` and ``gmin=1e-11`` did not help. The model bench's
+gain deck met the same at ff_hot in range L in the first CI run with the capacitor, where
+its transfer-phase point came only from the transient fallback, which the bench refuses;
+the model's core decks take ``itl1=1000`` as well, and all nine model runs then passed.
+
+Column capacitor and gate-line filter
+-------------------------------------
+
+With the AZ event as a charge, the column event was the largest at ff_hot in range H
+(155.9 uV), and the estimate was 257.9 uV. Two levers were built as devices of the kit:
+- 4 pF of cap_cmim on the column in the channel (two 36.5 um squares, beside the 1 pF
+  estimate of the line itself). The follower's and the sink's noise on the column is mostly
+  white, so its double-sampled share falls with the square root of the column's
+  capacitance. More capacitance on the column also lets Cs's far plate follow the summing
+  node less, so the AZ charge rises (156.5 to 162.1 uV at ff_hot).
+- 2 pF of cap_cmim on the sink's gate line IBN inside the column sink. The reference's
+  diode stack presents 220 kohm there, and with the sink's gates the pole falls near
+  330 kHz at tt (AC run of the column sink alone), so the reference's white noise reaches
+  the sink only at the low end of the band that the double sampling passes.
+Together they give 228.5 uV at ff_hot in range H (72.8 dB), against a target of 237 uV
+that leaves room for the corners between the locked ones; the crossing corners read at most
+227.0 uV (records). Each step, with its figures at every corner and range, is in the records
+(Range H noise, the charge method and the column levers). The costs: the column step of
+the pixel reset settles to 0.01 % in 1.58 to 1.69 us, against 0.48 to 0.49 us before, of
+the 7.8 us before SH opens; the sink's current starts within 1 % in 3.9 to 4.6 us after its
+bias returns, against 0.35 to 0.38 us (``make costs``); and the channel grows by about
+4,400 um2 of capacitor, counted in the datasheet's area estimate until the column sink is
+drawn.

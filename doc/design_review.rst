@@ -10,7 +10,9 @@ reading of the level shifter once the sequencer was built. Rows 25 to 28 come fr
 of CI on a clean clone of the finished channel on another machine of the same kind, and
 from a third reading of the plan with the built circuits. Rows 34 to 40 come from a CI run on
 a slower machine of the same kind, scratch runs of the noise bench, and a fourth reading of
-the plan's CI budget.
+the plan's CI budget. Rows 29, 41 and 42 come from runs of the range H levers and a reading
+of the AZ event's method. Rows 30 to 33 are faults of the power-down and linear modes, which
+are not built yet, and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +260,18 @@ the plan's CI budget.
      - signoff's faults check, spec:supply_current; 67.3 uA at tt in the CI run of commit 0d1fe0c.
        With the patch, the noise bench read the column term at 318 uV against 137 uV at tt
        (readout 390 against 264 uV), a scratch run on the extracted core
+   * - 29
+     - serious
+     - Lowering gm to cut noise costs headroom: halving the column sink's gm doubles its
+       overdrive, which a 1 V swing at ss_cold leaves no room for, and halving the folding
+       sinks' gm lifts the output's low limit from 0.40 to 0.60 V at ss_cold.
+     - No gm was lowered. Range H was met with capacitance on the column and on the sink's
+       gate line, whose costs are the column step's settling (1.58 to 1.69 us of the 7.8 us
+       before SH opens) and the sink's start-up (3.9 to 4.6 us), shown at the three corners.
+       The earlier attempts (a 200 fF unit, a series resistor on the column side of Cs, a
+       wider AZ switch) are recorded as well.
+     - records (Range H noise, attempts not yet taken into the design; Range H noise, the
+       charge method and the column levers), ``make costs``
    * - 34
      - serious
      - The noise bench's transfer-phase operating point was not unique. With 2 pF from IBN to
@@ -330,3 +344,33 @@ the plan's CI budget.
        the knee had come up with KFLAG set at tt.
      - loop at every corner, range and knee state; the post's tests of a wrong KFLAG in
        both directions
+   * - 41
+     - serious
+     - The noise bench took the AZ event as v(inn) times (Cs + Cf + Cp) / Cs, which counts
+       the summing node's noise above a few MHz, where the plates of Cs and Cf follow the
+       node and no charge moves: 222.4 uV at ff_hot in range H on the extracted core. The
+       design notes' check that found the charge equal to it did not reproduce; a probe
+       whose name signoff rewrites to a floating node gives about that figure.
+     - The AZ event is the charge through the auto-zero switch (below). The design note is
+       corrected, and the old and new figures of every event at the three corners in both
+       ranges are in the records (Range H noise, the charge method and the column levers).
+       Every probe's operating point is checked: the summing node and the probe's switch
+       side within 0.3 V of VCM and 1 mV of each other, and the probe's capacitance times
+       the charge gain within 5 % of the noise gain.
+     - noise and model at every corner; the post's tests of a probe at 0 V, off the node,
+       at half and twice the node's capacitance
+   * - 42
+     - serious
+     - A charge summed over the capacitors on INN leaves out the device charge on the node,
+       and with it range H stood on its limit at ff_hot. More column capacitance also raises
+       the AZ charge.
+     - A 0 V source in series with the auto-zero switch's summing-node terminal, in a copy
+       of the cells' netlist that the noise bench makes, and a noiseless copy of its current
+       into 1 pF, integrated to 10 GHz; a test runs it on a resistor into 1.2 pF, whose
+       charge noise is the square root of kT C (70.47 against 70.51 aC). Range H then read
+       257.9 uV at ff_hot, and the row is met with margin by 4 pF on the column and a 2 pF
+       filter on the sink's gate line: 228.5 uV at ff_hot, the AZ charge at 162.1 uV with
+       the column lever counted.
+     - noise at every corner in range L and model at every corner in both ranges; the
+       crossing corners in the records; ``tests/charge.test``
+

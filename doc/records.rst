@@ -163,7 +163,8 @@ holds the transfer limit.
 Model records
 -------------
 
-These runs were made on the cells and layout of commit 8e79e3c.
+These runs were made on the cells, benches and layout of commit 4251bb8 (the design of the
+CI run of commit 68ff9be).
 ``make model-transfer`` and ``make model-dr`` run the real-number model in Icarus. They
 first run the model bench at tt in both ranges (``make model-bench``), which measures the
 parameters on the extracted core and writes one parameter file a range under
@@ -184,17 +185,17 @@ the ideal two-segment transfer from the output at zero swing (``transfer_l.txt``
      - At swing
      - G1 and G2 from the parameters
    * - L
-     - 0.35
+     - 0.37
      - 1.0 V
      - 3.988 and 0.992
    * - H
-     - 0.37
+     - 0.39
      - 1.0 V
      - 1.997 and 0.493
 
 The departure grows along the second segment because Ck's wiring to the feedback plates
-adds to the knee's capacitance. The transfer bench reads the same 0.37 % on the transistors
-in range H at tt.
+adds to the knee's capacitance. The transfer bench reads 0.39 % on the transistors in
+range H at tt.
 
 ``make model-dr`` converts a swing of E/2 (0.2 V) 5,000 times in range H with the model's
 noise on (seed 1), refers the rms of the output to the column through the first segment's
@@ -210,14 +211,16 @@ kT/C that the bench measured at tt.
    * - Conversions
      - 5,000 at 0.2 V, range H
    * - Output rms referred to the column
-     - 269.9 uV (gain 1.996)
+     - 195.7 uV (gain 1.996)
    * - Estimate in the parameter file
-     - 271.5 uV
+     - 196.8 uV
    * - Dynamic range, 1 V over the rms
-     - 71.4 dB (stretch row 72 dB)
+     - 74.2 dB (stretch row 72 dB)
 
 The rms of 5,000 samples has a statistical spread of 1 %, which covers its 0.6 % difference
-from the estimate.
+from the estimate. The estimate takes the AZ event as the charge through the auto-zero
+switch (design notes, The AZ event as a charge); the run of commit 8e79e3c, before that
+method and the column levers, read 269.9 uV against an estimate of 271.5 uV.
 
 Level shifter at its worst case
 -------------------------------
@@ -652,3 +655,293 @@ summing node. Settling at ss_cold in range H grew to 4.56 us against 5 us, which
 the resistor, and the model bench gave no agreement in three of its six runs (its step
 trace check in range L and an operating point at ff_hot in range H). The change is not
 in the design.
+
+Range H noise, the charge method and the column levers
+-------------------------------------------------------
+
+The AZ event is now the charge that the auto-zero switch lets onto the summing node (design
+notes, The AZ event as a charge). The old figures are the model bench's noise decks in the
+CI run of commit bf6e8ce, read again with that commit's post; the new ones are the noise
+bench of commit 6bb1eeb on the same cells (``signoff sim signoff/atalum.toml noise --corner
+tt,ss_cold,ff_hot --at range_h=0,1``). Both are on the extracted core, in uV rms at the
+column: AZ / SH / amplifier in TR / column / next stage, then the total. The old method
+counted the summing node's noise up to 1 GHz; the charge is integrated to 10 GHz. The
+amplifier and column events moved by up to 2 % because the new bench runs the core and
+the column as two decks, which no longer share the reference buffers' nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Old method
+     - Charge through the switch
+   * - tt, L
+     - 204.1 / 72.0 / 64.7 / 136.8 / 11.4, 264.3
+     - 132.9 / 72.0 / 63.6 / 137.3 / 11.4, 214.1
+   * - tt, H
+     - 204.1 / 72.0 / 87.5 / 136.8 / 22.8, 271.5
+     - 132.9 / 72.0 / 85.5 / 137.3 / 22.8, 222.5
+   * - ss_cold, L
+     - 187.2 / 63.0 / 55.2 / 120.9 / 10.0, 238.3
+     - 114.1 / 63.0 / 54.7 / 121.3 / 10.0, 186.6
+   * - ss_cold, H
+     - 187.2 / 63.0 / 74.6 / 120.9 / 20.0, 244.1
+     - 114.2 / 63.0 / 73.4 / 121.3 / 20.0, 193.7
+   * - ff_hot, L
+     - 222.4 / 82.9 / 75.6 / 155.3 / 13.2, 293.8
+     - 156.5 / 82.9 / 75.0 / 155.9 / 13.2, 247.9
+   * - ff_hot, H
+     - 222.4 / 82.9 / 102.2 / 155.3 / 26.3, 302.6
+     - 156.5 / 82.9 / 100.8 / 155.9 / 26.3, 257.9
+
+With the method alone, range H read 257.9 uV at ff_hot (71.8 dB), short of 72 dB, and the
+column event was the largest. The target was 237 uV (72.5 dB) at each locked corner, to
+leave room for the corners between them. Three steps followed, each a change of the cells
+measured with the same noise bench command on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - B: 2 pF on the column, 2 pF on IBN
+     - C: 4 pF on the column
+     - D: 4 pF on the column, 2 pF on IBN (design)
+   * - tt, L
+     - 136.5 / 72.0 / 63.8 / 90.3 / 11.4, 190.1
+     - 138.2 / 72.0 / 64.0 / 90.1 / 11.4, 191.4
+     - 138.2 / 72.0 / 64.0 / 80.2 / 11.4, 186.9
+   * - tt, H
+     - 136.5 / 72.0 / 86.2 / 90.3 / 22.8, 199.8
+     - 138.3 / 72.0 / 86.6 / 90.1 / 22.8, 201.1
+     - 138.3 / 72.0 / 86.6 / 80.2 / 22.8, 196.8
+   * - ss_cold, L
+     - 117.5 / 63.0 / 54.9 / 81.2 / 10.0, 165.8
+     - 119.1 / 63.0 / 55.0 / 80.6 / 10.0, 166.7
+     - 119.1 / 63.0 / 55.0 / 72.5 / 10.0, 162.9
+   * - ss_cold, H
+     - 117.6 / 63.0 / 74.0 / 81.2 / 20.0, 174.0
+     - 119.3 / 63.0 / 74.4 / 80.6 / 20.0, 175.0
+     - 119.3 / 63.0 / 74.4 / 72.5 / 20.0, 171.4
+   * - ff_hot, L
+     - 160.2 / 82.9 / 75.2 / 101.0 / 13.2, 220.4
+     - 162.1 / 82.9 / 75.3 / 101.2 / 13.2, 221.9
+     - 162.1 / 82.9 / 75.3 / 89.2 / 13.2, 216.7
+   * - ff_hot, H
+     - 160.2 / 82.9 / 101.5 / 101.0 / 26.3, 231.8
+     - 162.1 / 82.9 / 102.0 / 101.2 / 26.3, 233.4
+     - 162.1 / 82.9 / 102.0 / 89.2 / 26.3, 228.5
+
+- B: a 2 pF cap_cmim on the column in the channel, because the column's noise is mostly the
+  follower's and the sink's white noise over the column's bandwidth, and a 2 pF cap_cmim on
+  IBN in the column sink, because the sink's reference device carried about a quarter of
+  the column event through the gate line. Range H met 237 uV at every corner, with 2.2 %
+  to spare at ff_hot. More column capacitance raised the AZ charge by 2.4 %, as the plan
+  expected. Only the noise bench was run on this step.
+- C: 4 pF on the column and no filter on IBN, to part the two levers: the column alone took
+  the column event at ff_hot from 155.9 to 101.2 uV, about what 2 pF and the filter gave in
+  B (101.0 uV), and the filter is worth the step from C to D (101.2 to 89.2 uV). Only the
+  noise bench was run.
+- D: 4 pF on the column and 2 pF on IBN, the design: 228.5 uV at ff_hot in range H
+  (72.8 dB), 3.6 % inside 237 uV and 9.0 % inside 251 uV. The model bench gives the same
+  range H figures in the CI run of commit 68ff9be.
+
+The rows that D moved, worst over corners and ranges, from the CI run of commit bf6e8ce to
+the CI run of commit 68ff9be (``.ci/run`` on clean clones, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - function_typical, % of full scale
+     - 0.575 (tt, L)
+     - 0.593 (tt, L)
+   * - function, % of full scale
+     - 0.616 (ff_hot, L)
+     - 0.636 (ff_hot, L)
+   * - transfer_error, % of full scale
+     - 0.492 (tt, L)
+     - 0.515 (tt, L)
+   * - knee_placement, mV, mean and 3 sigma
+     - 5.13 (tt, H)
+     - 5.16 (tt, H)
+   * - settling, us, channel and core configurations
+     - 3.29 (ss_cold, H)
+     - 3.42 (ss_cold, H)
+   * - readout_noise, uV, range L
+     - 293.8 (ff_hot)
+     - 216.7 (ff_hot)
+   * - supply_current, uA
+     - 34.014
+     - 34.013
+   * - model_agreement, % of full scale
+     - 0.184 (ss_cold, L)
+     - 0.185 (ss_cold, L)
+   * - dynamic_range_h, dB
+     - 70.38 (ff_hot, unmet)
+     - 72.82 (ff_hot)
+
+knee_hysteresis stayed 0 at every corner and range, with each knee one 0.156 mV code
+higher than before: 0.39 and 0.55 mV above the breakpoint at tt in range L and H, 0.23 and
+0.39 mV at ss_cold, 0.86 and 1.02 mV at ff_hot. Voff fell at every corner: in range L and H,
+1.36 and 0.63 to 0.86 and 0.38 mV at tt, 1.52 and 0.70 to 1.25 and 0.56 mV at ss_cold, 3.22
+and 1.54 to 2.53 and 1.19 mV at ff_hot (model bench). The phase margin, the gaps after the
+level shifters, the logic and the flow rows did not move.
+
+The noise bench was also run at the crossing corners on D (``signoff sim
+benches/crossings/core.toml noise``, part of ``make crossings``), in range L and H: ss_hot
+195.8 and 206.0, ff_cold 180.1 and 189.9, ff_low_hot 215.8 and 227.0, ss_bcs 180.7 and
+190.2, ff_wcs 195.0 and 205.5 uV. None is above ff_hot's 228.5 uV. On the schematic of D,
+ff_hot in range H reads 228.7 uV with an AZ event of 161.5 uV (``--schematic``).
+
+The costs of D at the three corners (``make costs``, schematic column sink and pixel,
+extracted core), against the cells of commit a54bced in a scratch worktree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - column step of about 1 V at the pixel reset, to 0.01 %, us (before, after)
+     - 0.48, 1.63
+     - 0.49, 1.58
+     - 0.49, 1.69
+   * - sink current within 1 % after IBN returns from zero, us (before, after)
+     - 0.36, 4.24
+     - 0.35, 4.63
+     - 0.38, 3.92
+
+SH opens 7.8 us after the column step. The sink starts from a gate line at 0 V, as after a
+power-down that turns the array's bias off; the wake time of a power-down mode must cover
+it.
+
+CPU by bench after the charge method
+------------------------------------
+
+``time bash .ci/run`` on a clean clone of commit 68ff9be, with ``shared`` beside it and an
+empty HOME, on this 8-core machine: exit 0 in 12.3 minutes of wall time, with 69.7 minutes
+of user and 0.7 minutes of system CPU, 70.4 in all, and 28.6 s for the reference deck.
+``make check`` took 707 s, and both configurations gave SIGNOFF PASS. The first clean-clone
+run of this round, on commit 31065cf, before the model bench took ``itl1``, failed one model
+run at ff_hot in range L (design notes, Operating points of the noise decks); it took 11.1
+minutes and 64.6 CPU minutes. Lengths are measured as in the section before, against the CI run of commit
+bf6e8ce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Length before, min
+     - Length after, min
+     - Slowest run before, s
+     - Slowest run after, s
+     - minutes
+   * - atalum
+     - model
+     - 9
+     - 14.3
+     - 12.1
+     - 129
+     - 114
+     - 19
+   * - atalum
+     - channel
+     - 6
+     - 14.0
+     - 11.4
+     - 145
+     - 118
+     - 19
+   * - atalum
+     - hysteresis
+     - 6
+     - 10.4
+     - 9.6
+     - 114
+     - 105
+     - 20
+   * - atalum
+     - loop
+     - 12
+     - 7.6
+     - 7.2
+     - 57
+     - 55
+     - 10
+   * - atalum
+     - transfer
+     - 6
+     - 6.6
+     - 6.8
+     - 71
+     - 75
+     - 12
+   * - atalum
+     - knee
+     - 60
+     - 7.1
+     - 6.7
+     - 9
+     - 9
+     - 3
+   * - sccore
+     - settle
+     - 6
+     - 2.6
+     - 2.4
+     - 30
+     - 28
+     - 5
+   * - atalum
+     - settle
+     - 6
+     - 2.4
+     - 2.0
+     - 29
+     - 27
+     - 8
+   * - atalum
+     - lshift
+     - 3
+     - 1.4
+     - 1.5
+     - 29
+     - 30
+     - 5
+   * - atalum
+     - flow
+     - 1
+     - 1.4
+     - 1.3
+     - 82
+     - 81
+     - 12
+   * - atalum
+     - noise
+     - 3
+     - 1.7
+     - 1.2
+     - 39
+     - 25
+     - 4
+   * - atalum
+     - supply
+     - 1
+     - 0.2
+     - 0.3
+     - 15
+     - 15
+     - 4
+
+The lengths add to 71.6 minutes before and 64.2 after. The model bench's noise decks now
+solve the core and the column apart, and the column once for both ranges, which took 2.2
+minutes off it; the noise bench's runs are a third shorter for the same reason. The
+channel's 13 % comes from no change of its own and lies within the spread of earlier runs.
+Each bench's minutes are at least three times its slowest run here times 2.93, the largest
+ratio measured between the slower machine and this one (section before); the transfer and
+flow benches were raised to 12 for that (commit 4251bb8, which changes nothing else).

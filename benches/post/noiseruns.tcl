@@ -30,11 +30,10 @@ proc noiseruns::write_netlist {netlist root folder} {
     return [list $path $count]
 }
 
-# the deck source for this run: includes from the project's root, range_h set where the
-# deck has it, the probe's path moved to the subcircuit that holds it, read by the run's
-# header and the probed netlist
-proc noiseruns::adapt {source root folder name netlist path range} {
-    variable deck_path
+# A project deck read for a command bench's run, as {title body}: its includes from the
+# project's root, range_h set where range is given (the deck must set it once, or not at
+# all where range is empty), and no .end.
+proc noiseruns::deck_lines {root source range} {
     set channel [open [file join $root $source] r]
     set lines [split [read $channel] \n]
     close $channel
@@ -49,7 +48,7 @@ proc noiseruns::adapt {source root folder name netlist path range} {
         } elseif {[regexp -nocase {^\.end\s*$} $line]} {
             continue
         }
-        lappend body [string map [list $deck_path xdut.${path}.az_] $line]
+        lappend body $line
     }
     if {$range ne "" && $replaced != 1} {
         error "$source sets range_h $replaced times, not once"
@@ -57,12 +56,22 @@ proc noiseruns::adapt {source root folder name netlist path range} {
     if {$range eq "" && $replaced != 0} {
         error "$source sets range_h, but the run gives it none"
     }
+    return [list [lindex $lines 0] $body]
+}
+
+# the deck source for this run, with the probe's path moved to the subcircuit that holds
+# it, read by the run's header and the probed netlist
+proc noiseruns::adapt {source root folder name netlist path range} {
+    variable deck_path
+    lassign [deck_lines $root $source $range] title body
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts $channel "[lindex $lines 0], written by the noise runs"
+    puts $channel "$title, written by the noise runs"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $netlist"
-    puts $channel [join $body \n]
+    foreach line $body {
+        puts $channel [string map [list $deck_path xdut.${path}.az_] $line]
+    }
     puts $channel ".end"
     close $channel
     return $deck

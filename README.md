@@ -9,7 +9,8 @@ precharged capacitor of three times the feedback capacitance across the amplifie
 device is sg13_hv and every capacitor a cap_cmim. The switched-capacitor core (sccore) is
 drawn with KLayout from the kit's PCells, and every bench simulates its extracted netlist.
 The pixel and the column sink are simulated from their schematics, with an estimated load
-on the column line, which runs through the pixel array outside the core. A phase sequencer
+on the column line, which runs through the pixel array outside the core, and the channel's
+own 4 pF on it. A phase sequencer
 in the kit's 1.2 V standard cells makes the phases, one level shifter a phase raises them
 to VDD, and a real-number model of the channel serves the sequencer's bench and the long
 records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
@@ -35,11 +36,11 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit bf6e8ce with an empty HOME, which took 13.5 min of wall time and 79.0 min of user and
-system CPU on eight cores, with 26.9 s for the reference deck (records, CPU by bench).
-`signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 712 s, three planted
-faults caught in 24 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS (two planted
-faults caught by LVS), and `make check` took 781 s. The core is simulated from its extracted
+commit 68ff9be with an empty HOME, which took 12.3 min of wall time and 70.4 min of user and
+system CPU on eight cores, with 28.6 s for the reference deck (records, CPU by bench after
+the charge method). `signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 645 s,
+three planted faults caught in 21 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS
+(two planted faults caught by LVS), and `make check` took 707 s. The core is simulated from its extracted
 layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
 are simulated from their schematics, which signoff reports as met on the schematic. The
 noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
@@ -47,18 +48,18 @@ figures come from the model with parameters from block simulations at the same c
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_typical | channel error at most 1 % of full scale at tt | 0.58 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
-| function | channel error at most 1 % at every corner | 0.62 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
-| transfer_error | at most 1 % of full scale | 0.49 % | tt, range L | transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.1 mV | tt, range H, 30 samples | knee bench |
+| function_typical | channel error at most 1 % of full scale at tt | 0.59 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
+| function | channel error at most 1 % at every corner | 0.64 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
+| transfer_error | at most 1 % of full scale | 0.51 % | tt, range L | transfer bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | knee bench |
 | knee_hysteresis | at most 5 mV at the column | 0 mV (both knees in one 0.156 mV code) | every corner and range | hysteresis bench |
-| settling | to 0.1 % within 5 us of the column step | 3.29 us | ss_cold, range H | settle bench |
+| settling | to 0.1 % within 5 us of the column step | 3.42 us | ss_cold, range H | settle bench |
 | phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | loop bench, double injection |
-| readout_noise | at most 500 uV rms, range L, estimate | 294 uV | ff_hot | noise bench |
+| readout_noise | at most 500 uV rms, range L, estimate | 217 uV | ff_hot | noise bench, AZ event as the charge through the auto-zero switch |
 | pd_reset_noise | reported apart | 575 uV at tt, 634 uV at ff_hot | tt to ff_hot | noise bench, kT/C estimate |
 | supply_current | at most 60 uA at tt | 34.0 uA | tt | supply bench |
 | model_agreement | model within 1 % of the transistors | 0.18 % | ss_cold, range L | model bench |
-| dynamic_range_h | 72 dB, stretch | 70.4 dB (unmet) | ff_hot | model bench, range H noise estimate |
+| dynamic_range_h | 72 dB, stretch | 72.8 dB (228 uV) | ff_hot | model bench, range H noise estimate |
 | logic_bench | no failure | 0 | 8 rows | logic bench, sequencer around the model |
 | logic_reset | no unknown output after reset | 0 | RTL and gates | reset bench, Icarus |
 | flow_violations | no routing violation | 0 | | stock OpenROAD flow |
@@ -71,8 +72,7 @@ project's own check finds no N+ area more than 20 um from a substrate tie and no
 spacing below its rule. The three planted faults of the channel (a column sink bottom ten
 times too wide, one ten times too short, a knee phase that opens inside the strobe) and the
 two of the core's layout (a bottom plate without its via, a Cs unit whose top plate
-floats) are caught. The stretch row of the
-dynamic range in range H is unmet and stands in `signoff/pending`, which CI prints.
+floats) are caught. `signoff/pending`, which CI prints, is empty.
 
 ## Build and test
 
@@ -98,6 +98,7 @@ user and system CPU of the whole run, so that a run can be scaled to another mac
 | `make plots` | the datasheet's plots from the run folders of one signoff run (`SPEC=build/signoff/atalum/spec`), copied into `doc/` |
 | `make blocks` | the block decks in `benches/blocks/` at one corner (`CORNER=tt`) |
 | `make crossings` | the corner crossings outside CI, recorded in `doc/records.rst` |
+| `make costs` | the column step's settling and the column sink's start-up at the three corners, recorded in `doc/records.rst` |
 | `make mismatch` | the mismatch transfer next to the knee outside CI, recorded in `doc/records.rst` |
 | `make schematic` | the core's benches on the schematic at every corner, for the datasheet |
 | `make lshift-worst` | the level shifter's gap bench at its own worst case (ss, 3.6 V, -20 C, VDDL 1.08 V) |
@@ -163,9 +164,9 @@ starts.
 | `cells/` | one block a file: pixel, colbias, caparray, switches, ota, comparator, sccore, lshift, atalum |
 | `logic/` | the phase sequencer, and its stock-flow configuration and constraints in `logic/flow/` |
 | `model/` | the channel's real-number model |
-| `benches/` | the signed-off benches, their measurements in `benches/post/`, shared sources in `benches/lib/` |
+| `benches/` | the signed-off benches, their measurements in `benches/post/`, shared sources in `benches/lib/`, the noise bench's two decks in `benches/noise/` |
 | `benches/blocks/` | block decks of the first cut and their configuration |
-| `benches/crossings/`, `benches/mismatch/` | configurations and decks of the records outside CI |
+| `benches/crossings/`, `benches/mismatch/`, `benches/costs/` | configurations and decks of the records outside CI |
 | `layout/` | the core's layout script, one file a block, and the rule check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model's equations and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
