@@ -140,7 +140,8 @@ Default conditions
      - 16 fF bench capacitor with its photocurrent, because the kit's antenna diode leaks
        far more than a pixel's dark current
    * - column line
-     - 1 pF of kit wire load (cparasitic), which runs through the pixel array
+     - 1 pF of kit wire load (cparasitic), which runs through the pixel array, and the
+       channel's own 4 pF of cap_cmim
    * - VOUT, KFLAG loads
      - a 36.5 um square cap_cmim (2 pF), 50 fF
    * - phases
