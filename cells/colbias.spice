@@ -1,4 +1,4 @@
-.subckt colbias COL IBN VDD VSS
+.subckt colbias COL IBN PWDN VDD VSS
 
 * both gates of each stack sit on ibn, so no branch is drawn from vdd
 xbottom tail IBN VSS VSS sg13_hv_nmos w=1u l=8u   ; weak and long, held in triode by the cascode above it
@@ -12,4 +12,7 @@ xsinkcascode COL IBN drain VSS sg13_hv_nmos w=20u l=2u ng=5   ; 4u fingers match
 * the reference's white noise reaches the sink only in the lowest part of the band that the
 * double sampling passes; the sink starts within 5 us of its bias
 xcibn IBN VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
+
+* power-down: IBN carries no current then, so the gate line is held low and both stacks are off
+xhold IBN PWDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends colbias

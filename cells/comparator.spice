@@ -1,4 +1,4 @@
-.subckt comparator OUT VKN STB KN AZ KEN KFLAG IBC VDD VSS
+.subckt comparator OUT VKN STB KN AZ KEN KFLAG PWDN IBC VDD VSS
 
 * bias
 XMNB IBC IBC VSS VSS sg13_hv_nmos w=2u l=4u ng=1     ; bias diode, 1 uA at a modest overdrive
@@ -33,10 +33,12 @@ XIDP idata below VDD VDD sg13_hv_pmos w=2u l=0.4u       ; series pair, twice the
 XIEP hold stbb idata VDD sg13_hv_pmos w=2u l=0.4u       ; enable on the output side
 XIEN hold STB isink VSS sg13_hv_nmos w=1u l=0.45u       ; enable on the output side, twice the single nmos width
 XIDN isink below VSS VSS sg13_hv_nmos w=1u l=0.45u      ; as XIEN
-XNRA flag hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; nor of hold and AZ, clears the latch during AZ
+XNRA flag hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; nor of hold, AZ and PWDN, clears the latch during AZ and in power-down
 XNRB flag AZ VSS VSS sg13_hv_nmos w=0.5u l=0.45u        ; as XNRA
-XNRC nor AZ VDD VDD sg13_hv_pmos w=2u l=0.4u            ; series pmos, twice the single pmos width
-XNRD flag hold nor VDD sg13_hv_pmos w=2u l=0.4u         ; as XNRC, on the output side so the inner node stays at VDD
+XNRE flag PWDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; as XNRA
+XNRF norpd PWDN VDD VDD sg13_hv_pmos w=3u l=0.4u        ; three in series, three times the single pmos width, so the flag rises as fast as with two
+XNRC nor AZ norpd VDD sg13_hv_pmos w=3u l=0.4u          ; as XNRF
+XNRD flag hold nor VDD sg13_hv_pmos w=3u l=0.4u         ; as XNRF, on the output side so the inner nodes stay at VDD
 XFDP fdata flag VDD VDD sg13_hv_pmos w=2u l=0.4u        ; feedback clocked inverter, sized as the input one
 XFEP hold STB fdata VDD sg13_hv_pmos w=2u l=0.4u        ; enable while STB is low
 XFEN hold stbb fsink VSS sg13_hv_nmos w=1u l=0.45u      ; enable while STB is low
@@ -55,5 +57,15 @@ XKAP kenb flag VDD VDD sg13_hv_pmos w=1u l=0.4u    ; parallel pmos
 XKBP kenb KN VDD VDD sg13_hv_pmos w=1u l=0.4u      ; as XKAP
 XKON KEN kenb VSS VSS sg13_hv_nmos w=1u l=0.45u    ; drives about 60 fF of switch gates
 XKOP KEN kenb VDD VDD sg13_hv_pmos w=2u l=0.4u     ; twice the nmos
+
+* power-down
+* IBC carries no current in power-down, so the mirror gates are held at their off rails.
+XPWN pwdnb PWDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum length logic
+XPWP pwdnb PWDN VDD VDD sg13_hv_pmos w=1u l=0.4u     ; twice the nmos
+XHIBC IBC PWDN VSS VSS sg13_hv_nmos w=0.3u l=0.45u   ; bias diode and its copy off
+XHPB pbias pwdnb VDD VDD sg13_hv_pmos w=0.3u l=0.4u  ; tail and XM7 off
+XHMR mirror PWDN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; XM3 and XM4 off, mirror floats once the tail is off
+XHS1 stage1 PWDN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; stage1 floats with XM2 and XM4 off, and holds XM6 off
+XHS2 stage2 PWDN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; with XM6 and XM7 off the slicer would sit mid-rail and draw tens of uA
 
 .ends comparator

@@ -1,5 +1,5 @@
 * folded cascode amplifier, pmos input pair
-.subckt ota INP INN OUT IBA VDD VSS
+.subckt ota INP INN OUT PWDN IBA VDD VSS
 
 * bias
 xnba IBA IBA VSS VSS sg13_hv_nmos w=6.4u l=8u ng=2   ; two 3.2u units at 1 uA, density shared with every nmos sink
@@ -26,5 +26,15 @@ xptm xm mg VDD VDD sg13_hv_pmos w=40u l=4u ng=8   ; long for low flicker noise, 
 xpto xo mg VDD VDD sg13_hv_pmos w=40u l=4u ng=8
 xpcm mg vcp xm VDD sg13_hv_pmos w=20u l=1u ng=4   ; wide for a low vsg, which leaves about 0.3 V across the mirror devices
 xpco OUT vcp xo VDD sg13_hv_pmos w=20u l=1u ng=4
+
+* power-down
+* The bias inputs carry no current in power-down, so each mirror gate is held at its off
+* rail by a small device of its own. Lengths of 1 um clear the gate contacts from the strips.
+xpwn pwdnb PWDN VSS VSS sg13_hv_nmos w=0.5u l=1u   ; drives only the two pull-up gates
+xpwp pwdnb PWDN VDD VDD sg13_hv_pmos w=1u l=1u     ; twice the nmos
+xhiba IBA PWDN VSS VSS sg13_hv_nmos w=0.5u l=1u    ; bias diode, its copy and the folding sinks off
+xhvcn vcn PWDN VSS VSS sg13_hv_nmos w=0.5u l=1u    ; nmos cascodes off, vcn has no other path once xpcn is off
+xhvcp vcp pwdnb VDD VDD sg13_hv_pmos w=0.5u l=1u   ; tail, cascode diode copy and pmos cascodes off
+xhmg mg pwdnb VDD VDD sg13_hv_pmos w=0.5u l=1u     ; mirror off, so OUT is left undriven
 
 .ends ota

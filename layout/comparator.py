@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import new_layout, write_alone  # noqa: E402
 from rows import Mos, Row, band  # noqa: E402
 
-PORTS = ["OUT", "VKN", "STB", "KN", "AZ", "KEN", "KFLAG", "IBC", "VDD", "VSS"]
+PORTS = ["OUT", "VKN", "STB", "KN", "AZ", "KEN", "KFLAG", "PWDN", "IBC", "VDD", "VSS"]
 
 
 def input_pair():
@@ -31,12 +31,14 @@ def draw(layout):
         input_pair(),
         Mos("XMT", 4, 2, ["VDD", "tail", "VDD"], ["pbias", "pbias"], gap=3.4),
         Mos("XMPB", 4, 2, ["VDD", "pbias"], ["pbias"]),
+        Mos("XHPB", 0.3, 0.4, ["pbias", "VDD"], ["pwdnb"]),
+        Mos("XPWP", 1, 0.4, ["VDD", "pwdnb"], ["PWDN"]),
         Mos("XM7", 4, 2, ["VDD", "stage2"], ["pbias"]),
         Mos("XS1P", 0.6, 1, ["VDD", "above"], ["stage2"]),
         Mos("XS2P", 1, 0.4, ["VDD", "below"], ["above"]),
         Mos("XSBP", 1, 0.4, ["VDD", "stbb"], ["STB"]),
         Mos("XIDP_XIEP", 2, 0.4, ["VDD", None, "hold"], ["below", "stbb"]),
-        Mos("XNRC_XNRD", 2, 0.4, ["VDD", None, "flag"], ["AZ", "hold"]),
+        Mos("XNRF_XNRC_XNRD", 3, 0.4, ["VDD", None, None, "flag"], ["PWDN", "AZ", "hold"]),
         Mos("XFDP_XFEP", 2, 0.4, ["VDD", None, "hold"], ["flag", "STB"]),
         Mos("XF1P", 1, 0.4, ["VDD", "flagb"], ["flag"]),
         Mos("XF2P", 2, 0.4, ["VDD", "KFLAG"], ["flagb"]),
@@ -47,14 +49,18 @@ def draw(layout):
     nmos = Row("n", "VSS", [
         Mos("XM3", 6, 12, ["VSS", "mirror"], ["mirror"]),
         Mos("XM4", 6, 12, ["VSS", "stage1"], ["mirror"]),
+        Mos("XHMR_XHS1", 0.3, 0.45, ["mirror", "VSS", "stage1"], ["PWDN", "PWDN"]),
         Mos("XMNB", 2, 4, ["VSS", "IBC"], ["IBC"]),
+        Mos("XHIBC", 0.3, 0.45, ["IBC", "VSS"], ["PWDN"]),
         Mos("XMNP", 2, 4, ["VSS", "pbias"], ["IBC"]),
+        Mos("XPWN", 0.5, 0.45, ["VSS", "pwdnb"], ["PWDN"]),
         Mos("XM6", 1, 2, ["VSS", "stage2"], ["stage1"]),
+        Mos("XHS2", 0.3, 0.45, ["stage2", "VSS"], ["PWDN"]),
         Mos("XS1N", 0.3, 1, ["VSS", "above"], ["stage2"]),
         Mos("XS2N", 0.5, 0.45, ["VSS", "below"], ["above"]),
         Mos("XSBN", 0.5, 0.45, ["VSS", "stbb"], ["STB"]),
         Mos("XIEN_XIDN", 1, 0.45, ["hold", None, "VSS"], ["STB", "below"]),
-        Mos("XNRA_XNRB", 0.5, 0.45, ["VSS", "flag", "VSS"], ["hold", "AZ"]),
+        Mos("XNRA_XNRB_XNRE", 0.5, 0.45, ["VSS", "flag", "VSS", "flag"], ["hold", "AZ", "PWDN"]),
         Mos("XFEN_XFDN", 1, 0.45, ["hold", None, "VSS"], ["stbb", "flag"]),
         Mos("XF1N", 0.5, 0.45, ["VSS", "flagb"], ["flag"]),
         Mos("XF2N", 1, 0.45, ["VSS", "KFLAG"], ["flagb"]),

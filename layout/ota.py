@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import new_layout, pcell, place, rect, via, poly_contact, write_alone  # noqa: E402
 
-PORTS = ["INP", "INN", "OUT", "IBA", "VDD", "VSS"]
+PORTS = ["INP", "INN", "OUT", "PWDN", "IBA", "VDD", "VSS"]
 WIDTH = 140.5
 TRACK = 0.3
 BAR = 0.32
@@ -111,8 +111,8 @@ def draw(layout):
     # tail source and bias diodes, vdd well
     tail = Row(cell, "pmosHV", 43.0, -10.75, 5.75, 8.0, 4)
     bias = Row(cell, "pmosHV", 78.5, -6.0, 1.0, 16.0, 2)
-    tap_rail(cell, "ntap1", 42.5, 112.5, -4.0)
-    rect(cell, "Metal1", 42.5, -4.0, 112.5, -3.0)
+    tap_rail(cell, "ntap1", 42.5, 122.0, -4.0)
+    rect(cell, "Metal1", 42.5, -4.0, 122.0, -3.0)
     rect(cell, "NWell", 42.0, -13.0, 113.0, -2.5)
     rect(cell, "NWell", 42.0, -26.0, 98.0, -2.5)
     # one oxide region over the row, because the gaps between PCells fail TGO.e
@@ -236,16 +236,83 @@ def draw(layout):
     stack(cell, vcp_x, -25.0)
     via(cell, "Metal2", "Metal3", out_x, -23.5)
 
+    # power-down holds right of the bias row, pmos in the vdd well (its tie runs on over
+    # them), nmos above the upper substrate rail
+    rect(cell, "NWell", 112.5, -13.0, 123.5, -2.5)
+    rect(cell, "ThickGateOx", 112.0, -11.37, 123.0, -4.38)
+    hold_vcp = Row(cell, "pmosHV", 114.0, -5.5, 0.5, 1.0, 1)
+    hold_mg = Row(cell, "pmosHV", 117.0, -5.5, 0.5, 1.0, 1)
+    invert_p = Row(cell, "pmosHV", 120.5, -6.0, 1.0, 1.0, 1)
+    hold_n = Row(cell, "nmosHV", 113.5, -21.0, 0.5, 1.0, 2)
+    invert_n = Row(cell, "nmosHV", 120.5, -21.0, 0.5, 1.0, 1)
+    rect(cell, "ThickGateOx", 112.9, -21.62, 122.6, -19.88)
+    pwdn_x = 124.0
+
+    # supplies of the holds
+    hold_vcp.extend(1, -3.5)
+    hold_mg.extend(0, -3.5)
+    invert_p.extend(0, -3.5)
+    hold_n.extend(1, -28.0)
+    invert_n.extend(0, -28.0)
+
+    # vcp joins the end of its gate bar
+    hold_vcp.extend(0, -11.25)
+    rect(cell, "Metal1", bias.gate(1), -11.25 - BAR / 2, hold_vcp.strip(0) + 0.08, -11.25 + BAR / 2)
+
+    # mg down past the pmos rows, then left to its trunk
+    hold_mg.extend(1, -10.0)
+    stack(cell, hold_mg.strip(1), -10.0)
+    vline(cell, "Metal3", hold_mg.strip(1), -10.0, -26.6)
+    via(cell, "Metal2", "Metal3", hold_mg.strip(1), -26.6)
+    hline(cell, "Metal2", -26.6, mg_x, hold_mg.strip(1))
+    via(cell, "Metal2", "Metal3", mg_x, -26.6)
+
+    # pwdnb from the inverter to the pull-up gates
+    for row in (hold_vcp, hold_mg):
+        row.contact(0, -7.0)
+    bar(cell, -7.0, hold_vcp.gate(0), hold_mg.gate(0))
+    via(cell, "Metal1", "Metal2", 116.3, -7.0)
+    invert_p.extend(1, -8.5)
+    stack(cell, invert_p.strip(1), -8.5)
+    vline(cell, "Metal2", 116.3, -7.0, -8.5)
+    hline(cell, "Metal2", -8.5, 116.3, invert_p.strip(1))
+    invert_n.extend(1, -19.5)
+    stack(cell, invert_n.strip(1), -19.5)
+    vline(cell, "Metal3", invert_p.strip(1), -8.5, -19.5)
+
+    # PWDN to every hold gate
+    invert_p.contact(0, -4.55)
+    rect(cell, "Metal1", invert_p.gate(0), -4.71, pwdn_x, -4.39)
+    stack(cell, pwdn_x, -4.55)
+    hold_n.contact(0, -22.0)
+    hold_n.contact(1, -22.0)
+    invert_n.contact(0, -22.0)
+    for x in (hold_n.gate(0), hold_n.gate(1), invert_n.gate(0)):
+        via(cell, "Metal1", "Metal2", x, -22.0)
+    hline(cell, "Metal2", -22.0, hold_n.gate(0), pwdn_x)
+    via(cell, "Metal2", "Metal3", pwdn_x, -22.0)
+
+    # IBA down to the sinks' gate bar, vcn left to its trunk
+    hold_n.extend(0, -19.5)
+    stack(cell, hold_n.strip(0), -19.5)
+    vline(cell, "Metal3", hold_n.strip(0), -19.5, -36.0)
+    stack(cell, hold_n.strip(0), -36.0)
+    hold_n.extend(2, -18.5)
+    via(cell, "Metal1", "Metal2", hold_n.strip(2), -18.5)
+    hline(cell, "Metal2", -18.5, vcn_x, hold_n.strip(2))
+    via(cell, "Metal2", "Metal3", vcn_x, -18.5)
+
     # signal pins and their drops
     drops = {"INP": (inp_x, -13.5, "Metal1"), "INN": (inn_x, -14.2, "Metal1"),
-             "IBA": (iba_x, -35.0, "Metal1"), "OUT": (out_x, -33.5, "Metal2")}
+             "IBA": (iba_x, -35.0, "Metal1"), "OUT": (out_x, -33.5, "Metal2"),
+             "PWDN": (pwdn_x, -22.0, None)}
     for name, (x, y, bottom) in drops.items():
         ports[name] = rect(cell, "Metal2", x - 0.25, -1.6, x + 0.25, 0.0)
         via(cell, "Metal2", "Metal3", x, -1.45)
         vline(cell, "Metal3", x, -1.45, y)
         if bottom == "Metal1":
             stack(cell, x, y)
-        else:
+        elif bottom is not None:
             via(cell, bottom, "Metal3", x, y)
 
     # supplies

@@ -21,9 +21,9 @@ SPACE = 5.0
 # away from the phase lines, and the supplies take the outer tracks.
 TRACKS = ["VSS", "INN", "VCM", "CSB", "CFA", "CFB", "KAS", "KAO", "KBS", "KBO", "VREF",
           "VKNL", "VKNH", "VKN", "VOUT", "AOUT", "KFLAG", "KEN", "COL", "IBA", "IBC",
-          "SH", "AZ", "TR", "STB", "KN", "RNG", "VDD"]
+          "SH", "AZ", "TR", "STB", "KN", "RNG", "PWDN", "VDD"]
 SUPPLIES = {"VDD", "VSS"}
-PORTS = ["COL", "INN", "VOUT", "AOUT", "KFLAG", "SH", "AZ", "TR", "STB", "KN", "RNG",
+PORTS = ["COL", "INN", "VOUT", "AOUT", "KFLAG", "SH", "AZ", "TR", "STB", "KN", "RNG", "PWDN",
          "VCM", "VREF", "VKNL", "VKNH", "IBA", "IBC", "VDD", "VSS"]
 PITCH = 1.4
 WIDE = 3.0
