@@ -25,7 +25,7 @@ iphoto pd vss pwl(0 0 {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * bel
 + {row_start + 52.2u} 0 {row_start + 52.21u} {pd_total * full_drop / exposure}
 + {row_start + 59.8u} {pd_total * full_drop / exposure} {row_start + 59.81u} 0)
 
-xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xdut pd col vout kflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

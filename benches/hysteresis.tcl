@@ -102,7 +102,7 @@ proc write_deck {deck direction} {
     puts $channel [format "bcol col_drv 0 v = %.10g - (%.10g + %.10g * v(code)) * v(gate)" \
         $reset_level $lowest $step]
     puts $channel "rcol col_drv col 20k noisy=0"
-    puts $channel "xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core"
+    puts $channel "xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core"
     puts $channel "xload vout vss cap_cmim w=36.5u l=36.5u"
     puts $channel "cflag kflag vss 50f"
     puts $channel ".control"

@@ -27,7 +27,7 @@ vcol col_drv 0 pwl(0 {signal_level} 4.2u {signal_level} 4.22u {signal_level + kn
 + 5.0u {signal_level + knee_swing - 0.02} 13.0u {signal_level + knee_swing + 0.02})
 rcol col_drv col 20k noisy=0
 
-xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
+xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

@@ -29,7 +29,7 @@ vcol col_drv 0 {vdd - 1.3}
 rcol col_drv col 20k noisy=0
 
 * the core alone, so that the amplifier's output pin can be broken from VOUT
-xdut col inn vout aout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss sccore
+xdut col inn vout aout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss sccore
 xwcol col vss cparasitic c=1p
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f

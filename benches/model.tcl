@@ -41,7 +41,7 @@ proc include_lines {} {
 proc core_lines {} {
     return [join {
         "rcol col_drv col 20k noisy=0"
-        "xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core"
+        "xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core"
         "xload vout vss cap_cmim w=36.5u l=36.5u"
         "cflag kflag vss 50f"
     } \n]

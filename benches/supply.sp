@@ -7,7 +7,7 @@ vrng rng 0 0
 iibn vdd ibn 1u
 * photodiode junction in the dark, as in the channel bench
 cpd pd vss 16f
-xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xdut pd col vout kflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

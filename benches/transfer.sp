@@ -32,7 +32,7 @@ vcol col_drv 0 pwl(0 {reset_level - swing0} 4.2u {reset_level - swing0} 4.22u {r
 + 140u {reset_level} 140.02u {reset_level - swing7} 144.2u {reset_level - swing7} 144.22u {reset_level})
 rcol col_drv col 20k noisy=0
 
-xdut col inn vout kflag sh az tr stb kn rng vcm vref vknl vknh iba ibc vdd vss atalum_core
+xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

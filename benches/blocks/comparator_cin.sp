@@ -20,7 +20,7 @@ Vstb stb 0 0
 Vaz az 0 0
 Vkn_phase kn 0 0
 
-Xdut out vkn stb kn az ken kflag ibc vdd 0 comparator
+Xdut out vkn stb kn az ken kflag 0 ibc vdd 0 comparator
 Cken ken 0 60f
 Ckflag kflag 0 50f
 

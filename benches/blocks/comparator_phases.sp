@@ -28,7 +28,7 @@ Rstb stb_source stb 2k
 Vkn_phase kn_source 0 pulse(0 {vdd} 7.0u {step} {step} {12.9u-step} 20u)
 Rkn_phase kn_source kn 2k
 
-Xdut out vkn stb kn az ken kflag ibc vdd 0 comparator
+Xdut out vkn stb kn az ken kflag 0 ibc vdd 0 comparator
 Cken ken 0 60f
 Ckflag kflag 0 50f
 

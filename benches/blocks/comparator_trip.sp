@@ -27,7 +27,7 @@ Raz az_source az 2k
 Vkn_phase kn_source 0 {vdd}
 Rkn_phase kn_source kn 2k
 
-Xdut out vkn stb kn az ken kflag ibc vdd 0 comparator
+Xdut out vkn stb kn az ken kflag 0 ibc vdd 0 comparator
 Cken ken 0 60f
 Ckflag kflag 0 50f
 

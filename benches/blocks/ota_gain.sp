@@ -17,7 +17,7 @@ vac drive 0 dc 0 ac 1
 xcl out 0 cap_cmim w=36.5u l=36.5u
 xwire out 0 cparasitic c=100f
 
-xdut inp inn out iba vdd vss ota
+xdut inp inn out vss iba vdd vss ota
 
 .options method=gear reltol=1e-4
 .control

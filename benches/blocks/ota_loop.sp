@@ -22,7 +22,7 @@ xp a phaseb b vdd sg13_hv_pmos w=2u l=0.4u
 * amplifier and its network in one switch state
 .subckt state a b vdd vss vcm vref vkn vcol az=0 sh=1 tr=0 kn=0 rh=0 inject_i=0
 iba vdd iba 1u
-xota vcm inn a iba vdd vss ota
+xota vcm inn a vss iba vdd vss ota
 iinject vss b dc 0 ac {inject_i}
 
 * output load

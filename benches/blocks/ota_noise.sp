@@ -15,7 +15,7 @@ cinn inn 0 1
 xload out 0 cap_cmim w=36.5u l=36.5u
 xwire out 0 cparasitic c=100f
 
-xdut inp inn out iba vdd vss ota
+xdut inp inn out vss iba vdd vss ota
 
 .control
 set num_threads=1

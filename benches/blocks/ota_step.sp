@@ -31,7 +31,7 @@ xn a g b vss sg13_hv_nmos w=1u l=0.45u
 xp a gb b vdd sg13_hv_pmos w=2u l=0.4u
 .ends gate
 
-xdut vcm inn out iba vdd vss ota
+xdut vcm inn out vss iba vdd vss ota
 
 * capacitors of range L
 xcs inn csb cap_cmim w=8.1u l=64.8u

@@ -11,7 +11,7 @@ vrstb rstb 0 {vdd}
 
 xpixel pd col rstb sel vdd 0 pixel
 vsink col sink 0
-xcolbias sink ibn vdd 0 colbias
+xcolbias sink ibn 0 vdd 0 colbias
 xwire col 0 cparasitic c=1p
 
 * photodiode leakage at the reset level

@@ -12,7 +12,7 @@ vrstb rstb 0 {vdd}
 
 xpd 0 pd dantenna w=5u l=5u
 xpixel pd col rstb sel vdd 0 pixel
-xcolbias col ibn vdd 0 colbias
+xcolbias col ibn 0 vdd 0 colbias
 xwire col 0 cparasitic c=1p
 xshn col vdd csb 0 sg13_hv_nmos w=0.6u l=0.45u
 xshp col 0 csb vdd sg13_hv_pmos w=1.2u l=0.4u

@@ -41,14 +41,14 @@ xpixel pd col rstb sel vpixel 0 pixel
 vpixel vdd vpixel 0
 vsink col sink 0
 vbiassupply vdd vbias 0
-xcolbias sink ibn vbias 0 colbias
+xcolbias sink ibn 0 vbias 0 colbias
 xwire col 0 cparasitic c=1p
 
 * unloaded replica driven by a copy of pd, the reference for settling
 epd pdcopy 0 pd 0 1
 xreplica pdcopy colcopy vdd sel vdd 0 pixel
 ibiascopy vdd ibncopy 1u
-xcolbiascopy colcopy ibncopy vdd 0 colbias
+xcolbiascopy colcopy ibncopy 0 vdd 0 colbias
 
 * sampling switch and Cs towards the amplifier input
 xshn col sh csb 0 sg13_hv_nmos w=0.6u l=0.45u

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iibn vdd ibn pwl(0 0 1u 0 1.01u 1u)
 vcol col 0 {vdd - 1.8}
 vsink col sink 0
-xbias sink ibn vdd 0 colbias
+xbias sink ibn 0 vdd 0 colbias
 
 .control
 tran 10n 60u 0 50n

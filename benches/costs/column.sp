@@ -16,7 +16,7 @@ vkn kn 0 0
 vsel sel 0 {vdd}
 vrstb rstb 0 {vdd}
 vpd pd 0 pwl(0 {vdd - 1.25} 4.2u {vdd - 1.25} 4.205u {vdd})
-xdut pd col vout kflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xdut pd col vout kflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

@@ -23,7 +23,7 @@ cpd pd vss 16f
 vpd pd_bias 0 {vdd - 0.6}
 rpd pd_bias pd 100k noisy=0
 ipd vss pd dc 0 ac 0
-xchannel pd pcol pout pflag rstb sel sh az tr stb kn rng ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xchannel pd pcol pout pflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xpload pout vss cap_cmim w=36.5u l=36.5u
 
 .control
