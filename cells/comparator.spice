@@ -36,7 +36,7 @@ XIDN isink below VSS VSS sg13_hv_nmos w=1u l=0.45u      ; as XIEN
 XNRA flag hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; nor of hold, AZ and PWDN, clears the latch during AZ and in power-down
 XNRB flag AZ VSS VSS sg13_hv_nmos w=0.5u l=0.45u        ; as XNRA
 XNRE flag PWDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; as XNRA
-XNRF norpd PWDN VDD VDD sg13_hv_pmos w=3u l=0.4u        ; three in series, three times the single pmos width, so the flag rises as fast as with two
+XNRF norpd PWDN VDD VDD sg13_hv_pmos w=3u l=0.4u        ; three in series at three times the single pmos width, so the flag rises as fast as it did through two
 XNRC nor AZ norpd VDD sg13_hv_pmos w=3u l=0.4u          ; as XNRF
 XNRD flag hold nor VDD sg13_hv_pmos w=3u l=0.4u         ; as XNRF, on the output side so the inner nodes stay at VDD
 XFDP fdata flag VDD VDD sg13_hv_pmos w=2u l=0.4u        ; feedback clocked inverter, sized as the input one
