@@ -55,10 +55,18 @@ set primitives [file join $kit verilog sg13g2_udp.v]
 proc simulate {name files} {
     run $name.compile.log iverilog -g2012 -o $name.vvp {*}$files
     run $name.log vvp -n $name.vvp
-    set result [logic::unknowns [logic::read_text $name.log "$name simulation log"]]
-    lassign $result checks unknowns
-    puts "$name: $checks checks, $unknowns unknown outputs"
-    return $result
+    set result [logic::reset_result [logic::read_text $name.log "$name simulation log"]]
+    lassign $result checks unknowns awake rows
+    puts "$name: $checks checks, $unknowns unknown outputs, PWDN low $awake times, $rows rows"
+
+    # PWDN must be high out of reset, and the row after the wake must come
+    if {$awake != 0} {
+        error "$name: PWDN low in reset or asleep at $awake checks, see [file join [pwd] $name.log]"
+    }
+    if {$rows != 1} {
+        error "$name: no row started after the wake, see [file join [pwd] $name.log]"
+    }
+    return [list $checks $unknowns]
 }
 
 lassign [simulate rtl [list $bench $design]] rtl_checks rtl_unknowns

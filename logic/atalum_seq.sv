@@ -5,6 +5,8 @@ module atalum_seq (
     input  logic RST_N,
     input  logic START,
     input  logic RANGE,
+    input  logic KNEE,
+    input  logic SLEEP,
     output logic SEL,
     output logic RSTB,
     output logic SH,
@@ -13,6 +15,7 @@ module atalum_seq (
     output logic STB,
     output logic KN,
     output logic RNG,
+    output logic PWDN,
     output logic BUSY
 );
 
@@ -25,8 +28,13 @@ module atalum_seq (
     localparam int STB_ON = 64, STB_OFF = 68;
     localparam int KN_ON = 70, KN_OFF = 199;
 
+    // cycles from PWDN falling to the first row's SEL, while the channel's bias returns
+    localparam int WAKE_CYCLES = 300;
+
     logic [7:0] count, count_next;
-    logic busy_next, last;
+    logic [$clog2(WAKE_CYCLES + 1)-1:0] wake, wake_next;
+    logic busy_next, last, starting, power_down_next;
+    logic knee_row, knee_next;
     logic reset_meta, reset_n;
 
     // reset is asserted at once and released two clocks later, so that every register
@@ -43,19 +51,35 @@ module atalum_seq (
 
     assign last = BUSY && count == ROW - 1;
 
-    // a start pulse counts only when no row runs, or on the row's last cycle
+    // SLEEP and START count only when no row runs, or on the row's last cycle, and START
+    // only once the wake has run out
     always_comb begin
         busy_next = BUSY;
         count_next = count;
-        if (START && (!BUSY || last)) begin
-            busy_next = 1'b1;
-            count_next = '0;
-        end else if (last) begin
+        power_down_next = PWDN;
+        wake_next = wake == 0 ? wake : wake - 1'b1;
+        starting = 1'b0;
+
+        if (last) begin
             busy_next = 1'b0;
             count_next = '0;
         end else if (BUSY) begin
             count_next = count + 8'd1;
         end
+
+        if (!BUSY || last) begin
+            power_down_next = SLEEP;
+            if (PWDN && !SLEEP)
+                wake_next = WAKE_CYCLES - 1;
+            else if (!PWDN && !SLEEP && wake == 0 && START)
+                starting = 1'b1;
+        end
+
+        if (starting) begin
+            busy_next = 1'b1;
+            count_next = '0;
+        end
+        knee_next = starting ? KNEE : knee_row;
     end
 
     function automatic logic during(input logic [7:0] t, input int on, input int off);
@@ -66,7 +90,10 @@ module atalum_seq (
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             count <= '0;
+            wake <= '0;
+            knee_row <= 1'b0;
             BUSY <= 1'b0;
+            PWDN <= 1'b1;
             SEL <= 1'b0;
             RSTB <= 1'b1;
             SH <= 1'b0;
@@ -77,17 +104,22 @@ module atalum_seq (
             RNG <= 1'b0;
         end else begin
             count <= count_next;
+            wake <= wake_next;
+            knee_row <= knee_next;
             BUSY <= busy_next;
+            PWDN <= power_down_next;
             SEL <= busy_next;
             RSTB <= !(busy_next && during(count_next, RESET_ON, RESET_OFF));
             SH <= busy_next && during(count_next, SH_ON, SH_OFF);
             AZ <= busy_next && during(count_next, AZ_ON, AZ_OFF);
             TR <= busy_next && during(count_next, TR_ON, TR_OFF);
-            STB <= busy_next && during(count_next, STB_ON, STB_OFF);
-            KN <= busy_next && during(count_next, KN_ON, KN_OFF);
+
+            // a row taken with KNEE low never strobes the latch, so KFLAG stays cleared from AZ
+            STB <= busy_next && knee_next && during(count_next, STB_ON, STB_OFF);
+            KN <= busy_next && knee_next && during(count_next, KN_ON, KN_OFF);
 
             // the range is taken only where a row starts, between TR of the last row and AZ
-            if (busy_next && count_next == 0)
+            if (starting)
                 RNG <= RANGE;
         end
     end

@@ -85,16 +85,19 @@ proc logic::worst_slack {text check} {
     return [expr {double($worst)}]
 }
 
-# the reset testbench: one line for each unknown output, then its summary
-proc logic::unknowns {text} {
+# the reset testbench: one line for each unknown output and each PWDN found low in reset or
+# asleep, then its summary
+proc logic::reset_result {text} {
     set summaries [regexp -all -inline -line \
-        {^reset test: (\S+) checks, (\S+) unknown$} $text]
-    if {[llength $summaries] != 3} {
-        error "the reset test gave [expr {[llength $summaries] / 3}] summaries, not one"
+        {^reset test: (\S+) checks, (\S+) unknown, (\S+) with PWDN low, (\S+) rows$} $text]
+    if {[llength $summaries] != 5} {
+        error "the reset test gave [expr {[llength $summaries] / 5}] summaries, not one"
     }
-    lassign $summaries -> checks unknowns
+    lassign $summaries -> checks unknowns awake rows
     set checks [count $checks "the reset test's check count"]
     set unknowns [count $unknowns "the reset test's unknown count"]
+    set awake [count $awake "the reset test's count of PWDN low"]
+    set rows [count $rows "the reset test's row count"]
     if {$checks == 0} {
         error "the reset test checked nothing"
     }
@@ -102,5 +105,9 @@ proc logic::unknowns {text} {
     if {$listed != $unknowns} {
         error "the reset test lists $listed unknown outputs but counts $unknowns"
     }
-    return [list $checks $unknowns]
+    set listed [llength [regexp -all -inline -line {^PWDN low at } $text]]
+    if {$listed != $awake} {
+        error "the reset test lists PWDN low $listed times but counts $awake"
+    }
+    return [list $checks $unknowns $awake $rows]
 }

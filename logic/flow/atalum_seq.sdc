@@ -4,7 +4,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # row controller inputs and level shifter loads
-set inputs [list [get_ports RST_N] [get_ports START] [get_ports RANGE]]
+set inputs [list [get_ports RST_N] [get_ports START] [get_ports RANGE] [get_ports KNEE] \
+    [get_ports SLEEP]]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 $outputs
