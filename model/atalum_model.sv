@@ -7,6 +7,7 @@ module atalum_model (
     input  logic STB,
     input  logic KN,
     input  logic RNG,
+    input  logic PWDN,
     input  real  COL,
     input  real  VCM,
     input  real  VREF,
@@ -108,6 +109,12 @@ module atalum_model (
     // decision latch
     always @(posedge AZ) KFLAG = 1'b0;
 
+    // VOUT is undriven in power-down, which the model shows as 0 V
+    always @(posedge PWDN) begin
+        VOUT = 0.0;
+        KFLAG = 1'b0;
+    end
+
     initial begin
         VOUT = 0.0;
         KFLAG = 1'b0;
@@ -120,6 +127,7 @@ module atalum_model (
         real step_s, next, limit;
 
         #(STEP);
+        wait (!PWDN);
         step_s = STEP * 1.0e-9;
         if (SH && !AZ)
             swing = COL - sample;

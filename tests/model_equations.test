@@ -117,5 +117,20 @@ test missing-file {a parameter file that does not exist fails} -body {
     convert [case nothing.params] 0 0.1
 } -returnCodes error -match glob -result {*cannot read*}
 
+# power-down between two rows of the sequencer
+set asleep [file join $work model_power_down.vvp]
+exec iverilog -g2012 -o $asleep [case model_power_down.sv] \
+    [file join $root model atalum_model.sv] [file join $root logic atalum_seq.sv] 2>@1
+
+test power-down {PWDN clears KFLAG and leaves VOUT at 0 V, and the next row is whole} -body {
+    set lines {}
+    foreach line [split [exec vvp -n $asleep +parameters=[case model_ideal.params] 2>@1] \n] {
+        if {[regexp {^(knee|asleep|linear) } $line]} {
+            lappend lines $line
+        }
+    }
+    set lines
+} -result {{knee 1.1000 1} {asleep 0.0000 0} {linear 1.9500 0}}
+
 removeDirectory model_equations
 cleanupTests

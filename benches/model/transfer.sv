@@ -2,19 +2,19 @@
 
 module model_transfer;
 
-    logic CLK = 1'b0, RST_N = 1'b0, START = 1'b0, RANGE = 1'b0;
-    logic SEL, RSTB, SH, AZ, TR, STB, KN, RNG, BUSY, KFLAG;
+    logic CLK = 1'b0, RST_N = 1'b0, START = 1'b0, RANGE = 1'b0, KNEE = 1'b1, SLEEP = 1'b0;
+    logic SEL, RSTB, SH, AZ, TR, STB, KN, RNG, PWDN, BUSY, KFLAG;
     real COL, VOUT;
     real VCM = 1.0, VREF = 2.35, VKNL = 1.35, VKNH = 1.55;
 
     atalum_seq sequencer (.*);
-    atalum_model dut (.SH, .AZ, .TR, .STB, .KN, .RNG, .COL, .VCM, .VREF, .VKNL, .VKNH, .VOUT, .KFLAG);
+    atalum_model dut (.SH, .AZ, .TR, .STB, .KN, .RNG, .PWDN, .COL, .VCM, .VREF, .VKNL, .VKNH, .VOUT, .KFLAG);
 
     always #50 CLK = ~CLK;
 
     // rows start on a rising clock edge, and the column rises at 4.2 us into the row as in
     // the transistor benches
-    localparam realtime FIRST_ROW = 1050.0;
+    localparam realtime CYCLE = 100.0;
     localparam realtime ROW = 20000.0;
     localparam realtime COLUMN_STEP = 4200.0;
     localparam realtime EARLY = 12500.0;
@@ -66,7 +66,12 @@ module model_transfer;
         RANGE = range_h[0];
         COL = reset_level - swings[0];
         #500 RST_N = 1'b1;
-        #(FIRST_ROW - 550.0) START = 1'b1;
+
+        // START is ignored until the wake after reset has run out, and the first row starts on
+        // the wake's last edge
+        START = 1'b1;
+        @(negedge PWDN);
+        #(sequencer.WAKE_CYCLES * CYCLE - 50.0);
 
         for (count = 0; count < swings.size(); count++) begin
             // START is held until the last row, so each row follows the one before on its final cycle
