@@ -1,12 +1,22 @@
-whole channel from the photodiode over three rows
+whole channel from the photodiode, four rows after a wake-up from power-down
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
+
+* SLEEP holds the channel in power-down until 5.05 us, and the first row follows the wake
+.param sleep_until=5.05u
 .include benches/lib/sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param range_h=0
 vrange range_drv 0 {range_h * vddl}
+vknee knee_drv 0 {vddl}
+
+* the array's bias generator follows PWDN: each bias input's current is returned to VDD
+* while PWDN is high
 iibn vdd ibn 1u
+gibnoff ibn vdd pwdn 0 {1u / vdd}
+gibaoff iba vdd pwdn 0 {1u / vdd}
+gibcoff ibc vdd pwdn 0 {1u / vdd}
 
 * photodiode: junction capacitance and photocurrent. The kit's antenna diode is not used,
 * because its soft breakdown term leaks about 0.5 nA at 3 V, a dark current thousands of
@@ -18,9 +28,12 @@ iibn vdd ibn 1u
 .param full_drop=1.26
 cpd pd vss {cpd}
 
-* light only in the exposure windows, between SH opening and the end of the row; row 0 only
-* resets the pixel, row 1 is dark, row 2 lies below the knee and row 3 at full scale
-iphoto pd vss pwl(0 0 {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * below_drop / exposure}
+* light only in the exposure windows, 12.2 to 19.8 us into a row; row 0, the first after the
+* wake, is at full scale from light taken during the wake, row 1 is dark, row 2 lies below
+* the knee and row 3 at full scale
+iphoto pd vss pwl(0 0 {row_start - 7.8u} 0 {row_start - 7.79u} {pd_total * full_drop / exposure}
++ {row_start - 0.2u} {pd_total * full_drop / exposure} {row_start - 0.19u} 0
++ {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * below_drop / exposure}
 + {row_start + 39.8u} {pd_total * below_drop / exposure} {row_start + 39.81u} 0
 + {row_start + 52.2u} 0 {row_start + 52.21u} {pd_total * full_drop / exposure}
 + {row_start + 59.8u} {pd_total * full_drop / exposure} {row_start + 59.81u} 0)
@@ -43,7 +56,7 @@ let stop = row_start + 79.85u
 * doubles the time points; xtrtol keeps the trtol of the other benches
 set xtrtol=7
 tran 5n $&stop 0 50n
-foreach row 1 2 3
+foreach row 0 1 2 3
   let start = row_start + $row * 20u
   let at_signal = start + 3.95u
   let at_reset = start + 11.95u

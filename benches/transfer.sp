@@ -17,6 +17,13 @@ transfer of the core from a pixel-like column source
 .param swing6=0.6
 .param swing7=1.0
 
+* linear readout, KNEE low: zero, half and full scale of G1 alone (1.75 V at the output)
+.param linear_start=160u
+.param linear_swing={0.4375 * (1 + range_h)}
+.param swing8=0
+.param swing9={linear_swing / 2}
+.param swing10={linear_swing}
+
 vrng rng_drv 0 {range_h * vdd}
 rrng rng_drv rng 200 noisy=0
 
@@ -29,7 +36,10 @@ vcol col_drv 0 pwl(0 {reset_level - swing0} 4.2u {reset_level - swing0} 4.22u {r
 + 80u {reset_level} 80.02u {reset_level - swing4} 84.2u {reset_level - swing4} 84.22u {reset_level}
 + 100u {reset_level} 100.02u {reset_level - swing5} 104.2u {reset_level - swing5} 104.22u {reset_level}
 + 120u {reset_level} 120.02u {reset_level - swing6} 124.2u {reset_level - swing6} 124.22u {reset_level}
-+ 140u {reset_level} 140.02u {reset_level - swing7} 144.2u {reset_level - swing7} 144.22u {reset_level})
++ 140u {reset_level} 140.02u {reset_level - swing7} 144.2u {reset_level - swing7} 144.22u {reset_level}
++ 160u {reset_level} 160.02u {reset_level - swing8} 164.2u {reset_level - swing8} 164.22u {reset_level}
++ 180u {reset_level} 180.02u {reset_level - swing9} 184.2u {reset_level - swing9} 184.22u {reset_level}
++ 200u {reset_level} 200.02u {reset_level - swing10} 204.2u {reset_level - swing10} 204.22u {reset_level})
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core
@@ -42,9 +52,9 @@ shell rm -f measures.txt
 
 * Every figure is read at a fixed time, between time points, so a largest step of 50 ns
 * serves; the phase edges still set their own steps.
-tran 5n 159.85u 0 50n
+tran 5n 219.85u 0 50n
 
-foreach row 0 1 2 3 4 5 6 7
+foreach row 0 1 2 3 4 5 6 7 8 9 10
   let start = $row * 20u
   let at_signal = start + 3.95u
   let at_reset = start + 11.95u

@@ -118,3 +118,5 @@ test deck-lines-range-unwanted {a deck that sets a range where the run gives non
 test deck-lines-missing {a missing deck fails} -body {
     noiseruns::deck_lines [file join $here ..] benches/noise/none.sp 0
 } -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests

@@ -404,4 +404,80 @@ test cap-corner-unknown {an unknown corner fails} -body {
     measure::cap_factor nokit
 } -returnCodes error -match glob -result {unknown capacitor corner*}
 
+
+# linear readout
+proc linear_samples {range_h errors} {
+    # VREF at 2.35 V less G1 times the swing, plus each row's error in V
+    set g1 [expr {$range_h ? 2.0 : 4.0}]
+    set fullscale [expr {1.75 / $g1}]
+    set samples {}
+    foreach swing [list 0.0 [expr {$fullscale / 2}] $fullscale] error $errors {
+        set output [expr {2.35 - $g1 * $swing + $error}]
+        lappend samples [list $swing $output $output]
+    }
+    return $samples
+}
+test linear-exact {an exact G1 transfer reads no error in either range} -body {
+    list [measure::linear_error [linear_samples 0 {0 0 0}] {0 0 0} 0 3.3] \
+        [measure::linear_error [linear_samples 1 {0 0 0}] {0 0 0} 1 3.3]
+} -result {0.0 0.0}
+test linear-known {17.5 mV off at full scale is 1 % of 1.75 V, in either row order} -body {
+    set forward [linear_samples 1 {0 0.004 0.0175}]
+    set backward [lreverse $forward]
+    list [format %.4f [measure::linear_error $forward {0 0 0} 1 3.3]] \
+        [format %.4f [measure::linear_error $backward {0 0 0} 1 3.3]]
+} -result {1.0000 1.0000}
+test linear-range-swapped {range L's rows read as range H are far off} -body {
+    expr {[measure::linear_error [linear_samples 0 {0 0 0}] {0 0 0} 1 3.3] > 40.0}
+} -result 1
+test linear-early-late {the worse of the early and late readings counts} -body {
+    set samples [linear_samples 0 {0 0 0}]
+    lset samples 2 2 [expr {[lindex $samples 2 2] - 0.00875}]
+    format %.3f [measure::linear_error $samples {0 0 0} 0 3.3]
+} -result 0.500
+test linear-flag-set {a set latch in a linear row fails} -body {
+    measure::linear_error [linear_samples 0 {0 0 0}] {0 3.29 0} 0 3.3
+} -returnCodes error -match glob -result {KFLAG is set in a linear row*}
+test linear-clipped {a swing beyond the linear full scale has no figure} -body {
+    set samples [linear_samples 1 {0 0 0}]
+    lset samples 2 0 0.95
+    measure::linear_error $samples {0 0 0} 1 3.3
+} -returnCodes error -match glob -result {*clipped*}
+test linear-no-zero {rows with no zero swing fail} -body {
+    set samples [lrange [linear_samples 0 {0 0 0}] 1 2]
+    measure::linear_error $samples {0 0} 0 3.3
+} -returnCodes error -match glob -result {no zero-input point*}
+test linear-flags-missing {a missing flag fails} -body {
+    measure::linear_error [linear_samples 0 {0 0 0}] {0 0} 0 3.3
+} -returnCodes error -match glob -result {*a flag for each*}
+
+# power-down current
+proc standby_values {} {
+    dict create vdd_current {-2.5e-8} vddl_current {-1.0e-9} pwdn_level {3.2998} \
+        kflag_level {1e-9} supply_level {3.3}
+}
+test standby-known {25 nA from VDD and 1 nA from VDDL give 26 nA} -body {
+    format %.4g [expr {1e9 * [measure::standby_current [standby_values]]}]
+} -result 26
+test standby-sign {a source current of the wrong sign reads as a negative current} -body {
+    set values [standby_values]
+    dict set values vdd_current {2.5e-8}
+    format %.4g [expr {1e9 * [measure::standby_current $values]}]
+} -result -24
+test standby-awake {a run whose PWDN stayed low fails} -body {
+    set values [standby_values]
+    dict set values pwdn_level {0.0}
+    measure::standby_current $values
+} -returnCodes error -match glob -result {PWDN is at 0 V*}
+test standby-flag {a set latch in power-down fails} -body {
+    set values [standby_values]
+    dict set values kflag_level {3.29}
+    measure::standby_current $values
+} -returnCodes error -result {KFLAG is set in power-down}
+test standby-missing {a missing current fails} -body {
+    set values [standby_values]
+    dict unset values vddl_current
+    measure::standby_current $values
+} -returnCodes error -result {missing measurement 'vddl_current'}
+
 cleanupTests

@@ -12,6 +12,9 @@ namespace eval measure {
 
     # the charge probe's integrating capacitor: its voltage is the charge over 1 pF
     variable charge_integrator 1e-12
+
+    # output swing of the linear readout in both ranges, VREF down to 0.60 V
+    variable linear_fullscale 1.75
 }
 
 proc measure::range {range_h key} {
@@ -159,6 +162,64 @@ proc measure::sampled_transfer_error {samples range_h} {
         }
     }
     return $worst
+}
+
+# Linear readout (KNEE low): G1 alone from zero to an output swing of 1.75 V in both
+# ranges, VOUT from VREF down to 0.60 V. samples as above, one a row; flags is KFLAG
+# early in each row, which must be low, because a set latch means the knee took part.
+# A swing beyond the linear full scale is clipped and has no figure.
+proc measure::linear_error {samples flags range_h supply} {
+    variable linear_fullscale
+    if {[llength $samples] < 2 || [llength $flags] != [llength $samples]} {
+        error "a linear transfer needs a flag for each of at least two samples"
+    }
+    set g1 [range $range_h g1]
+    foreach flag $flags sample $samples {
+        if {[flag_level $flag $supply]} {
+            error "KFLAG is set in a linear row (swing [lindex $sample 0] V)"
+        }
+        if {[lindex $sample 0] * $g1 > $linear_fullscale * 1.001} {
+            error "swing [lindex $sample 0] V is clipped, beyond the linear full scale of range [expr {$range_h ? "H" : "L"}]"
+        }
+    }
+    set worst 0.0
+    foreach column {1 2} {
+        set points [lmap sample $samples {list [lindex $sample 0] [lindex $sample $column]}]
+        set zero ""
+        foreach point $points {
+            if {$zero eq "" || abs([lindex $point 0]) < abs([lindex $zero 0])} {
+                set zero $point
+            }
+        }
+        lassign $zero zero_swing zero_output
+        if {abs($zero_swing) > 0.02} {
+            error "no zero-input point in the linear rows: nearest swing is $zero_swing V"
+        }
+        set reference [expr {$zero_output + $g1 * $zero_swing}]
+        foreach point $points {
+            lassign $point swing output
+            set percent [expr {100.0 * abs(($reference - $output) - $g1 * $swing) / $linear_fullscale}]
+            if {$percent > $worst} {
+                set worst $percent
+            }
+        }
+    }
+    return $worst
+}
+
+# Current drawn in power-down from the means of the two supplies' source currents (ngspice
+# gives a source's current into its positive node, so a load reads negative). PWDN must be
+# at VDD and KFLAG low, or the run did not stand for power-down.
+proc measure::standby_current {values} {
+    set supply [value $values supply_level]
+    set pwdn [value $values pwdn_level]
+    if {abs($pwdn - $supply) > 0.05 * $supply} {
+        error [format "PWDN is at %.4g V, not at VDD (%.4g V)" $pwdn $supply]
+    }
+    if {[flag_level [value $values kflag_level] $supply]} {
+        error "KFLAG is set in power-down"
+    }
+    return [expr {-([value $values vdd_current] + [value $values vddl_current])}]
 }
 
 # time after the step at which the trace enters final +- tolerance for good, interpolated
