@@ -185,8 +185,8 @@ when the pixel reset starts, at 4.2 us.
      - Cf across the amplifier
    * - RSTB (low)
      - 4.2
-     - 4.4
-     - pixel hard reset
+     - 5.4
+     - pixel hard reset, held while the column follows it
    * - STB
      - 6.4
      - 6.8

@@ -132,8 +132,9 @@ are not built yet, and are not in this table.
      - The column steps when the pixel reset starts (RSTB falling), not when it ends, so
        settling counted from the end of the reset was 1 us late and a printed 4.5 us hid a
        5.5 us miss.
-     - The reset lasts 0.2 us (4.2 to 4.4 us), STB and KN come 0.8 us earlier (6.4 and
-       7.0 us), and the settle bench steps at 4.2 us and counts from there.
+     - The reset starts at 4.2 us and lasts 1.2 us (to 5.4 us, lengthened from 0.2 us with
+       the column capacitor), STB and KN come at 6.4 and 7.0 us, and the settle bench steps
+       at 4.2 us and counts from there.
      - settle; channel with the same timing
    * - 16
      - serious

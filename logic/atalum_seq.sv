@@ -24,7 +24,9 @@ module atalum_seq (
     localparam int AZ_ON = 1, AZ_OFF = 40;
     localparam int SH_ON = 1, SH_OFF = 120;
     localparam int TR_ON = 41, TR_OFF = 199;
-    localparam int RESET_ON = 42, RESET_OFF = 44;
+    // the reset is held until the loaded column has followed the photodiode, because a
+    // column still rising after it lifts the photodiode through the follower's gate
+    localparam int RESET_ON = 42, RESET_OFF = 54;
     localparam int STB_ON = 64, STB_OFF = 68;
     localparam int KN_ON = 70, KN_OFF = 199;
 

@@ -8,7 +8,7 @@ vsh sh_row 0 pulse(0 {vdd} 0.1u 5n 5n 11.895u 20u)
 vazfirst az_drv az_row pwl(0 {vdd} 0.1u {vdd} 0.105u 0)
 vshfirst sh_drv sh_row pwl(0 {vdd} 0.1u {vdd} 0.105u 0)
 vtr tr_drv 0 pulse(0 {vdd} 4.1u 5n 5n 15.795u 20u)
-vrstb rstb_drv 0 pulse({vdd} 0 4.2u 5n 5n 0.195u 20u)
+vrstb rstb_drv 0 pulse({vdd} 0 4.2u 5n 5n 1.195u 20u)
 vstb stb_row 0 pulse(0 {vdd} 6.4u 5n 5n 0.395u 20u)
 vkn kn_row 0 pulse(0 {vdd} 7.0u 5n 5n 12.895u 20u)
 

@@ -88,7 +88,7 @@ module atalum_seq_check;
         if (az !== during(1, 40)) fail($sformatf("AZ %b at cycle %0d", az, count));
         if (sh !== during(1, 120)) fail($sformatf("SH %b at cycle %0d", sh, count));
         if (tr !== during(41, 199)) fail($sformatf("TR %b at cycle %0d", tr, count));
-        if (rstb !== !during(42, 44)) fail($sformatf("RSTB %b at cycle %0d", rstb, count));
+        if (rstb !== !during(42, 54)) fail($sformatf("RSTB %b at cycle %0d", rstb, count));
         if (stb !== (expected_knee && during(64, 68)))
             fail($sformatf("STB %b at cycle %0d, KNEE %b", stb, count, expected_knee));
         if (kn !== (expected_knee && during(70, 199)))

@@ -148,7 +148,7 @@ plate are at least 100 ns apart, across the row boundary too.
 | AZ | 0.1 | 4.0 |
 | SH | 0.1 | 12.0 |
 | TR | 4.1 | 19.9 |
-| RSTB (low) | 4.2 | 4.4 |
+| RSTB (low) | 4.2 | 5.4 |
 | STB | 6.4 | 6.8 |
 | KN | 7.0 | 19.9 |
 | output valid | 12.5 | 19.8 |
