@@ -2,8 +2,9 @@ whole channel from the photodiode, four rows after a wake-up from power-down
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
 
-* SLEEP holds the channel in power-down until 5.05 us, and the first row follows the wake
-.param sleep_until=5.05u
+* SLEEP holds the channel in power-down until 1.05 us, long enough for the holds to take every
+* bias node to its rail, and the first row follows the wake
+.param sleep_until=1.05u
 .include benches/lib/sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
