@@ -1,4 +1,4 @@
-whole channel from the photodiode, four rows after a wake-up from power-down
+whole channel from the photodiode, three rows after a wake-up from power-down
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
 
@@ -29,15 +29,13 @@ gibcoff ibc vdd pwdn 0 {1u / vdd}
 .param full_drop=1.26
 cpd pd vss {cpd}
 
-* light only in the exposure windows, 12.2 to 19.8 us into a row; row 0, the first after the
-* wake, is at full scale from light taken during the wake, row 1 is dark, row 2 lies below
-* the knee and row 3 at full scale
+* light only in the exposure windows, 12.2 to 19.8 us into a row: row 0, the first after the
+* wake, is at full scale from light taken during the wake, row 1 is dark and row 2 lies
+* below the knee
 iphoto pd vss pwl(0 0 {row_start - 7.8u} 0 {row_start - 7.79u} {pd_total * full_drop / exposure}
 + {row_start - 0.2u} {pd_total * full_drop / exposure} {row_start - 0.19u} 0
 + {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * below_drop / exposure}
-+ {row_start + 39.8u} {pd_total * below_drop / exposure} {row_start + 39.81u} 0
-+ {row_start + 52.2u} 0 {row_start + 52.21u} {pd_total * full_drop / exposure}
-+ {row_start + 59.8u} {pd_total * full_drop / exposure} {row_start + 59.81u} 0)
++ {row_start + 39.8u} {pd_total * below_drop / exposure} {row_start + 39.81u} 0)
 
 xdut pd col vout kflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
@@ -52,12 +50,12 @@ cflag kflag vss 50f
 shell rm -f atalum_seq.vvp measures.txt
 shell iverilog -g2012 -o atalum_seq.vvp $ROOT/logic/atalum_seq.sv
 save v(col) v(vout) v(vref) v(kflag) v(pd)
-let stop = row_start + 79.85u
+let stop = row_start + 59.85u
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, which
 * doubles the time points; xtrtol keeps the trtol of the other benches
 set xtrtol=7
 tran 5n $&stop 0 50n
-foreach row 0 1 2 3
+foreach row 0 1 2
   let start = row_start + $row * 20u
   let at_signal = start + 3.95u
   let at_reset = start + 11.95u

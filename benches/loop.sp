@@ -46,9 +46,11 @@ rdcbias inn vbias 10meg ac=1G noisy=0
 vbias vbias 0 {2.0 - target}
 
 * The operating point of the knee states in range H at ss_cold failed at reltol=1e-4, with
-* every stepping method, on the schematic and the extracted core alike. At 1e-3 it lands
-* within 1 mV of its level, which the bench checks, and the AC runs are linear.
-.options reltol=1e-3
+* every stepping method, on the schematic and the extracted core alike, and again at 1e-3
+* once the core took its power-down holds, even with 1,000 iterations before gmin stepping.
+* At 1e-2 every state lands within 4 mV of its level (the bench allows 20 mV), and the AC
+* runs are linear.
+.options reltol=1e-2
 
 .control
 save v(inn) v(vout) v(aout) v(kflag) i(vinject)

@@ -54,6 +54,9 @@ Pins
    * - RSTB, SEL, SH, AZ, TR, STB, KN, RNG
      - digital in, VDD level
      - phases of the conversion from the level shifters, RNG high for range H
+   * - PWDN
+     - digital in, VDD level
+     - high for power-down, from its own level shifter
    * - IBN, IBA, IBC
      - bias current in
      - 1 uA each
@@ -90,8 +93,8 @@ The drawn core has one more pin, AOUT, the amplifier's own output. The channel t
      - 10 MHz, VDDL level
    * - RST_N
      - in
-     - asynchronous reset, low active. Every output goes inactive at once (RSTB high), and
-       the release is synchronised to CLK over two flip-flops.
+     - asynchronous reset, low active. Every output goes inactive at once (RSTB high, PWDN
+       high), and the release is synchronised to CLK over two flip-flops.
    * - START
      - in
      - starts a row at the next rising clock edge. It is ignored while a row runs, except on
@@ -99,12 +102,22 @@ The drawn core has one more pin, AOUT, the amplifier's own output. The channel t
    * - RANGE
      - in
      - range of the next row, taken where the row starts
+   * - KNEE
+     - in
+     - taken where a row starts, as RANGE. Low: a linear row, with STB and KN held low.
+   * - SLEEP
+     - in
+     - taken where a row would start. High: no row starts and PWDN is high.
    * - SEL, RSTB, SH, AZ, TR, STB, KN
      - out
      - phases of the timing table, registered
    * - RNG
      - out
      - registered range, changed only where a row starts (after TR ends, before AZ starts)
+   * - PWDN
+     - out
+     - registered power-down, high out of reset and changed only between rows. Every fall
+       starts a wake of WAKE_CYCLES (200) clocks, during which START is ignored.
    * - BUSY
      - out
      - high while a row runs

@@ -621,3 +621,58 @@ the 7.8 us before SH opens; the sink's current starts within 1 % in 3.9 to 4.6 u
 bias returns, against 0.35 to 0.38 us (``make costs``); and the channel grows by about
 4,400 um2 of capacitor, counted in the datasheet's area estimate until the column sink is
 drawn.
+
+Power-down
+----------
+
+PWDN (VDD level) holds every bias mirror of the channel off, because the array's bias
+generator is off in power-down and the bias inputs carry no current. A small device of its
+own pulls each gate line to its off rail: IBA, vcn, IBC, the comparator's mirror node and
+IBN to VSS, and vcp, mg and pbias to VDD. The comparator's stage1 and stage2 are pulled to
+VSS, so that no gate floats and the slicer draws no current, and PWDN is the third input of
+the latch's clear, so KFLAG is low. The amplifier's output stage is off and VOUT is not
+driven. The amplifier and the comparator each make PWDNB with an inverter of their own. The
+core grew from 375.2 x 163.7 um to 379.3 x 165.1 um with these devices.
+
+The sequencer takes SLEEP where a row would start, as it takes RANGE. PWDN is a registered
+output, set by reset, that changes only on an edge where no row continues. Every edge on
+which PWDN falls loads a wake counter, and a row can start only once it has run out, so the
+first row's SEL rises exactly WAKE_CYCLES clocks after PWDN falls. The wake time was read as
+the time for the channel's supply current to settle within 1 % after PWDN falls, with the
+bias inputs returning with it (``make costs``): 6.0 to 6.3 us at the three corners, and
+7.1 us to 0.1 % at ss_cold, where the column sink's gate-line filter takes about 4.6 us. The
+architecture's hand estimate of at least 15 us at ss_cold assumed the mirror gates charged
+by the bias currents alone. WAKE_CYCLES is 200 (20 us), about three times the measured
+time, and the first row after a wake, a full-scale row, is a row of its own in CI
+(wake_error).
+
+A floating mirror gate was tried as the planted fault first, with the pull-up of the
+comparator's pbias left out of a copy. The standby current stayed at 2.9 nA at tt, because
+every mirror gate in the channel sits on a diode-connected device that turns itself off
+once its bias current is gone. The planted fault is a hold whose source is wired to VDD in
+place of VSS in the column sink, which lifts IBN and draws 11.5 uA at tt.
+
+Linear readout
+--------------
+
+A row taken with KNEE low holds STB and KN low, so the latch stays cleared from AZ, KFLAG
+stays low and the transfer is G1 alone. Below an output of 0.60 V the amplifier's gain is
+not budgeted, so the linear full scale is 1.75 V at the output in both ranges (0.4375 V of
+column swing in range L and 0.875 V in range H), and a swing beyond it is reported as
+clipped. The transfer bench converts zero, half and full linear scale after its eight knee
+rows, with STB and KN gated off from 160 us.
+
+Reset pulse and the column capacitor
+------------------------------------
+
+With the channel's 4 pF on the column, a full-scale row followed by a dark row of the same
+pixel read a dark swing of -12 mV at tt in range L, against +3 mV after a dark row. The
+column needs about 1.6 us to follow a 1 V reset step to 0.01 %, and the reset lasted
+0.2 us. The column went on rising after the reset switch opened and lifted the photodiode
+through the follower's gate, so the reset level of a bright row was 16 mV high, which reads
+as lag in the pixel's next frame. The channel bench had no row after its full-scale row
+until the first row after the wake became a full-scale row. The reset now lasts 1.2 us
+(4.2 to 5.4 us). At ss_cold in range L the four rows' reset levels then agree within
+0.07 mV, the dark row after the full-scale row reads +3.2 mV, and the reset kick has
+settled to 1.4 mV at the column by the strobe at 6.4 us (scratch runs of the channel bench,
+extracted core).

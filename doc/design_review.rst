@@ -11,8 +11,8 @@ of CI on a clean clone of the finished channel on another machine of the same ki
 from a third reading of the plan with the built circuits. Rows 34 to 40 come from a CI run on
 a slower machine of the same kind, scratch runs of the noise bench, and a fourth reading of
 the plan's CI budget. Rows 29, 41 and 42 come from runs of the range H levers and a reading
-of the AZ event's method. Rows 30 to 33 are faults of the power-down and linear modes, which
-are not built yet, and are not in this table.
+of the AZ event's method. Rows 30 to 33 are faults of the power-down and linear modes, found
+by reading the plan of those modes.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +273,41 @@ are not built yet, and are not in this table.
        wider AZ switch) are recorded as well.
      - records (Range H noise, attempts not yet taken into the design; Range H noise, the
        charge method and the column levers), ``make costs``
+   * - 30
+     - serious
+     - Linear readout held KN low only. STB still loads the latch, and KFLAG is its
+       buffered copy, so every swing above E raised KFLAG, and about half of the linear
+       span failed "KFLAG low" at every corner.
+     - A row taken with KNEE low holds STB and KN low, so the latch stays cleared from AZ.
+     - logic bench (STB, KN and KFLAG in KNEE = 0 rows on every clock); linear_error, which
+       fails a run whose KFLAG is set in a linear row
+   * - 31
+     - serious
+     - "Within 1 % from zero to the clip" fails at its own end: below VOUT = 0.60 V the
+       cascode and folding sink leave saturation, and near the clip the gain is 20 to 30 dB
+       where 1 % needs about 54 dB in range L.
+     - Linear full scale 1.75 V at the output in both ranges (0.4375 V of column swing in L,
+       0.875 V in H); a swing beyond it is reported as clipped and has no figure.
+     - linear_error at every corner in both ranges; the post's tests of a clipped swing
+   * - 32
+     - serious
+     - RST_N made every output inactive, PWDN low included, and the wake wait hung on SLEEP
+       alone, so a reset during sleep or at power-on released the bias, and AZ began about
+       0.3 us after a START while the bias was still returning. The first row's auto-zero
+       was lost.
+     - PWDN is high out of reset. Every exit from power-down starts the wake timer
+       (WAKE_CYCLES, 200 clocks), and START is ignored until it ends. The wake time was
+       measured at the three corners (6.3 us to 1 % at ss_cold, records).
+     - reset test (PWDN high out of reset and while asleep, in RTL and gates); logic bench
+       (START during and at the end of the wake, reset while asleep); wake_error at every
+       corner in both ranges
+   * - 33
+     - minor
+     - Holding only the mirror gates leaves the comparator's stage2 undriven (XM6 and XM7
+       both off), and at mid-rail the slicer draws tens of uA.
+     - stage2 and stage1 are pulled to VSS in power-down, and the datasheet lists every node
+       held.
+     - standby_current at every corner; the planted fault of a hold wired to VDD
    * - 34
      - serious
      - The noise bench's transfer-phase operating point was not unique. With 2 pF from IBN to

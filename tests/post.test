@@ -234,7 +234,7 @@ proc write_channel {folder signals outputs log} {
 
 test post-channel-exact {rows on the transfer give no error and their swings} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875 1.0} {0.60 2.35 1.85 0.60} "No. of Data Rows : 16384\n"
+    write_channel $folder {1.0 2.0 1.875} {0.60 2.35 1.85} "No. of Data Rows : 16384\n"
 } -body {
     set figures [run_post channel.tcl $folder 0]
     list [format %.3f [dict get $figures err_pct]] [format %.3f [dict get $figures below_swing_v]] \
@@ -243,37 +243,37 @@ test post-channel-exact {rows on the transfer give no error and their swings} -s
     removeDirectory channelrun
 } -result {0.000 0.125 1.000 0.000}
 
-test post-channel-wake-row {the first row after the wake 17.5 mV high is 1 % off, apart from the other rows} -setup {
+test post-channel-wake-row {the first row after the wake 17.5 mV high is 1 % off, and the below-knee row 35 mV high counts only in the whole error} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875 1.0} {0.6175 2.35 1.85 0.60} "\n"
+    write_channel $folder {1.0 2.0 1.875} {0.6175 2.35 1.885} "\n"
 } -body {
     set figures [run_post channel.tcl $folder 0]
     list [format %.3f [dict get $figures wake_err_pct]] [format %.3f [dict get $figures err_pct]]
 } -cleanup {
     removeDirectory channelrun
-} -result {1.000 0.000}
+} -result {1.000 2.000}
 
 test post-channel-wake-short {a first row short of 1 V of swing fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.4 2.0 1.875 1.0} {1.0 2.35 1.85 0.60} "\n"
+    write_channel $folder {1.4 2.0 1.875} {1.0 2.35 1.85} "\n"
 } -body {
     run_post channel.tcl $folder 0
 } -cleanup {
     removeDirectory channelrun
-} -returnCodes error -match glob -result {*first row after the wake sampled only 0.6*}
+} -returnCodes error -match glob -result {*the first after the wake, sampled only 0.6*}
 
-test post-channel-three-rows {a run without the row after the wake fails} -setup {
+test post-channel-two-rows {a run with a row missing fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {2.0 1.875 1.0} {2.35 1.85 0.60} "\n"
+    write_channel $folder {2.0 1.875} {2.35 1.85} "\n"
 } -body {
     run_post channel.tcl $folder 0
 } -cleanup {
     removeDirectory channelrun
-} -returnCodes error -match glob -result {*expected four rows, found 3*}
+} -returnCodes error -match glob -result {*expected three rows, found 2*}
 
 test post-channel-reversal {a run whose log shows a time reversal of the sequencer fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875 1.0} {0.60 2.35 1.85 0.60} \
+    write_channel $folder {1.0 2.0 1.875} {0.60 2.35 1.85} \
         "Error: time reversal (5.05e-06->5.048372939e-06) in Icarus Shim VPI!\n"
 } -body {
     run_post channel.tcl $folder 0
@@ -283,7 +283,7 @@ test post-channel-reversal {a run whose log shows a time reversal of the sequenc
 
 test post-channel-no-log {a run without its log fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875 1.0} {0.60 2.35 1.85 0.60} ""
+    write_channel $folder {1.0 2.0 1.875} {0.60 2.35 1.85} ""
     file delete [file join $folder run.log]
 } -body {
     run_post channel.tcl $folder 0
@@ -293,7 +293,7 @@ test post-channel-no-log {a run without its log fails} -setup {
 
 test post-channel-short-swing {a full-scale row short of 1 V of swing fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.87 1.1} {0.60 2.35 1.85 0.95} "\n"
+    write_channel $folder {1.1 2.0 1.87} {0.95 2.35 1.85} "\n"
 } -body {
     run_post channel.tcl $folder 0
 } -cleanup {
