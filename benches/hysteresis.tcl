@@ -7,13 +7,15 @@ set root [pwd]
 set knee [measure::range $range_h knee]
 set reset_level [expr {$vdd - 1.3}]
 
-# search bracket at the column and bisection depth: 5 mV in 2^5 codes of 0.156 mV. The nominal
-# knee lies within 1 mV of the breakpoint at every corner, and one outside the bracket fails.
-set window 0.0025
-set trials 5
+# search bracket at the column and bisection depth: 2.5 mV in 2^4 codes of 0.156 mV, from
+# 0.5 mV below the breakpoint. The nominal knee lies 0.2 to 1.2 mV above the breakpoint at
+# every corner, and one outside the bracket fails.
+set below 0.0005
+set span 0.0025
+set trials 4
 set top [expr {1 << $trials}]
-set lowest [expr {$knee - $window}]
-set step [expr {2.0 * $window / $top}]
+set lowest [expr {$knee - $below}]
+set step [expr {$span / $top}]
 set rows_most [measure::search_rows_most $trials]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {

@@ -317,8 +317,7 @@ proc measure_offset {range} {
 }
 
 # The noise bench's decks (the core in each range, and the column once) run one after the
-# other in a second process beside the block decks of the run, which takes a third off the
-# run's time.
+# other in a second process.
 proc start_noise {ranges} {
     return [noiseruns::start $::root $::directory $ranges]
 }
@@ -391,56 +390,48 @@ proc model_transfer {range points parameters} {
     return [lmap row $rows {lrange $row 0 2}]
 }
 
-# noise: range H for the dynamic range, and range L as well for a parameter file, which
-# holds both ranges
+# The run of the dynamic range row, which has no range of its own, estimates the noise of
+# both ranges and writes the pair to noise.txt, which joins a run's parameter file where the
+# model runs with noise. The runs of each range leave the noise out, so that no corner runs
+# the noise decks three times.
 if {$range_h eq ""} {
-    set noise_h [dict get [finish_noise [start_noise 1] 1] 1]
+    set noise [finish_noise [start_noise {1 0}] {1 0}]
+    set noise_h [dict get $noise 1]
+    set noise_l [dict get $noise 0]
+    measure::print noise_l_uv [expr {1e6 * $noise_l}]
     measure::print noise_h_uv [expr {1e6 * $noise_h}]
     measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
+    set channel [open [file join $directory noise.txt] w]
+    puts $channel [format "noise_l %.9g\nnoise_h %.9g" $noise_l $noise_h]
+    close $channel
     exit 0
 }
-set noise_run [start_noise {1 0}]
 
-# a failed block deck still waits for the noise decks, so that no run is left behind
-if {[catch {
-    # capacitances: units and wiring from the netlist, one unit's value simulated
-    set array [parameters::read_array $env(SIGNOFF_NETLIST)]
-    set measured [measure_capacitance [dict get $array size]]
-    set unit [measure::value $measured unit]
-    set values [parameters::array_capacitances $array $unit]
-    dict set values cin [measure::value $measured node]
+# capacitances: units and wiring from the netlist, one unit's value simulated
+set array [parameters::read_array $env(SIGNOFF_NETLIST)]
+set measured [measure_capacitance [dict get $array size]]
+set unit [measure::value $measured unit]
+set values [parameters::array_capacitances $array $unit]
+dict set values cin [measure::value $measured node]
 
-    dict set values gain [measure_gain $range_h]
-    dict set values vtrip [measure_trip $range_h]
-    lassign [measure_step $range_h] slew tau
-    dict set values slew $slew
-    dict set values tau $tau
-    lassign [measure_swing] vmin vmax
-    dict set values vmin $vmin
-    dict set values vmax $vmax
-    lassign [transistor_transfer $range_h] transistors own_offset
-    if {$range_h} {
-        set voff_l [measure_offset 0]
-        set voff_h $own_offset
-    } else {
-        set voff_l $own_offset
-        set voff_h [measure_offset 1]
-    }
-    dict set values voff_l $voff_l
-    dict set values voff_h $voff_h
-} message options]} {
-    catch {close [lindex $noise_run 0]}
-    return -options $options $message
+dict set values gain [measure_gain $range_h]
+dict set values vtrip [measure_trip $range_h]
+lassign [measure_step $range_h] slew tau
+dict set values slew $slew
+dict set values tau $tau
+lassign [measure_swing] vmin vmax
+dict set values vmin $vmin
+dict set values vmax $vmax
+lassign [transistor_transfer $range_h] transistors own_offset
+if {$range_h} {
+    set voff_l [measure_offset 0]
+    set voff_h $own_offset
+} else {
+    set voff_l $own_offset
+    set voff_h [measure_offset 1]
 }
-
-set noise [finish_noise $noise_run {1 0}]
-set noise_h [dict get $noise 1]
-set noise_l [dict get $noise 0]
-measure::print noise_l_uv [expr {1e6 * $noise_l}]
-measure::print noise_h_uv [expr {1e6 * $noise_h}]
-measure::print dr_h_db [parameters::dynamic_range_db 1.0 $noise_h]
-dict set values noise_l $noise_l
-dict set values noise_h $noise_h
+dict set values voff_l $voff_l
+dict set values voff_h $voff_h
 
 set parameter_file [file join $directory parameters.txt]
 parameters::write_file $parameter_file $values

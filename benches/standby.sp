@@ -31,18 +31,18 @@ shell rm -f atalum_seq.vvp measures.txt
 shell iverilog -g2012 -o atalum_seq.vvp $ROOT/logic/atalum_seq.sv
 save v(pwdn) v(kflag) v(vdd) i(vvdd) i(vvddl)
 set xtrtol=7
-tran 10n 20u 0 100n
+tran 10n 12u 0 100n
 
-* mean current from both supplies over the last 10 us, 10 us into power-down
-meas tran vdd_current avg i(vvdd) from=10u to=20u
-meas tran vddl_current avg i(vvddl) from=10u to=20u
-meas tran pwdn_level find v(pwdn) at=20u
-meas tran kflag_level find v(kflag) at=20u
+* mean current from both supplies over the last 6 us, 6 us into power-down
+meas tran vdd_current avg i(vvdd) from=6u to=12u
+meas tran vddl_current avg i(vvddl) from=6u to=12u
+meas tran pwdn_level find v(pwdn) at=12u
+meas tran kflag_level find v(kflag) at=12u
 echo "vdd_current $&vdd_current" >> measures.txt
 echo "vddl_current $&vddl_current" >> measures.txt
 echo "pwdn_level $&pwdn_level" >> measures.txt
 echo "kflag_level $&kflag_level" >> measures.txt
-meas tran supply_level find v(vdd) at=20u
+meas tran supply_level find v(vdd) at=12u
 echo "supply_level $&supply_level" >> measures.txt
 .endc
 .end

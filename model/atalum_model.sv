@@ -21,6 +21,7 @@ module atalum_model (
 
     real cs, cf_l, cf_h, ck_l, ck_h, cin, gain;
     real voff_l, voff_h, vtrip, slew, tau, vmin, vmax, noise_l, noise_h;
+    bit has_noise;
 
     // parameter file, one "name value" pair a line, SI units
     initial begin : read_parameters
@@ -66,8 +67,10 @@ module atalum_model (
         end
         $fclose(file);
 
-        if (seen != 16'hffff)
+        // the noise pair is needed only by a run with noise, which checks it where it samples
+        if ((seen & 16'h3fff) != 16'h3fff || (seen >> 14) == 2'b01 || (seen >> 14) == 2'b10)
             $fatal(1, "atalum_model: %0s: parameters missing (found mask %h)", path, seen);
+        has_noise = (seen >> 14) == 2'b11;
         if (cs <= 0 || cf_l <= 0 || cf_h <= 0 || ck_l <= 0 || ck_h <= 0 || cin < 0)
             $fatal(1, "atalum_model: %0s: capacitances must be positive", path);
         if (gain <= 0 || slew <= 0 || tau <= 0 || vmin >= vmax || noise_l < 0 || noise_h < 0)
@@ -102,6 +105,8 @@ module atalum_model (
 
     always @(negedge SH) begin
         swing = COL - sample;
+        if (noisy && !has_noise)
+            $fatal(1, "atalum_model: a run with noise needs noise_l and noise_h");
         if (noisy)
             swing = swing + noise * gaussian();
     end

@@ -333,6 +333,24 @@ test parameters-write-missing {a set without vmax is not written} -body {
 } -cleanup {
     file delete [file join [temporaryDirectory] parameters.txt]
 } -returnCodes error -match glob -result {missing model parameter 'vmax'}
+test parameters-no-noise {a set without the noise pair is written and read back without it} -body {
+    set values [parameters::read_file [file join $cases parameters_good.txt]]
+    dict unset values noise_l
+    dict unset values noise_h
+    set path [file join [temporaryDirectory] parameters.txt]
+    parameters::write_file $path $values
+    list [expr {[parameters::read_file $path] eq $values}] [dict exists [parameters::read_file $path] noise_h]
+} -cleanup {
+    file delete [file join [temporaryDirectory] parameters.txt]
+} -result {1 0}
+test parameters-half-noise {one of the noise pair alone fails, either one} -body {
+    set values [parameters::read_file [file join $cases parameters_good.txt]]
+    set low $values
+    dict unset low noise_h
+    set high $values
+    dict unset high noise_l
+    list [catch {parameters::check $low} one] $one [catch {parameters::check $high} two]
+} -result {1 {model parameters noise_l noise_h come as a pair} 1}
 test parameters-empty-swing {vmin above vmax fails} -body {
     set values [parameters::read_file [file join $cases parameters_good.txt]]
     dict set values vmin 2.8

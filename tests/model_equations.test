@@ -101,6 +101,14 @@ test missing-name {a parameter left out fails} -body {
     convert [case model_missing.params] 0 0.1
 } -returnCodes error -match glob -result {*missing*}
 
+test noise-pair-left-out {a run without noise reads a file without the noise pair, as with it} -body {
+    list [convert [variant quiet.params "noise_l 0\nnoise_h 0\n" ""] 0 0.1] [convert [case model_ideal.params] 0 0.1]
+} -result {{1.9500 0} {1.9500 0}}
+
+test noise-half-pair {a file with one of the noise pair fails} -body {
+    convert [variant half.params "noise_h 0\n" ""] 0 0.1
+} -returnCodes error -match glob -result {*missing*}
+
 test unknown-name {an unknown parameter fails} -body {
     convert [variant unknown.params "noise_h 0\n" "noise_h 0\ncfb 400e-15\n"] 0 0.1
 } -returnCodes error -match glob -result {*unknown parameter*}

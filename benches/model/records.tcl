@@ -18,6 +18,19 @@ proc parameter_file {runs range} {
     return $path
 }
 
+# a range's parameters with the noise pair of the dynamic range run at tt, for a run with
+# noise
+proc noisy_parameter_file {runs range output} {
+    set values [parameters::read_file [parameter_file $runs $range]]
+    set noise [measure::read_values [file join $runs tt noise.txt]]
+    foreach name {noise_l noise_h} {
+        dict set values $name [measure::value $noise $name]
+    }
+    set path [file join $output parameters_noise.txt]
+    parameters::write_file $path $values
+    return $path
+}
+
 proc build_model {output} {
     global root
     set program [file join $output model_transfer.vvp]
@@ -93,7 +106,7 @@ proc transfer {runs output} {
 # many conversions of range H at one swing with the model's noise on
 proc noise {runs output} {
     set program [build_model $output]
-    set parameters [parameter_file $runs 1]
+    set parameters [noisy_parameter_file $runs 1 $output]
     set swing [expr {0.5 * [measure::range 1 knee]}]
 
     # gain of the first segment from two quiet conversions, to refer the output to the column

@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval parameters {
     # every name that the model's parameter file must hold, in SI units
     variable names {cs cf_l cf_h ck_l ck_h cin gain voff_l voff_h vtrip slew tau vmin vmax noise_l noise_h}
+    # a run with noise needs both of these; one without may leave the pair out
+    variable optional {noise_l noise_h}
     variable positive {cs cf_l cf_h ck_l ck_h cin gain slew tau noise_l noise_h}
 }
 
@@ -388,8 +390,16 @@ proc parameters::check {values} {
             error "unknown model parameter '$name'"
         }
     }
+    variable optional
+    set present [lmap name $optional {dict exists $values $name}]
+    if {[lsort -unique $present] eq {0 1}} {
+        error "model parameters $optional come as a pair"
+    }
     foreach name $names {
         if {![dict exists $values $name]} {
+            if {$name in $optional} {
+                continue
+            }
             error "missing model parameter '$name'"
         }
         set value [measure::number [dict get $values $name] "model parameter $name"]
@@ -407,7 +417,9 @@ proc parameters::write_file {path values} {
     check $values
     set channel [open $path w]
     foreach name $names {
-        puts $channel [format "%s %.9g" $name [dict get $values $name]]
+        if {[dict exists $values $name]} {
+            puts $channel [format "%s %.9g" $name [dict get $values $name]]
+        }
     }
     close $channel
 }

@@ -129,6 +129,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | PD | photodiode node | bench photodiode and photocurrent |
 | RSTB, SEL, SH, AZ, TR, STB, KN, RNG | digital in, VDD level | timing below, RNG high for range H |
+| PWDN | digital in, VDD level | high for power-down: bias mirrors off, KFLAG low, VOUT undriven |
 | IBN, IBA, IBC | bias current in | 1 uA each |
 | VCM | reference | 1.0 V, amplifier input level |
 | VREF | reference | 2.35 V, output start level |
@@ -136,6 +137,15 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | COL | analog | column line |
 | VOUT | analog out | to the next stage, 2 pF |
 | KFLAG | digital out | high when the knee was engaged |
+
+## Modes
+
+The sequencer takes KNEE and SLEEP where a row starts, as it takes RANGE. A row with KNEE low
+is a linear readout: STB and KN stay low, KFLAG stays low and the transfer is G1 alone, with
+a full scale of 1.75 V at the output in both ranges (VREF down to 0.60 V). While SLEEP is
+high no row starts and PWDN is high, and the array's bias currents are off. PWDN is high out
+of reset and changes only between rows. Every exit from power-down starts a wake of 200
+clocks (20 us), during which START is ignored.
 
 ## Timing
 
