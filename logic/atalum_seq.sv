@@ -31,7 +31,7 @@ module atalum_seq (
     localparam int KN_ON = 70, KN_OFF = 199;
 
     // cycles from PWDN falling to the first row's SEL, while the channel's bias returns
-    localparam int WAKE_CYCLES = 200;
+    localparam int WAKE_CYCLES = 150;
 
     logic [7:0] count, count_next;
     logic [$clog2(WAKE_CYCLES + 1)-1:0] wake, wake_next;

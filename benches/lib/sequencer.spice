@@ -5,7 +5,7 @@
 * release, and the first row starts at row_start, once the sequencer's wake of wake_cycles
 * clocks (its WAKE_CYCLES) has run out; row_start lies 2 ns before a clock edge, as every
 * bench's row times assume.
-.param wake_cycles=200
+.param wake_cycles=150
 .param row_start={max(sleep_until, 0.35u) + 0.55u + wake_cycles * 100n}
 .csparam row_start={row_start}
 vvddl vddl 0 {vddl}
