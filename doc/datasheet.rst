@@ -23,7 +23,7 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit 68ff9be with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
+commit 8d851dc with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
 ``signoff/sccore.toml``). Each figure says which view made it:
 
 - extracted: the core from its extracted layout, with the pixel, the column sink, the
@@ -117,7 +117,7 @@ The drawn core has one more pin, AOUT, the amplifier's own output. The channel t
    * - PWDN
      - out
      - registered power-down, high out of reset and changed only between rows. Every fall
-       starts a wake of WAKE_CYCLES (200) clocks, during which START is ignored.
+       starts a wake of WAKE_CYCLES (150) clocks, during which START is ignored.
    * - BUSY
      - out
      - high while a row runs
@@ -282,24 +282,24 @@ view that the figure does not apply to or that was not run.
    * - channel error, % of full scale
      - 1
      - not run
-     - 0.59 (L)
+     - 0.61 (L)
      - –
      - not run
-     - 0.53 (L)
+     - 0.54 (L)
      - –
      - not run
-     - 0.64 (L)
+     - 0.67 (L)
      - –
    * - full-scale column swing sampled, V
      - at least 1
      - not run
-     - 1.12
-     - –
-     - not run
-     - 1.11
+     - 1.14
      - –
      - not run
      - 1.12
+     - –
+     - not run
+     - 1.15
      - –
    * - transfer error, % of full scale
      - 1
@@ -332,7 +332,7 @@ view that the figure does not apply to or that was not run.
      - 1.25, 0.56
      - –
      - 0.25, 0.03
-     - 2.53, 1.19
+     - 2.56, 1.20
      - –
    * - settling to 0.1 %, us from the column step
      - 5
@@ -348,7 +348,7 @@ view that the figure does not apply to or that was not run.
    * - phase margin, lowest state, degrees
      - at least 55
      - 68.8 (H, knee)
-     - 70.5 (H, knee)
+     - 70.4 (H, knee)
      - –
      - 70.0 (H, knee), one state failed
      - 71.5 (H, knee)
@@ -359,7 +359,7 @@ view that the figure does not apply to or that was not run.
    * - knee placement, mean and 3 sigma, mV at the column
      - within 30
      - 1.9 to 5.1 (H)
-     - 2.5 to 5.2 (H)
+     - 2.6 to 5.9 (H)
      - –
      - –
      - –
@@ -457,8 +457,8 @@ against the extracted core. The knee placement and the supply current are judged
 only, as the specification asks. The hysteresis bench resolves each knee to 0.156 mV, so a
 width of 0 means that the rising and falling knees fell in the same 0.156 mV code.
 
-Voff at ff_hot is above its share of the transfer budget in range L (2.53 mV against
-2.3 mV) and within it in range H (1.19 mV against 1.5 mV), and the transfer error there is
+Voff at ff_hot is above its share of the transfer budget in range L (2.56 mV against
+2.3 mV) and within it in range H (1.20 mV against 1.5 mV), and the transfer error there is
 0.46 %. The 4 pF on the column lowered Voff at every corner (3.22 to 2.53 mV at ff_hot in
 range L) and raised the settling time by up to 0.13 us (ss_cold, range H). The extracted core's 0.57 fF between the summing node and VOUT lies in parallel with
 Cf and lowers G1 by about 0.3 %, which accounts for most of the difference between the
@@ -543,6 +543,66 @@ the column through G1 = 2, so they are larger than in range L. At the corners be
 locked ones range H reads at most 227 uV (ff at 3.0 V and 85 C; records). The amplifier's
 noise at AZ and in TR is counted as two independent events, which overstates its share.
 
+Modes
+-----
+
+PWDN high puts the channel in power-down. Every bias mirror is then held off by a small
+device of its own, the decision latch is cleared and VOUT is not driven. The array's bias
+generator is off too, so IBN, IBA and IBC carry no current. The sequencer raises PWDN while
+SLEEP is high, between rows only, and out of reset. Every exit from power-down starts a wake
+of 150 clocks (15 us), during which START is ignored, because the bias takes up to 7.1 us to
+settle to 0.1 % at ss_cold (records). A row taken with KNEE low is a linear readout: STB and
+KN stay low, KFLAG stays low and the transfer is G1 alone, from zero to 1.75 V at the output
+in both ranges (VREF down to 0.60 V, 0.4375 V of column swing in range L and 0.875 V in range
+H). A larger swing is clipped.
+
+.. list-table:: Nodes held in power-down
+   :header-rows: 1
+
+   * - Block
+     - To VSS
+     - To VDD
+   * - amplifier
+     - IBA, vcn
+     - vcp, mg
+   * - comparator
+     - IBC, mirror, stage1, stage2, and the latch cleared (KFLAG low)
+     - pbias
+   * - column sink
+     - IBN
+     - –
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - standby current from VDD and VDDL, nA
+     - 100 at tt, 1000
+     - 2.6
+     - 2.0
+     - 43.7
+   * - first row after a wake, full scale, % of full scale, range L and H
+     - 1
+     - 0.61, 0.49
+     - 0.54, 0.47
+     - 0.67, 0.49
+   * - linear readout, % of 1.75 V, range L and H
+     - 1
+     - 0.44, 0.27
+     - 0.41, 0.25
+     - 0.48, 0.28
+
+The figures are extracted-core figures from the CI run. The standby current is the mean
+over 6 to 12 us after PWDN rose, with the sequencer's inverters and the level shifters on
+VDDL; at ff_hot 38.9 nA of it comes from VDDL. The first row after a wake is the channel
+bench's first row, a full-scale row that starts as soon as the wake allows after a sleep of
+1 us, against the two-segment transfer from the dark row after it. The linear rows are the
+transfer bench's zero, half and full linear scale, with KFLAG checked low in each.
+
 Knee placement
 --------------
 
@@ -550,7 +610,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit 68ff9be
+histogram and the table hold every sample of the run of ``.ci/run`` on commit 8d851dc
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -562,19 +622,19 @@ histogram and the table hold every sample of the run of ``.ci/run`` on commit 68
      - Mean and 3 sigma, mV
      - Comparator offset sigma at the output, mV
    * - L
-     - 3.41
-     - 0.28
-     - 2.6 to 4.3
-     - 0.88
+     - 3.70
+     - 0.32
+     - 2.7 to 4.7
+     - 1.05
    * - H
-     - 3.83
-     - 0.44
-     - 2.5 to 5.2
-     - 0.87
+     - 4.28
+     - 0.56
+     - 2.6 to 5.9
+     - 1.03
 
 The comparator's budget is 1.5 mV of offset sigma at the output. The comparator offset is
-the output less the knee reference at the trip of the slow ramp, so its mean (-9.4 mV in
-range L and -6.8 mV in range H) also holds the comparator's delay on that ramp. ``make
+the output less the knee reference at the trip of the slow ramp, so its mean (-10.2 mV in
+range L and -7.4 mV in range H) also holds the comparator's delay on that ramp. ``make
 mismatch`` converts E - 3 mV and E + 3 mV on the same number of samples and finds a worst
 transfer error of 0.36 % in range L and 0.30 % in range H (see the records).
 
@@ -643,9 +703,9 @@ difference.
      - 84.0
      - 84.9
    * - Vtrip in range L and H, mV
-     - -3.59, -2.47
-     - -3.47, -2.39
-     - -3.73, -2.57
+     - -3.93, -2.75
+     - -3.81, -2.67
+     - -4.07, -2.85
    * - slew rate in range L and H, V/us
      - 4.48, 3.70
      - 4.06, 3.40
@@ -661,7 +721,7 @@ difference.
    * - Voff in range L and H, mV
      - 0.86, 0.38
      - 1.25, 0.56
-     - 2.53, 1.19
+     - 2.56, 1.20
    * - noise estimate in range L and H, uV rms
      - 187, 197
      - 163, 171
@@ -740,7 +800,7 @@ Layout
 
 .. image:: layout.png
 
-The core measures 375 x 164 um (61,420 um2). Its four blocks stand in a row with their top
+The core measures 379 x 165 um (62,629 um2). Its four blocks stand in a row with their top
 edges aligned: the capacitor array (82 x 119 um), the switches (54 x 28 um), the amplifier
 (141 x 47 um) and the comparator (84 x 28 um). Every block brings its ports to Metal2 pins
 on its top edge, and one Metal3 track a net above the blocks joins them. The summing node
@@ -758,7 +818,7 @@ and around the array.
 Two capacitors of the channel lie outside the core and are not drawn yet: the channel's 4 pF
 on the column and the column sink's 2 pF filter on its gate line, three 36.5 um squares of
 cap_cmim. With their Metal5 enclosure and spacing they take about 4,400 um2 (an estimate),
-so the core and these capacitors come to about 65,800 um2, before the pixel, the column
+so the core and these capacitors come to about 67,000 um2, before the pixel, the column
 sink's transistors, the level shifters and the sequencer.
 
 The image is drawn from the GDS by ``doc/plot/layout.py``. The kit's DRC finds no error,
@@ -780,9 +840,9 @@ Run time
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
 sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so a channel
 run of four rows with the sequencer, its inverters and shifters takes under 2.5 min. The
-run of ``.ci/run`` on a clean clone of commit 68ff9be took 12.3 min of wall time on eight
-cores and 70.4 min of user and system CPU, with 28.6 s of CPU for the frozen reference deck
-that it times first. ``make check`` took 707 s, and the spec check of
-``signoff/atalum.toml`` took 645 s. The benches before the noise decks were split took
+run of ``.ci/run`` on a clean clone of commit 8d851dc took 13.1 min of wall time on eight
+cores and 73.5 min of user and system CPU, with 31.5 s of CPU for the frozen reference deck
+that it times first. ``make check`` took 753 s, and the spec check of
+``signoff/atalum.toml`` took 689 s. The benches before the noise decks were split took
 from 68 to 79 CPU minutes on this machine from one run to the next. The table of CPU by
 bench is in the records.

@@ -642,9 +642,11 @@ the time for the channel's supply current to settle within 1 % after PWDN falls,
 bias inputs returning with it (``make costs``): 6.0 to 6.3 us at the three corners, and
 7.1 us to 0.1 % at ss_cold, where the column sink's gate-line filter takes about 4.6 us. The
 architecture's hand estimate of at least 15 us at ss_cold assumed the mirror gates charged
-by the bias currents alone. WAKE_CYCLES is 200 (20 us), about three times the measured
-time, and the first row after a wake, a full-scale row, is a row of its own in CI
-(wake_error).
+by the bias currents alone. WAKE_CYCLES is 150 (15 us), twice the measured settling to
+0.1 %, and the first row after a wake, a full-scale row, is judged at every corner in both
+ranges (wake_error). A wake of 200 clocks was tried first and took the channel bench's
+slowest CI run to 139 s, more than a 20-minute time-out allows at three times the slower
+machine's scale.
 
 A floating mirror gate was tried as the planted fault first, with the pull-up of the
 comparator's pbias left out of a copy. The standby current stayed at 2.9 nA at tt, because
@@ -676,3 +678,19 @@ until the first row after the wake became a full-scale row. The reset now lasts 
 0.07 mV, the dark row after the full-scale row reads +3.2 mV, and the reset kick has
 settled to 1.4 mV at the column by the strobe at 6.4 us (scratch runs of the channel bench,
 extracted core).
+
+Run time with the modes
+-----------------------
+
+The first clean CI run with the modes took 88.9 CPU minutes against a budget of 80: the
+channel and level-shifter benches simulate the wake, the transfer bench three more rows, and
+the standby bench and its planted fault are new. Three benches were made cheaper without
+moving a figure. The model bench runs the noise decks once a corner, in the run of the
+dynamic range row, which estimates both ranges and writes the pair to ``noise.txt``; the runs
+of each range no longer estimate it, and their parameter files leave the noise pair out,
+which the model reads only when it runs with noise. The hysteresis search takes 16 codes of
+0.156 mV from 0.5 mV below the breakpoint in place of 32 from 2.5 mV below, because every
+knee lies 0.2 to 1.2 mV above it. The loop bench's operating points take ``reltol=1e-2``,
+and the standby bench reads 6 to 12 us after the bias turns off. The next CI run took
+70.6 CPU minutes, and the run with the wake of 150 clocks 73.5 (records, CPU by bench with
+the modes).

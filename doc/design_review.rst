@@ -296,7 +296,7 @@ by reading the plan of those modes.
        0.3 us after a START while the bias was still returning. The first row's auto-zero
        was lost.
      - PWDN is high out of reset. Every exit from power-down starts the wake timer
-       (WAKE_CYCLES, 200 clocks), and START is ignored until it ends. The wake time was
+       (WAKE_CYCLES, 150 clocks), and START is ignored until it ends. The wake time was
        measured at the three corners (6.3 us to 1 % at ss_cold, records).
      - reset test (PWDN high out of reset and while asleep, in RTL and gates); logic bench
        (START during and at the end of the wake, reset while asleep); wake_error at every

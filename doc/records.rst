@@ -945,3 +945,131 @@ channel's 13 % comes from no change of its own and lies within the spread of ear
 Each bench's minutes are at least three times its slowest run here times 2.93, the largest
 ratio measured between the slower machine and this one (section before); the transfer and
 flow benches were raised to 12 for that (commit 4251bb8, which changes nothing else).
+
+Power-down and wake time
+------------------------
+
+``make costs`` (bench ``wake``) holds the whole channel in power-down with the array's bias
+off until PWDN falls at 2 us, with AZ and SH closed, and reads when the supply current has
+settled within 1 % of its value at 80 us. The run was made on the cells of commit b5d1542,
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, uA
+     - Wake to 1 %, us
+   * - tt
+     - 32.92
+     - 6.18
+   * - ss_cold
+     - 32.89
+     - 6.29
+   * - ff_hot
+     - 32.95
+     - 5.98
+
+At ss_cold the current settles to 0.1 % in 7.09 us (the same deck, scratch run). The column
+sink's start-up with its 2 pF filter is the longest part (4.6 us at ss_cold, Range H noise,
+the charge method and the column levers). The sequencer's wake is 150 clocks (15 us).
+
+In power-down the whole channel drew 1.02 nA from VDD at tt, 0.91 nA at ss_cold and 1.99 nA
+at ff_hot with the core on its schematic (``make blocks`` bench ``standby``, commit 4ea9ffd,
+20 to 22 us after PWDN rose), and the held nodes sat within 3 uV of their rails. A copy
+without the comparator's pbias pull-up drew 2.92 nA at tt, and a copy whose column-sink hold
+has its source on VDD drew 11.47 uA (standby bench at tt, scratch copies of the tree of
+commit 493697c).
+
+CPU by bench with the modes
+---------------------------
+
+``time bash .ci/run`` on a clean clone of commit 8d851dc, with ``shared`` beside it and an
+empty HOME, on this 8-core machine: exit 0 in 13.1 minutes of wall time, with 72.7 minutes
+of user and 0.7 minutes of system CPU, 73.5 in all, and 31.5 s for the reference deck (28.2
+to 37.6 s in the runs of this round, so the machine's speed moved by a third between runs).
+``make check`` took 753 s, and both configurations gave SIGNOFF PASS. The clean runs before
+it: commit bb91421 failed one loop run (ss_cold, range H, knee) at 89.8 CPU minutes with the
+reference deck at 34.3 s; commit d6bf7ae passed at 88.9 CPU minutes (28.2 s); commit 55b51a8,
+with the changes of the design notes' Run time with the modes, passed at 70.6 CPU minutes
+(37.6 s) with a wake of 200 clocks, whose channel run of 139 s was too long for a 20-minute
+time-out at the slower machine's scale. Lengths against the CI run of commit 30f8ef3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Length before, min
+     - Length after, min
+     - Slowest run after, s
+     - minutes
+   * - channel
+     - 6
+     - 12.0
+     - 12.2
+     - 130
+     - 20
+   * - model
+     - 9
+     - 13.6
+     - 11.8
+     - 100
+     - 19
+   * - transfer
+     - 6
+     - 6.0
+     - 9.2
+     - 103
+     - 16
+   * - hysteresis
+     - 6
+     - 10.0
+     - 9.2
+     - 109
+     - 20
+   * - knee
+     - 60
+     - 6.2
+     - 7.8
+     - 11
+     - 3
+   * - loop
+     - 12
+     - 7.6
+     - 7.7
+     - 65
+     - 11
+   * - settle (channel, core)
+     - 6, 6
+     - 2.0, 2.9
+     - 2.5, 2.4
+     - 31, 27
+     - 8, 5
+   * - lshift
+     - 3
+     - 1.6
+     - 1.5
+     - 31
+     - 7
+   * - noise
+     - 3
+     - 1.5
+     - 1.7
+     - 38
+     - 6
+   * - flow
+     - 1
+     - 1.3
+     - 1.4
+     - 84
+     - 13
+   * - standby
+     - 3
+     - –
+     - 0.7
+     - 17
+     - 3
+
+Each bench's minutes are at least three times its slowest run here times 2.93, the largest
+ratio measured to the slower machine.

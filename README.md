@@ -36,11 +36,11 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 68ff9be with an empty HOME, which took 12.3 min of wall time and 70.4 min of user and
-system CPU on eight cores, with 28.6 s for the reference deck (records, CPU by bench after
-the charge method). `signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 645 s,
-three planted faults caught in 21 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS
-(two planted faults caught by LVS), and `make check` took 707 s. The core is simulated from its extracted
+commit 8d851dc with an empty HOME, which took 13.1 min of wall time and 73.5 min of user and
+system CPU on eight cores, with 31.5 s for the reference deck (records, CPU by bench with the
+modes). `signoff run signoff/atalum.toml` gave SIGNOFF PASS (spec check 689 s, four planted
+faults caught in 22 s), `signoff run signoff/sccore.toml` gave SIGNOFF PASS (two planted
+faults caught by LVS), and `make check` took 753 s. The core is simulated from its extracted
 layout in every row. The pixel, the column sink, the level shifters and the kit's inverters
 are simulated from their schematics, which signoff reports as met on the schematic. The
 noise figures are estimates from .noise plus the kT/C of each sampling event. The model's
@@ -48,10 +48,10 @@ figures come from the model with parameters from block simulations at the same c
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_typical | channel error at most 1 % of full scale at tt | 0.59 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
-| function | channel error at most 1 % at every corner | 0.64 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
+| function_typical | channel error at most 1 % of full scale at tt | 0.61 % | tt, range L | channel bench, sequencer through d_cosim and lshift |
+| function | channel error at most 1 % at every corner | 0.67 % | ff_hot, range L | channel bench, sequencer through d_cosim and lshift |
 | transfer_error | at most 1 % of full scale | 0.51 % | tt, range L | transfer bench |
-| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.2 mV | tt, range H, 30 samples | knee bench |
+| knee_placement | within 30 mV at the column, mean and 3 sigma | 5.9 mV | tt, range H, 30 samples | knee bench |
 | knee_hysteresis | at most 5 mV at the column | 0 mV (both knees in one 0.156 mV code) | every corner and range | hysteresis bench |
 | settling | to 0.1 % within 5 us of the column step | 3.42 us | ss_cold, range H | settle bench |
 | phase_margin | at least 55 degrees | 69.3 degrees | ff_hot, range H, knee engaged, hold | loop bench, double injection |
@@ -66,11 +66,16 @@ figures come from the model with parameters from block simulations at the same c
 | setup_slack_slow, hold_slack_slow | at least 0 ns | 78.37 ns, 0.42 ns | slow Liberty, 5 % derate | flow bench |
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 79.22 ns, 0.15 ns | fast Liberty, 5 % derate | flow bench |
 | shifted_phase_gaps (the project's own) | at least 80 ns | 97.3 ns | ss_cold | lshift bench |
+| standby_current_typical (own) | at most 0.1 uA at tt | 2.6 nA | tt | standby bench, 6 to 12 us into power-down |
+| standby_current (own) | at most 1 uA | 43.7 nA | ff_hot | standby bench |
+| wake_error (own) | first row after a wake within 1 % of full scale | 0.67 % | ff_hot, range L | channel bench, full-scale first row |
+| linear_error (own) | KNEE low, within 1 % of 1.75 V, KFLAG low | 0.48 % | ff_hot, range L | transfer bench, three linear rows |
 
 The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and the
 project's own check finds no N+ area more than 20 um from a substrate tie and no wide-metal
-spacing below its rule. The three planted faults of the channel (a column sink bottom ten
-times too wide, one ten times too short, a knee phase that opens inside the strobe) and the
+spacing below its rule. The four planted faults of the channel (a column sink bottom ten
+times too wide, one ten times too short, a knee phase that opens inside the strobe, a
+power-down hold on the sink's gate line wired to VDD) and the
 two of the core's layout (a bottom plate without its via, a Cs unit whose top plate
 floats) are caught. `signoff/pending`, which CI prints, is empty.
 
@@ -144,8 +149,8 @@ The sequencer takes KNEE and SLEEP where a row starts, as it takes RANGE. A row 
 is a linear readout: STB and KN stay low, KFLAG stays low and the transfer is G1 alone, with
 a full scale of 1.75 V at the output in both ranges (VREF down to 0.60 V). While SLEEP is
 high no row starts and PWDN is high, and the array's bias currents are off. PWDN is high out
-of reset and changes only between rows. Every exit from power-down starts a wake of 200
-clocks (20 us), during which START is ignored.
+of reset and changes only between rows. Every exit from power-down starts a wake of 150
+clocks (15 us), during which START is ignored.
 
 ## Timing
 
