@@ -116,12 +116,10 @@ proc simulate {deck measures} {
 }
 
 proc check_log {log} {
+    noiseruns::check_log $log
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted|failed!).*$} $text line]} {
-        error "ngspice reported a failure in $log: [string trim $line]"
-    }
     if {[string match "*Transient op started*" $text]} {
         error "an operating point in $log converged only by the transient fallback"
     }
@@ -316,17 +314,11 @@ proc measure_offset {range} {
     return [expr {[measure::value $values offset] - [measure::value $values reference]}]
 }
 
-# The noise bench's decks (the core in each range, and the column once) run one after the
-# other in a second process.
-proc start_noise {ranges} {
-    return [noiseruns::start $::root $::directory $ranges]
-}
-
-# prints each range's events and returns its estimate referred to the column, as
-# {range noise ...}
-proc finish_noise {run ranges} {
-    global temperature cap_factor
-    set result [noiseruns::finish $run $ranges $temperature $cap_factor]
+# the noise bench's estimate of each range: prints each range's events and returns its
+# total referred to the column, as {range noise ...}
+proc estimate_noise {ranges} {
+    global root directory temperature cap_factor
+    set result [noiseruns::estimate $root $directory $ranges $temperature $cap_factor]
     puts "noise: estimate from .noise plus kT/C, referred to the column"
     set estimates {}
     dict for {range events} [dict get $result events] {
@@ -395,7 +387,7 @@ proc model_transfer {range points parameters} {
 # model runs with noise. The runs of each range leave the noise out, so that no corner runs
 # the noise decks three times.
 if {$range_h eq ""} {
-    set noise [finish_noise [start_noise {1 0}] {1 0}]
+    set noise [estimate_noise {1 0}]
     set noise_h [dict get $noise 1]
     set noise_l [dict get $noise 0]
     measure::print noise_l_uv [expr {1e6 * $noise_l}]

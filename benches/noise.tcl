@@ -20,8 +20,7 @@ measure::range $range_h g1
 set temperature $env(SIGNOFF_TEMP)
 set cap_factor [measure::cap_factor $env(SIGNOFF_CAP)]
 
-set run [noiseruns::start [pwd] $env(SIGNOFF_DIR) [list $range_h]]
-set result [noiseruns::finish $run [list $range_h] $temperature $cap_factor]
+set result [noiseruns::estimate [pwd] $env(SIGNOFF_DIR) [list $range_h] $temperature $cap_factor]
 set events [dict get $result events $range_h]
 
 puts "estimate from .noise plus kT/C, referred to the column in range [expr {$range_h ? "H" : "L"}]"

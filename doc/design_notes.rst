@@ -639,7 +639,8 @@ output, set by reset, that changes only on an edge where no row continues. Every
 which PWDN falls loads a wake counter, and a row can start only once it has run out, so the
 first row's SEL rises exactly WAKE_CYCLES clocks after PWDN falls. The wake time was read as
 the time for the channel's supply current to settle within 1 % after PWDN falls, with the
-bias inputs returning with it (``make costs``): 6.0 to 6.3 us at the three corners, and
+bias inputs returning with it (``make costs`` on the cells of commit b5d1542, extracted
+core): 6.0 to 6.3 us at the three corners, and
 7.1 us to 0.1 % at ss_cold, where the column sink's gate-line filter takes about 4.6 us. The
 architecture's hand estimate of at least 15 us at ss_cold assumed the mirror gates charged
 by the bias currents alone. WAKE_CYCLES is 150 (15 us), twice the measured settling to
@@ -690,7 +691,20 @@ dynamic range row, which estimates both ranges and writes the pair to ``noise.tx
 of each range no longer estimate it, and their parameter files leave the noise pair out,
 which the model reads only when it runs with noise. The hysteresis search takes 16 codes of
 0.156 mV from 0.5 mV below the breakpoint in place of 32 from 2.5 mV below, because every
-knee lies 0.2 to 1.2 mV above it. The loop bench's operating points take ``reltol=1e-2``,
-and the standby bench reads 6 to 12 us after the bias turns off. The next CI run took
+knee lies 0.2 to 1.2 mV above it. The standby bench reads 6 to 12 us after the bias turns
+off. The next CI run took
 70.6 CPU minutes, and the run with the wake of 150 clocks 73.5 (records, CPU by bench with
 the modes).
+
+Loop operating points with the power-down holds
+-----------------------------------------------
+
+The first clean CI run with the power-down devices failed one loop run: at ss_cold in range
+H with the knee engaged, the knee state near the bottom of the segment found no operating
+point (dynamic and true gmin stepping, source stepping and the transient fallback all gave
+up), and another state of the same run landed 344 mV from its level. The holds add no DC
+path, so this is how the iteration fell, as in the noise decks. ``itl1=1000`` and a
+``.nodeset`` on VOUT and INN did not help. With ``reltol=1e-2`` every state of the 12 runs
+lands within 3.4 mV of its level (the bench allows 20 mV), and the phase margins moved by at
+most 0.05 degrees (loop bench at the three corners, extracted core, scratch runs of commit
+40538ab's successor).

@@ -357,7 +357,10 @@ test parameters-empty-swing {vmin above vmax fails} -body {
     parameters::check $values
 } -returnCodes error -match glob -result {the output swing is empty*}
 
-# readout noise and dynamic range
+# readout noise and dynamic range: every sampling event added as root sum of squares
+proc readout_noise {values spectrum range_h temperature cap_factor} {
+    measure::total [dict values [measure::readout_estimate $values $spectrum $range_h $temperature $cap_factor]]
+}
 proc noise_values {} {
     dict create signal_gain {4.0} noise_gain {6.0} az_charge_v {120e-6} charge_gain {5e12} \
         transfer_v {200e-6} az_gain {1.0} transfer_gain {6.0} gain_frequency {1e4} \
@@ -373,15 +376,15 @@ proc white {density} {
     return $points
 }
 test noise-silent-column {a silent column leaves the core's events} -body {
-    near [parameters::readout_noise [noise_values] [white 0.0] 0 27.0 1.0] 174.09e-6 0.05e-6
+    near [readout_noise [noise_values] [white 0.0] 0 27.0 1.0] 174.09e-6 0.05e-6
 } -result 1
 test noise-white-column {white column noise of 1 nV/rtHz adds 44.7 uV through the double sampling} -body {
-    near [parameters::readout_noise [noise_values] [white 1e-9] 0 27.0 1.0] 179.74e-6 0.05e-6
+    near [readout_noise [noise_values] [white 1e-9] 0 27.0 1.0] 179.74e-6 0.05e-6
 } -result 1
 test noise-missing {a missing event fails} -body {
     set values [noise_values]
     dict unset values transfer_v
-    parameters::readout_noise $values [white 0.0] 0 27.0 1.0
+    readout_noise $values [white 0.0] 0 27.0 1.0
 } -returnCodes error -match glob -result {missing measurement*}
 test range-known {1 V over 250 uV is 72.04 dB, over 1 mV 60 dB} -body {
     list [near [parameters::dynamic_range_db 1.0 250e-6] 72.041 0.001] [near [parameters::dynamic_range_db 1.0 1e-3] 60.0 1e-9]

@@ -77,15 +77,14 @@ proc noiseruns::adapt {source root folder name netlist path range} {
     return $deck
 }
 
-# The core deck of each range and the column deck, each in a folder of its own, one after
-# the other in a background process; returns {handle decks}, where decks maps each name to
-# its folder. The handle's close waits for them.
-proc noiseruns::start {root folder ranges} {
+# Runs the core deck of each range and the column deck, each in a folder of its own, and
+# returns each range's events referred to the column and the column deck's values, as
+# {events {range events ...} column {...}}
+proc noiseruns::estimate {root folder ranges temperature cap_factor} {
     lassign [write_netlist $::env(SIGNOFF_NETLIST) $root $folder] path count
     if {$count != 1} {
         error "the auto-zero switch is $count devices, and the core deck reads the first probe alone"
     }
-    set script "status=0"
     set decks [dict create]
     foreach range $ranges {
         dict set decks core_$range [list benches/noise/core.sp $range]
@@ -97,23 +96,13 @@ proc noiseruns::start {root folder ranges} {
         file delete -force $run
         file mkdir $run
         set deck [adapt $file $root $run $name [file join $folder probed_cells.spice] $path $range]
-        append script "; (cd '$run' && ngspice -b '$deck' > '$run/noise.log' 2>&1) || status=1"
+        if {[catch {exec sh -c "cd '$run' && ngspice -b '$deck' > noise.log 2>&1"} message]} {
+            error "ngspice failed on $deck: $message"
+        }
+        check_log [file join $run noise.log]
         dict set decks $name $run
     }
-    append script {; exit $status}
-    return [list [open |[list sh -c $script] r] $decks]
-}
 
-# each range's events referred to the column, as {range events ...}, and the column deck's
-# values, as {events {...} column {...}}
-proc noiseruns::finish {run ranges temperature cap_factor} {
-    lassign $run handle decks
-    if {[catch {close $handle} message]} {
-        error "ngspice failed on a noise deck: $message"
-    }
-    dict for {name folder} $decks {
-        check_log [file join $folder noise.log]
-    }
     set column_folder [dict get $decks column]
     set column [measure::read_values [file join $column_folder measures.txt]]
     set spectrum [measure::read_spectrum [file join $column_folder column_spectrum.txt]]

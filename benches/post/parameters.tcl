@@ -439,12 +439,6 @@ proc parameters::read_file {path} {
     return $values
 }
 
-# readout noise of one range by the noise bench's method: the column's spectrum weighted
-# by the double sampling, then every sampling event added as root sum of squares
-proc parameters::readout_noise {values spectrum range_h temperature cap_factor} {
-    return [measure::total [dict values [measure::readout_estimate $values $spectrum $range_h $temperature $cap_factor]]]
-}
-
 proc parameters::dynamic_range_db {signal noise} {
     if {$noise <= 0 || $signal <= 0} {
         error "dynamic range needs a positive signal and noise, not $signal and $noise"
