@@ -707,4 +707,4 @@ path, so this is how the iteration fell, as in the noise decks. ``itl1=1000`` an
 ``.nodeset`` on VOUT and INN did not help. With ``reltol=1e-2`` every state of the 12 runs
 lands within 3.4 mV of its level (the bench allows 20 mV), and the phase margins moved by at
 most 0.05 degrees (loop bench at the three corners, extracted core, scratch runs of commit
-40538ab's successor).
+committed as d6bf7ae).
