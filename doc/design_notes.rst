@@ -706,5 +706,5 @@ up), and another state of the same run landed 344 mV from its level. The holds a
 path, so this is how the iteration fell, as in the noise decks. ``itl1=1000`` and a
 ``.nodeset`` on VOUT and INN did not help. With ``reltol=1e-2`` every state of the 12 runs
 lands within 3.4 mV of its level (the bench allows 20 mV), and the phase margins moved by at
-most 0.05 degrees (loop bench at the three corners, extracted core, scratch runs of commit
+most 0.05 degrees (loop bench at the three corners, extracted core, runs of the tree
 committed as d6bf7ae).
