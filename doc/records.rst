@@ -1072,4 +1072,8 @@ time-out at the slower machine's scale. Lengths against the CI run of commit 30f
      - 3
 
 Each bench's minutes are at least three times its slowest run here times 2.93, the largest
-ratio measured to the slower machine.
+ratio measured to the slower machine, except the channel's. Its slowest run was 130 s in this
+run and 139 s in the clean run of commit 00088f6 (12.3 minutes, 68.5 CPU minutes, reference
+deck 30.6 s, figures identical). Three times 139 s at 2.93 is 20.4 minutes, over both its 20
+and the 20-minute cap, and 17.8 minutes at the median ratio of 2.56. The channel bench is the
+one to split next, by its rows in two runs that each start from reset.
