@@ -5,6 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.transfer/spec/transfer
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
+# the drawn blocks, each from its own script layout/BLOCK.py
+DRAWN := sccore
 # Signoff workers leave a quarter of the cores (none on fewer than four) to the second
 # simulation that each hysteresis and model run starts, so that a run's time-out holds as
 # the cores' count changes.
@@ -51,25 +53,32 @@ plots: plot-tools layout
 	for figure in $(FIGURES); do \
 	    gnuplot -e "data='build/plot'; output='build/doc/$$figure.png'" doc/plot/$$figure.gp || exit 1; \
 	done
-	$(PYTHON_EXE) doc/plot/layout.py build/layout/sccore.gds build/doc/layout.png
-	for figure in $(FIGURES) layout; do cp build/doc/$$figure.png doc/$$figure.png; done
+	for block in $(DRAWN); do \
+	    $(PYTHON_EXE) doc/plot/layout.py build/layout/$$block.gds build/doc/layout_$$block.png || exit 1; \
+	done
+	for figure in $(FIGURES) $(DRAWN:%=layout_%); do cp build/doc/$$figure.png doc/$$figure.png; done
 
-layout: build/layout/sccore.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # The kit's PCell library writes each preprocessed module to a fixed name in the temporary
 # folder and removes it after loading, so two layouts drawn at once (the faults' builds) can
 # load each other's half-written or removed files. Each run gets a temporary folder of its own.
-build/layout/sccore.gds: $(wildcard layout/*.py) | layout-tools
-	@scratch=$$(mktemp -d) && echo "TMPDIR=$$scratch $(PYTHON_EXE) layout/sccore.py $@" && \
-	    TMPDIR=$$scratch $(PYTHON_EXE) layout/sccore.py $@; status=$$?; rm -rf $$scratch; exit $$status
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py) | layout-tools
+	@scratch=$$(mktemp -d) && echo "TMPDIR=$$scratch $(PYTHON_EXE) $< $@" && \
+	    TMPDIR=$$scratch $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$scratch; exit $$status
 
 check: tests layout rules signoff
 
 tests:
 	tclsh tests/all.tcl
 
-rules: build/layout/sccore.gds
-	$(PYTHON_EXE) layout/rules.py $<
+rules: layout
+	@status=0; \
+	for block in $(DRAWN); do \
+	    echo "$(PYTHON_EXE) layout/rules.py build/layout/$$block.gds"; \
+	    $(PYTHON_EXE) layout/rules.py build/layout/$$block.gds || status=1; \
+	done; \
+	exit $$status
 
 signoff:
 	@status=0; \

@@ -798,7 +798,7 @@ about 2 ns later than TR's rises.
 Layout
 ------
 
-.. image:: layout.png
+.. image:: layout_sccore.png
 
 The core measures 379 x 165 um (62,629 um2). Its four blocks stand in a row with their top
 edges aligned: the capacitor array (82 x 119 um), the switches (54 x 28 um), the amplifier
