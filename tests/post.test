@@ -222,7 +222,7 @@ test post-knee-ranges {the trip less the breakpoint, against the reference of th
     removeDirectory kneerun
 } -result {3.0 -10.0 -147.0 -210.0}
 
-# three channel rows, with the simulator's log
+# channel rows, with the simulator's log
 proc write_channel {folder signals outputs log} {
     set text ""
     foreach signal $signals output $outputs {
@@ -271,25 +271,70 @@ test post-channel-two-rows {a run with a row missing fails} -setup {
     removeDirectory channelrun
 } -returnCodes error -match glob -result {*expected three rows, found 2*}
 
+# the channel bench's two runs
+source [file join $post channelruns.tcl]
+
 test post-channel-reversal {a run whose log shows a time reversal of the sequencer fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875} {0.60 2.35 1.85} \
-        "Error: time reversal (5.05e-06->5.048372939e-06) in Icarus Shim VPI!\n"
+    write_file [file join $folder run.log] "Error: time reversal (5.05e-06->5.048372939e-06) in Icarus Shim VPI!\n"
 } -body {
-    run_post channel.tcl $folder 0
+    channelruns::check [file join $folder run.log]
 } -cleanup {
     removeDirectory channelrun
-} -returnCodes error -match glob -result {*went back in time*}
+} -returnCodes error -match glob -result {*reported a failure*time reversal*}
+
+test post-channel-reversal-alone {a time reversal that ngspice does not call an error fails too} -setup {
+    set folder [makeDirectory channelrun]
+    write_file [file join $folder run.log] "Note: time reversal (5.05e-06->5.048372939e-06) in Icarus Shim VPI!\n"
+} -body {
+    channelruns::check [file join $folder run.log]
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {*went back in time 1 times*}
 
 test post-channel-no-log {a run without its log fails} -setup {
     set folder [makeDirectory channelrun]
-    write_channel $folder {1.0 2.0 1.875} {0.60 2.35 1.85} ""
-    file delete [file join $folder run.log]
 } -body {
-    run_post channel.tcl $folder 0
+    channelruns::check [file join $folder run.log]
 } -cleanup {
     removeDirectory channelrun
-} -returnCodes error -match glob -result {*no simulation log*}
+} -returnCodes error -match glob -result {no ngspice log*}
+
+test post-channel-join {two runs' rows are joined in the order of the runs} -setup {
+    set folder [makeDirectory channelrun]
+    file mkdir [file join $folder wake] [file join $folder knee]
+    write_channel [file join $folder wake] {1.0 2.0} {0.60 2.35} "\n"
+    write_channel [file join $folder knee] {1.875} {1.85} "\n"
+} -body {
+    channelruns::gather [list [file join $folder knee] 1 [file join $folder wake] 2] [file join $folder measures.txt]
+    set first [measure::series [measure::read_values [file join $folder measures.txt]] col_signal]
+    channelruns::gather [list [file join $folder wake] 2 [file join $folder knee] 1] [file join $folder measures.txt]
+    set figures [run_post channel.tcl $folder 0]
+    list $first [format %.3f [dict get $figures fullscale_swing_v]] [format %.3f [dict get $figures below_swing_v]]
+} -cleanup {
+    removeDirectory channelrun
+} -result {{1.875 1.0 2.0} 1.000 0.125}
+
+test post-channel-join-count {a run that gives fewer rows than it should fails} -setup {
+    set folder [makeDirectory channelrun]
+    file mkdir [file join $folder wake] [file join $folder knee]
+    write_channel [file join $folder wake] {1.0} {0.60} "\n"
+    write_channel [file join $folder knee] {1.875} {1.85} "\n"
+} -body {
+    channelruns::gather [list [file join $folder wake] 2 [file join $folder knee] 1] [file join $folder measures.txt]
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {*holds 1 values of col_signal, not 2}
+
+test post-channel-join-missing {a run that wrote no measures fails} -setup {
+    set folder [makeDirectory channelrun]
+    file mkdir [file join $folder wake] [file join $folder knee]
+    write_channel [file join $folder wake] {1.0 2.0} {0.60 2.35} "\n"
+} -body {
+    channelruns::gather [list [file join $folder wake] 2 [file join $folder knee] 1] [file join $folder measures.txt]
+} -cleanup {
+    removeDirectory channelrun
+} -returnCodes error -match glob -result {no measurement file*}
 
 test post-channel-short-swing {a full-scale row short of 1 V of swing fails} -setup {
     set folder [makeDirectory channelrun]

@@ -1,10 +1,9 @@
-whole channel from the photodiode, three rows after a wake-up from power-down
+whole channel from the photodiode, one or two rows after a wake-up from power-down
 .include cells/atalum.spice
 .include benches/lib/supplies.spice
 
-* SLEEP holds the channel in power-down until 1.05 us, long enough for the holds to take every
-* bias node to its rail, and the first row follows the wake
-.param sleep_until=1.05u
+* the run sets sleep_until, row_count (one or two) and the photodiode's drop in volts
+* for each row, first_drop and second_drop
 .include benches/lib/sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -25,24 +24,22 @@ gibcoff ibc vdd pwdn 0 {1u / vdd}
 .param cpd=16f
 .param exposure=7.6u
 .param pd_total={cpd + 2.5f}
-.param below_drop={(0.125 + 0.075 * range_h) / 0.83}
-.param full_drop=1.26
+.csparam row_count={row_count}
 cpd pd vss {cpd}
 
-* light only in the exposure windows, 12.2 to 19.8 us into a row: row 0, the first after the
-* wake, is at full scale from light taken during the wake, row 1 is dark and row 2 lies
-* below the knee
-iphoto pd vss pwl(0 0 {row_start - 7.8u} 0 {row_start - 7.79u} {pd_total * full_drop / exposure}
-+ {row_start - 0.2u} {pd_total * full_drop / exposure} {row_start - 0.19u} 0
-+ {row_start + 32.2u} 0 {row_start + 32.21u} {pd_total * below_drop / exposure}
-+ {row_start + 39.8u} {pd_total * below_drop / exposure} {row_start + 39.81u} 0)
+* light only in the exposure windows, 12.2 to 19.8 us into a row: the first row's light is
+* taken during the wake, the second row's during the first row
+iphoto pd vss pwl(0 0 {row_start - 7.8u} 0 {row_start - 7.79u} {pd_total * first_drop / exposure}
++ {row_start - 0.2u} {pd_total * first_drop / exposure} {row_start - 0.19u} 0
++ {row_start + 12.2u} 0 {row_start + 12.21u} {pd_total * second_drop / exposure}
++ {row_start + 19.8u} {pd_total * second_drop / exposure} {row_start + 19.81u} 0)
 
-xdut pd col vout kflag rstb sel sh az tr stb kn rng vss ibn iba ibc vcm vref vknl vknh vdd vss atalum
+xdut pd col vout kflag rstb sel sh az tr stb kn rng pwdn ibn iba ibc vcm vref vknl vknh vdd vss atalum
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 
 * Every switch is open at the operating point, so the plates float. They start at their
-* auto-zero levels, which row 0 sets again before any sample is taken.
+* auto-zero levels, which the first row sets again before any sample is taken.
 .ic v(xdut.inn)=1.0 v(xdut.xcore.xcore.csb)=0 v(xdut.xcore.xcore.cfa)=2.35 v(xdut.xcore.xcore.cfb)=2.35
 + v(xdut.xcore.xcore.kas)=1.0 v(xdut.xcore.xcore.kbs)=1.0 v(xdut.xcore.xcore.kao)=1.35 v(xdut.xcore.xcore.kbo)=1.35
 
@@ -50,13 +47,14 @@ cflag kflag vss 50f
 shell rm -f atalum_seq.vvp measures.txt
 shell iverilog -g2012 -o atalum_seq.vvp $ROOT/logic/atalum_seq.sv
 save v(col) v(vout) v(vref) v(kflag) v(pd)
-let stop = row_start + 59.85u
+let stop = row_start + row_count * 20u - 0.15u
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, which
 * doubles the time points; xtrtol keeps the trtol of the other benches
 set xtrtol=7
 tran 5n $&stop 0 50n
-foreach row 0 1 2
-  let start = row_start + $row * 20u
+let row = 0
+while row lt row_count
+  let start = row_start + row * 20u
   let at_signal = start + 3.95u
   let at_reset = start + 11.95u
   let at_early = start + 12.5u
@@ -73,6 +71,7 @@ foreach row 0 1 2
   echo "vout_late $&vout_late" >> measures.txt
   echo "vref_level $&vref_level" >> measures.txt
   echo "flag $&flag" >> measures.txt
+  let row = row + 1
 end
 .endc
 .end
