@@ -8,8 +8,8 @@ CORNER ?= tt
 # the drawn blocks, each from its own script layout/BLOCK.py
 DRAWN := sccore
 # Signoff workers leave a quarter of the cores (none on fewer than four) to the second
-# simulation that each hysteresis and model run starts, so that a run's time-out holds as
-# the cores' count changes.
+# simulation that each channel, hysteresis and model run starts, so that a run's time-out
+# holds as the cores' count changes.
 JOBS ?= $(shell cores=$$(nproc); echo $$(( cores - cores / 4 )))
 
 # the layout scripts import each other; no bytecode is left beside them

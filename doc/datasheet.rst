@@ -256,8 +256,11 @@ Cu is an 8.1 um square cap_cmim, about 100 fF. The array holds 24 dummy units in
 .. image:: transfer.png
 
 The transfer bench drives the core through 20 kohm at zero, E/2, E - 20 mV, E - 5 mV,
-E + 5 mV, E + 20 mV, 0.6 V and 1.0 V, one row each, as consecutive rows of one run. The channel bench converts a dark row, a row below
-the knee and a full-scale row from the photodiode, with the sequencer driving the phases.
+E + 5 mV, E + 20 mV, 0.6 V and 1.0 V, one row each, as consecutive rows of one run. The
+channel bench converts a full-scale row, a dark row and a row below the knee from the
+photodiode, with the sequencer driving the phases and PWDN. It runs as two simulations at
+once, each from the sequencer's reset: a full-scale row after a sleep and a wake, followed
+by a dark row, and a row below the knee after the wake that follows the reset.
 
 Results
 -------
@@ -600,7 +603,7 @@ The figures are extracted-core figures from the CI run. The standby current is t
 over 6 to 12 us after PWDN rose, with the sequencer's inverters and the level shifters on
 VDDL; at ff_hot 38.9 nA of it comes from VDDL. The first row after a wake is the channel
 bench's first row, a full-scale row that starts as soon as the wake allows after a sleep of
-1 us, against the two-segment transfer from the dark row after it. The linear rows are the
+1 us with PWDN high, against the two-segment transfer from the dark row after it. The linear rows are the
 transfer bench's zero, half and full linear scale, with KFLAG checked low in each.
 
 Knee placement

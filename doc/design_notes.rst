@@ -708,3 +708,24 @@ path, so this is how the iteration fell, as in the noise decks. ``itl1=1000`` an
 lands within 3.4 mV of its level (the bench allows 20 mV), and the phase margins moved by at
 most 0.05 degrees (loop bench at the three corners, extracted core, runs of the tree
 committed as d6bf7ae).
+
+Channel bench in two runs
+-------------------------
+
+The channel bench's slowest run was 139 s in the CI run of 00088f6, so its 20 minutes held
+only up to a machine 2.88 times slower, below the 2.93 measured. The bench now runs two
+simulations at once, each from the sequencer's reset: the wake run sleeps, wakes and
+converts the full-scale row and then the dark row, so the lag of the reset level after a
+bright row is still seen, and the knee run converts the row below the knee after the wake
+that follows the reset. Both runs' rows are joined before the figures are taken, and the
+first row after the wake is still judged against the dark row of its own run. At tt on the
+extracted core with the other blocks from their schematics, the wake run took 103 and 105 s
+and the knee run 61 and 65 s (ranges L and H, four simulations sharing the machine with
+other work), where the three-row run had taken 134 and 129 s in CI. The bench costs about a
+fifth more CPU, because both runs simulate the wake.
+
+The deck of the earlier bench tied the channel's PWDN pin low, as every bench did before the
+modes were built, so its sleep turned off only the bias currents and the first row after the
+wake never saw the holds. The channel's PWDN pin now follows the sequencer, as in the
+standby bench. The figures at tt did not move: 0.6098 % in range L and 0.4897 % in range H
+for both the whole error and the first row after the wake.
