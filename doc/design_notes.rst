@@ -727,5 +727,6 @@ fifth more CPU, because both runs simulate the wake.
 The deck of the earlier bench tied the channel's PWDN pin low, as every bench did before the
 modes were built, so its sleep turned off only the bias currents and the first row after the
 wake never saw the holds. The channel's PWDN pin now follows the sequencer, as in the
-standby bench. The figures at tt did not move: 0.6098 % in range L and 0.4897 % in range H
-for both the whole error and the first row after the wake.
+standby bench. With both changes the figures at tt are 0.6098 % in range L and 0.4897 % in
+range H, for the whole error and for the first row after the wake alike, against 0.61 and
+0.49 in the CI run of 8d851dc (``signoff sim signoff/atalum.toml channel --corner tt``).
