@@ -206,5 +206,166 @@ test lshift-wrong-columns {a trace file without the RNG column fails} -body {
     list $code [regexp {has columns} $output]
 } -result {1 1}
 
+# shifter delay bench
+set shifter_post [file join $here .. benches post shifter.tcl]
+
+proc run_shifter {folder} {
+    global shifter_post
+    set code [catch {exec env SIGNOFF_DIR=$folder tclsh $shifter_post 2>@1} output]
+    return [list $code $output]
+}
+
+# piecewise-linear value at time t of a list of {time value} pairs in ns, held past its ends
+proc pwl_at {points t} {
+    set previous ""
+    foreach {time value} $points {
+        if {$t <= $time} {
+            if {$previous eq ""} {
+                return $value
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / double($time - $t0)}]
+        }
+        set previous [list $time $value]
+    }
+    return [lindex $points end]
+}
+
+# wrdata columns of the bench, sampled at every breakpoint of the traces, times in ns
+proc write_edges {folder traces {vddl 1.2} {vdd 3.3}} {
+    file mkdir $folder
+    set times {0 120}
+    foreach name {in out outb} {
+        foreach {time value} [dict get $traces $name] {
+            lappend times $time
+        }
+    }
+    set text "time v(vddl) v(vdd) v(in) v(out) v(outb)\n"
+    foreach time [lsort -real -unique $times] {
+        set line [list [format %.12e [expr {$time * 1e-9}]] $vddl $vdd]
+        foreach name {in out outb} {
+            lappend line [format %.9e [pwl_at [dict get $traces $name] $time]]
+        }
+        append text "[join $line]\n"
+    }
+    set channel [open [file join $folder edges.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# IN crosses 0.6 V at 20 and 70 ns; OUT crosses 1.65 V 2 ns after the rise and 5 ns after
+# the fall, OUTB 1 ns and 3 ns after them
+proc shifter_edges {} {
+    dict create \
+        in {19 0 21 1.2 69 1.2 71 0} \
+        out {21 0 23 3.3 74 3.3 76 0} \
+        outb {20.5 3.3 21.5 0 72.5 0 73.5 3.3}
+}
+
+test shifter-known {delays of 2, 5, 3 and 1 ns at VDDL/2 and VDD/2 give a worst of 5 ns on OUT's fall} -body {
+    set folder [scratch shifter_known]
+    write_edges $folder [shifter_edges]
+    lassign [run_shifter $folder] code output
+    list $code [near [figure $output delay_out_rise_ns] 2.0 0.001] \
+        [near [figure $output delay_out_fall_ns] 5.0 0.001] \
+        [near [figure $output delay_outb_rise_ns] 3.0 0.001] \
+        [near [figure $output delay_outb_fall_ns] 1.0 0.001] \
+        [near [figure $output delay_max_ns] 5.0 0.001] [regexp {slowest edge: out_fall} $output]
+} -result {0 1 1 1 1 1 1}
+test shifter-worst-first {a 9 ns rise of OUT is the worst, ahead of the other three} -body {
+    set folder [scratch shifter_first]
+    set edges [shifter_edges]
+    dict set edges out {28 0 30 3.3 74 3.3 76 0}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [near [figure $output delay_max_ns] 9.0 0.001] [regexp {slowest edge: out_rise} $output]
+} -result {0 1 1}
+test shifter-worst-third {a 7 ns rise of OUTB is the worst, ahead of OUT's 5 ns fall} -body {
+    set folder [scratch shifter_third]
+    set edges [shifter_edges]
+    dict set edges outb {20.5 3.3 21.5 0 76.5 0 77.5 3.3}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [near [figure $output delay_max_ns] 7.0 0.001] [regexp {slowest edge: outb_rise} $output]
+} -result {0 1 1}
+test shifter-worst-last {a 6 ns fall of OUTB is the worst, behind OUT's 5 ns fall in the list} -body {
+    set folder [scratch shifter_last]
+    set edges [shifter_edges]
+    dict set edges outb {25.5 3.3 26.5 0 72.5 0 73.5 3.3}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [near [figure $output delay_max_ns] 6.0 0.001] [regexp {slowest edge: outb_fall} $output]
+} -result {0 1 1}
+test shifter-swapped-outputs {OUT falling on the input's rise fails} -body {
+    set folder [scratch shifter_swapped]
+    set edges [shifter_edges]
+    set out [dict get $edges out]
+    dict set edges out [dict get $edges outb]
+    dict set edges outb $out
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {output's falls where the input's rise asks it to rise} $output]
+} -result {1 1}
+test shifter-early-output {an output that changes before the input fails} -body {
+    set folder [scratch shifter_early]
+    set edges [shifter_edges]
+    dict set edges out {17 0 19 3.3 74 3.3 76 0}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {comes before the input's rise} $output]
+} -result {1 1}
+test shifter-late-output {an output that rises only after the input has fallen fails} -body {
+    set folder [scratch shifter_late]
+    set edges [shifter_edges]
+    dict set edges out {70.5 0 72.5 3.3 79 3.3 81 0}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {had not answered the input's rise} $output]
+} -result {1 1}
+test shifter-glitch {an output that crosses four times fails} -body {
+    set folder [scratch shifter_glitch]
+    set edges [shifter_edges]
+    dict set edges out {21 0 23 3.3 40 3.3 41 0 42 3.3 74 3.3 76 0}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {crosses 4 times} $output]
+} -result {1 1}
+test shifter-stuck {an output that never leaves VSS fails} -body {
+    set folder [scratch shifter_stuck]
+    set edges [shifter_edges]
+    dict set edges out {0 0}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {out swings only} $output]
+} -result {1 1}
+test shifter-input-order {an input that falls before it rises fails} -body {
+    set folder [scratch shifter_order]
+    set edges [shifter_edges]
+    dict set edges in {0 1.2 19 1.2 21 0 69 0 71 1.2}
+    write_edges $folder $edges
+    lassign [run_shifter $folder] code output
+    list $code [regexp {crosses as 'fall rise'} $output]
+} -result {1 1}
+test shifter-supplies {VDD below VDDL fails} -body {
+    set folder [scratch shifter_supplies]
+    write_edges $folder [shifter_edges] 1.2 1.0
+    lassign [run_shifter $folder] code output
+    list $code [regexp {not a level shifter's} $output]
+} -result {1 1}
+test shifter-no-file {a run without its trace file fails} -body {
+    set folder [scratch shifter_none]
+    file mkdir $folder
+    lassign [run_shifter $folder] code output
+    list $code [regexp {no trace file} $output]
+} -result {1 1}
+test shifter-garbled {a garbled trace line fails} -body {
+    lassign [run_shifter [file join $cases lshift_edges_garbled]] code output
+    list $code [regexp {not a number} $output]
+} -result {1 1}
+test shifter-wrong-columns {a trace file without OUTB fails} -body {
+    lassign [run_shifter [file join $cases lshift_edges_columns]] code output
+    list $code [regexp {has columns} $output]
+} -result {1 1}
+
 file delete -force {*}$folders
 cleanupTests
