@@ -5,8 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import new_layout, pcell, place, rect, label  # noqa: E402
 from rows import cut, snap  # noqa: E402
 
-# The cell is drawn about x = 0. The q side lies left and the qb side right, each half the
-# mirror of the other. The input inverter sits on the centre line in a VDDL well of its own.
+# the q half left of x = 0, its mirror image the qb half, the input inverter on the centre line
 STUB = 0.21
 LINE = 0.2
 CHANNEL = 3.2        # NMOS tops at y = 0, PMOS bottoms at CHANNEL
@@ -136,7 +135,8 @@ def centre(cell):
     rect(cell, "Metal2", source_p - 0.1, top + 1.65, source_p + 0.1, VDDL_RAIL[0] + 0.85)
     cut(cell, 1, source_p, VDDL_RAIL[0] + 0.7)
 
-    # VDDL well from the inverter up through the VDD rail to its tie
+    # The VDDL well runs from the inverter up under the VDD rail to a tie in the VDDL rail, so
+    # that both rails run whole across the cell and abutted shifters share them.
     rect(cell, "NWell", -VDDL_WELL, top - 0.62, VDDL_WELL, VDDL_RAIL[0] + 1.82)
     place(cell, pcell(cell.layout(), "ntap1", w="1u", l="1u"), -0.5, VDDL_RAIL[0] + 0.2)
 
