@@ -117,7 +117,7 @@ clean:
 .PHONY: lshift-worst
 
 # the level shifter at its own worst case (ss, 3.6 V, -20 C, VDDL 1.08 V), outside CI
-lshift-worst:
+lshift-worst: layout
 	mkdir -p build/records
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings/lshift.toml lshift \
