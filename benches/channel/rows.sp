@@ -23,7 +23,9 @@ gibcoff ibc vdd pwdn 0 {1u / vdd}
 * times a pixel's that would move the reset level before it is sampled.
 .param cpd=16f
 .param exposure=7.6u
-.param pd_total={cpd + 2.5f}
+* the photocurrent is sized for the node's whole capacitance, the drawn pixel's 2.9 fF on
+* PD (follower gate, reset drain and wiring, extracted) included
+.param pd_total={cpd + 2.9f}
 .csparam row_count={row_count}
 cpd pd vss {cpd}
 
