@@ -95,6 +95,7 @@ proc write_deck {deck direction} {
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $root cells atalum.spice]"
+    puts $channel ".include [file join $root benches lib column.spice]"
     puts $channel ".include [file join $root benches lib supplies.spice]"
     puts $channel ".include [file join $root benches lib phases.spice]"
     puts $channel "vrng rng_drv 0 [expr {$range_h * $vdd}]"
@@ -105,6 +106,7 @@ proc write_deck {deck direction} {
         $reset_level $lowest $step]
     puts $channel "rcol col_drv col 20k noisy=0"
     puts $channel "xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core"
+    puts $channel "xcolumn col vss column"
     puts $channel "xload vout vss cap_cmim w=36.5u l=36.5u"
     puts $channel "cflag kflag vss 50f"
     puts $channel ".control"

@@ -34,6 +34,7 @@ proc include_lines {} {
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include [file join $root cells atalum.spice]" \
+        ".include [file join $root benches lib column.spice]" \
         ".include [file join $root benches lib supplies.spice]"] \n]
 }
 
@@ -42,6 +43,7 @@ proc core_lines {} {
     return [join {
         "rcol col_drv col 20k noisy=0"
         "xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core"
+        "xcolumn col vss column"
         "xload vout vss cap_cmim w=36.5u l=36.5u"
         "cflag kflag vss 50f"
     } \n]

@@ -13,6 +13,12 @@ xsinkcascode COL IBN drain VSS sg13_hv_nmos w=20u l=2u ng=5   ; 4u fingers match
 * double sampling passes; the sink starts within 5 us of its bias
 xcibn IBN VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
 
+* the channel's own 4 pF on the column, drawn here with the sink at the column's foot: it
+* narrows the band of the follower's and the sink's white noise, and a 1 V step still
+* settles to 0.01 % in 1.7 us
+xccol1 COL VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
+xccol2 COL VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
+
 * power-down: IBN carries no current then, so the gate line is held low and both stacks are off
 xhold IBN PWDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends colbias

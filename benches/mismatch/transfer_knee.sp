@@ -1,5 +1,6 @@
 transfer of the core just either side of the knee, for mismatch samples
 .include cells/atalum.spice
+.include benches/lib/column.spice
 .include benches/lib/supplies.spice
 .include benches/lib/phases.spice
 
@@ -16,6 +17,7 @@ vcol col_drv 0 pwl(0 {reset_level - swing} 4.2u {reset_level - swing} 4.22u {res
 rcol col_drv col 20k noisy=0
 
 xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core
+xcolumn col vss column
 xload vout vss cap_cmim w=36.5u l=36.5u
 cflag kflag vss 50f
 

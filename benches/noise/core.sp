@@ -1,5 +1,6 @@
 core on a noiseless column: the charge that auto-zero freezes, the transfer phase's noise, and the gains
 .include cells/atalum.spice
+.include benches/lib/column.spice
 .include benches/lib/supplies.spice
 
 * The noise bench runs this deck on a copy of the cells' netlist whose auto-zero switch
@@ -19,6 +20,7 @@ vkn kn 0 0
 vcol col_drv 0 dc {vdd - 1.3} ac 0
 rcol col_drv col 20k noisy=0
 xdut col inn vout kflag sh az tr stb kn rng vss vcm vref vknl vknh iba ibc vdd vss atalum_core
+xcolumn col vss column
 * charge put on the summing node in the transfer phase, for its gain to the output
 iinj 0 inn dc 0 ac 0
 * the transient benches' tighter tolerance stops the operating point of the switched network,
