@@ -6,7 +6,7 @@ RUNS := build/signoff/atalum.sim.channel/spec/channel build/signoff/atalum.sim.t
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
 # the drawn blocks, each from its own script layout/BLOCK.py
-DRAWN := sccore
+DRAWN := sccore colbias
 # Signoff workers leave a quarter of the cores (none on fewer than four) to the second
 # simulation that each hysteresis and model run starts, so that a run's time-out holds as
 # the cores' count changes.
