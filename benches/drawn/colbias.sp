@@ -25,7 +25,7 @@ vsense col_source col 0
 xdut col ibn pwdn vdd vss colbias
 * the column line through the array and the core's Cs behind a closed SH
 xwcol col vss cparasitic c=1p
-ccs col vss 0.8p
+xcs col vss cap_cmim w=23.1u l=23.1u
 
 .control
 save v(col) i(vsense)
