@@ -2,11 +2,11 @@
 
 * both gates of each stack sit on ibn, so no branch is drawn from vdd
 xbottom tail IBN VSS VSS sg13_hv_nmos w=1u l=8u   ; weak and long, held in triode by the cascode above it
-xcascode IBN IBN tail VSS sg13_hv_nmos w=4u l=2u   ; 16 times the bottom's w/l, which puts the tail near 0.3 V
+xcascode IBN IBN tail VSS sg13_hv_nmos w=8u l=2u   ; 32 times the bottom's w/l, which puts the tail near 0.3 V
 
 * sink, five reference units
 xsinkbottom drain IBN VSS VSS sg13_hv_nmos w=5u l=8u ng=5   ; 1u fingers match xbottom, 5 uA from 1 uA
-xsinkcascode COL IBN drain VSS sg13_hv_nmos w=20u l=2u ng=5   ; 4u fingers match xcascode, holds 1 % down to about 0.4 V
+xsinkcascode COL IBN drain VSS sg13_hv_nmos w=40u l=2u ng=5   ; 8u fingers match xcascode, wide for a low saturation voltage, holds 1 % down to 0.39 V at ff_hot
 
 * filter on the gate line: on the reference's 220 kohm it puts a pole near 330 kHz at tt, so
 * the reference's white noise reaches the sink only in the lowest part of the band that the

@@ -29,10 +29,10 @@ def sink_rows():
     # The hold's gap puts the cascode reference right above the bottom reference.
     cascodes = Row("n", "VSS", [
         Mos("xhold", 0.5, 0.45, ["IBN", "VSS"], ["PWDN"]),
-        Mos("xsinkcascode_left", 4, 2, ["drain", "drain", "COL", "drain"], ["drain", "IBN", "IBN"],
+        Mos("xsinkcascode_left", 8, 2, ["drain", "drain", "COL", "drain"], ["drain", "IBN", "IBN"],
             gap=19.87),
-        Mos("xcascode", 4, 2, ["IBN", "tail"], ["IBN"]),
-        Mos("xsinkcascode_right", 4, 2, ["COL", "drain", "COL", "drain", "drain"],
+        Mos("xcascode", 8, 2, ["IBN", "tail"], ["IBN"]),
+        Mos("xsinkcascode_right", 8, 2, ["COL", "drain", "COL", "drain", "drain"],
             ["IBN", "IBN", "IBN", "drain"]),
     ])
     bottoms = Row("n", LOWER, [
