@@ -115,26 +115,6 @@ test deck-lines-range-unwanted {a deck that sets a range where the run gives non
     noiseruns::deck_lines [file join $here ..] benches/noise/core.sp ""
 } -returnCodes error -result {benches/noise/core.sp sets range_h, but the run gives it none}
 
-test deck-lines-kit {an include from the kit is read from PDK_ROOT, not from the project} -setup {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) /kit/root
-} -body {
-    lassign [noiseruns::deck_lines [file join $here ..] benches/channel/rows.sp 1] title body
-    lsearch -inline $body {.include /kit/root/*}
-} -cleanup {
-    unset ::env(PDK_ROOT)
-    array set ::env $saved
-} -result {.include /kit/root/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
-
-test deck-lines-kit-unset {an include from the kit fails where PDK_ROOT is not set} -setup {
-    set saved [array get ::env PDK_ROOT]
-    unset -nocomplain ::env(PDK_ROOT)
-} -body {
-    noiseruns::deck_lines [file join $here ..] benches/channel/rows.sp 1
-} -cleanup {
-    array set ::env $saved
-} -returnCodes error -result {benches/channel/rows.sp includes from the kit, but PDK_ROOT is not set}
-
 test deck-lines-missing {a missing deck fails} -body {
     noiseruns::deck_lines [file join $here ..] benches/noise/none.sp 0
 } -returnCodes error -match glob -result {couldn't open*}

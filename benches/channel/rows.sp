@@ -5,7 +5,6 @@ whole channel from the photodiode, one or two rows after a wake-up from power-do
 * the run sets sleep_until, row_count (one or two) and the photodiode's drop in volts
 * for each row, first_drop and second_drop
 .include benches/lib/sequencer.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param range_h=0
 vrange range_drv 0 {range_h * vddl}

@@ -31,8 +31,8 @@ proc noiseruns::write_netlist {netlist root folder} {
 }
 
 # A project deck read for a command bench's run, as {title body}: its includes from the
-# project's root or the kit ($PDK_ROOT), range_h set where range is given (the deck must
-# set it once, or not at all where range is empty), and no .end.
+# project's root, range_h set where range is given (the deck must set it once, or not at
+# all where range is empty), and no .end.
 proc noiseruns::deck_lines {root source range} {
     set channel [open [file join $root $source] r]
     set lines [split [read $channel] \n]
@@ -41,12 +41,6 @@ proc noiseruns::deck_lines {root source range} {
     set replaced 0
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> included]} {
-            if {[string match {$PDK_ROOT/*} $included]} {
-                if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-                    error "$source includes from the kit, but PDK_ROOT is not set"
-                }
-                set included [file join $::env(PDK_ROOT) [string range $included 10 end]]
-            }
             set line ".include [file join $root $included]"
         } elseif {[regexp -nocase {^\.param\s+range_h\s*=} $line]} {
             set line ".param range_h=$range"
