@@ -730,3 +730,105 @@ wake never saw the holds. The channel's PWDN pin now follows the sequencer, as i
 standby bench. With both changes the figures at tt are 0.6098 % in range L and 0.4897 % in
 range H, for the whole error and for the first row after the wake alike, against 0.61 and
 0.49 in the CI run of 8d851dc (``signoff sim signoff/atalum.toml channel --corner tt``).
+
+Pixel layout
+------------
+
+The pixel is drawn at a 5.1 um square pitch. Up the column, the pitch is set by the select
+device's 4 um gate with its end caps and SEL contact, and by the reset device's n-well,
+which must end 0.62 um short of the N+ of the pixel above (NW.d1): a 3 x 3 array of the cell
+passes the kit's DRC at 5.1 um and fails NW.d1 at 5.0 um. COL, VDD and VSS run the cell's
+height on Metal2 and RSTB and SEL its width on Metal3, so pixels abut into a column, and
+each pixel holds its own substrate tie and the reset device's n-well tie. The n-well tie is
+0.6 um wide, because the buried layer that ntap1 draws needs 1 um (NBL.a). PD is a Metal1
+pin at the follower's gate contact, since the photodiode stays the benches' model.
+
+The drawn node PD carries 0.4 fF more than the 2.5 fF that the channel bench had assumed
+for the pixel's own capacitance, so the same photocurrent dropped PD about 2 % less and the
+full-scale row sampled 1.114 V in place of 1.142 V at tt. The bench's photocurrent is sized
+for 2.9 fF on PD, and the full-scale row samples 1.137 V at tt again.
+
+The pixel's own row measures the column swing below the reset level over which the
+follower's incremental gain stays within 5 % of its value at the reset level, with a
+photocurrent discharging a 16 fF photodiode into the column sink. A gain that falls by f
+bends the photodiode-to-column transfer by about f/8, so 5 % keeps the bend near 0.6 %. The
+gain first rises by about 2 % as the select device leaves triode and collapses where the
+sink leaves saturation.
+
+Column sink layout and compliance
+---------------------------------
+
+The channel's 4 pF on the column moved from the channel top into the column sink, so the
+column's foot (sink, gate-line filter and column capacitor) is one drawn block. The benches
+that drive the core alone through a pixel-like source keep the same two units on the
+column from a bench library (``benches/lib/column.spice``), and their transfer, settling
+and knee figures at tt were identical before and after the move.
+
+Each row of the sink holds its five fingers with the reference finger in the middle and a
+shorted dummy at each end (dummy, sink, sink, reference, sink, sink, sink, dummy), with the
+cascode row above the bottom row and the hold at its left. The three capacitors sit under
+the transistors inside a substrate tie ring.
+
+The sink's own row asks for its current at a column of 0.4 V within 1 % of its current at
+the pixel's reset level (VDD less 1.3 V), the compliance that the cell's comment claimed.
+The first drawn sink missed it at ff_hot with 1.230 % (extracted, and 1.2299 % on the
+schematic), its 1 % point at 0.419 V. The channel itself was not hurt, because its
+full-scale column stays at 0.612 V or above. Three cascode sizes were simulated on the
+schematic at the three corners (tt, ss_cold, ff_hot drop at 0.4 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode fingers
+     - Drop at 0.4 V, %
+     - 1 % point, V
+   * - 4 um x 2 um (first cut)
+     - 0.81, 0.62, 1.23
+     - 0.381, 0.353, 0.419
+   * - 2 um x 2 um
+     - 1.49, 1.21, no figure (the current fell too far between two steps)
+     - 0.526, 0.457, –
+   * - 4 um x 1 um
+     - 0.89, 0.66, 1.28
+     - 0.384, 0.347, 0.438
+   * - 6 um x 2 um
+     - 0.58, 0.42, 0.97
+     - 0.365, 0.340, 0.398
+   * - 8 um x 2 um (built)
+     - 0.46, 0.32, 0.84
+     - 0.357, 0.334, 0.392
+
+The drop comes from the cascode's saturation voltage on top of the tail, which stays near
+0.3 V (0.315 V at tt, 0.338 V at ff_hot with 8 um fingers), so a wider cascode lowers it and
+a shorter one does not help. The cascodes were widened to 8 um fingers, 32 times the bottom's
+w/l, both in the reference and in the sink. The extracted sink then reads 0.462, 0.320 and
+0.840 % at tt, ss_cold and ff_hot, and the block grows from 8,155 to 8,663 um2. The noise
+at tt (186.86 against 186.82 uV in range L) and the supply current (34.004 uA) did not move.
+
+Level shifter layout
+--------------------
+
+The shifter is drawn as two mirrored halves about its centre line. Each half holds a
+pull-down, its cross-coupled pull-up and the output inverter of its node, and each
+pull-down's drain lies under its pull-up's drain. The input inverter sits on the centre line
+in a VDDL well of its own, 1.9 um from each VDD well (NW.b1 asks 1.8 um). Its well runs under
+the VDD rail to a tie in the VDDL rail, so that the VSS, VDD and VDDL rails run whole across
+the cell. The two cross-coupling wires cannot mirror each other where they cross, so the
+channel tracks are ordered inb, q, qb, IN, an order that flips under the mirror, and each
+node sees the same neighbours as its partner. The extracted wiring adds about 5 fF to each
+latch node, and the slow edges, which are charged through the 0.3/2 um pull-ups, become
+about 28 % slower than on the schematic (3.41 against 2.65 ns at tt).
+
+The shifter's own row bounds its largest delay, from IN at VDDL/2 to OUT or OUTB at VDD/2,
+by 10 ns, because the phases leave the sequencer 100 ns apart and the gaps after the
+shifters must keep 80 ns. The bench drives IN from a kit inverter on VDDL and loads each
+output with a phase's complement inverter, NMOS switch gates and 20 fF of wire, 48 fF at tt
+from the charge drawn on OUT's rise.
+
+Kit inverters from their layout
+-------------------------------
+
+The sequencer's outputs reach the shifters through the kit's sg13g2_inv_1. It is listed as a
+cell of the channel's configuration with the kit's own GDS and SPICE netlist, so signoff
+extracts it too, and every device of the channel's benches comes from a layout. The
+standby current at tt read 2.602 nA with it against 2.607 nA from the kit's netlist.
