@@ -244,6 +244,10 @@ run was made on commit 62583cd.
 The shifter still flipped at this corner with VDDL down to 0.8 V in a sweep made while it
 was sized, with 22 ns rise and 34 ns fall delay.
 
+With the shifter drawn, the same record on its extracted layout (commit 87fa585, the kit
+inverters still from their netlist) gives a least gap of 96.75 ns and delays of 0.81 ns
+rising and 3.95 ns falling.
+
 Core benches on the schematic
 -----------------------------
 
