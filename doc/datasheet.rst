@@ -801,14 +801,51 @@ about 2 ns later than TR's rises.
 Layout
 ------
 
+Every block of the channel is drawn with KLayout from the kit's PCells by its own script in
+``layout/``, and every bench simulates the extracted netlists. The kit's DRC finds no error
+in any block, LVS matches each block's schematic, and the project's own check (``make
+rules``) finds no N+ area more than 20 um from a substrate tie and no space below the
+wide-metal rules, in the CI run above. Each image is drawn from the GDS by
+``doc/plot/layout.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size, um
+     - Area, um2
+     - Count in a channel
+   * - sccore
+     - 379.3 x 165.1
+     - 62,629
+     - 1
+   * - colbias, with the column's 4 pF and the 2 pF gate-line filter
+     - 127.2 x 68.1
+     - 8,663
+     - 1
+   * - lshift
+     - 18.0 x 16.6
+     - 299
+     - 9
+   * - pixel
+     - 5.1 x 5.1
+     - 26
+     - one a row of the array
+
+The core, the column sink and nine shifters come to 73,982 um2. The sequencer's placed and
+routed block (141 x 147 um) is made by the stock flow in CI and is not drawn here.
+
+Core
+~~~~
+
 .. image:: layout_sccore.png
 
-The core measures 379 x 165 um (62,629 um2). Its four blocks stand in a row with their top
-edges aligned: the capacitor array (82 x 119 um), the switches (54 x 28 um), the amplifier
-(141 x 47 um) and the comparator (84 x 28 um). Every block brings its ports to Metal2 pins
-on its top edge, and one Metal3 track a net above the blocks joins them. The summing node
-runs between the VSS and VCM tracks, away from the phase lines. Every port of the core is
-labelled on its track in the top cell.
+The core's four blocks stand in a row with their top edges aligned: the capacitor array
+(82 x 119 um), the switches (54 x 28 um), the amplifier (141 x 47 um) and the comparator
+(84 x 28 um). Every block brings its ports to Metal2 pins on its top edge, and one Metal3
+track a net above the blocks joins them. The summing node runs between the VSS and VCM
+tracks, away from the phase lines. Every port of the core is labelled on its track in the
+top cell.
 
 The capacitor units stand on a 13.3 um pitch in a 4 x 6 core inside a ring of dummies, and
 every group (Cs, both halves of Cf and both halves of Ck) is placed in pairs that are
@@ -818,17 +855,38 @@ the amplifier and the comparator are interdigitated ABBA rows with a dummy finge
 end, each in an n-well of its own tied to its tail. Substrate ties run along every NMOS row
 and around the array.
 
-Two capacitors of the channel lie outside the core and are not drawn yet: the channel's 4 pF
-on the column and the column sink's 2 pF filter on its gate line, three 36.5 um squares of
-cap_cmim. With their Metal5 enclosure and spacing they take about 4,400 um2 (an estimate),
-so the core and these capacitors come to about 67,000 um2, before the pixel, the column
-sink's transistors, the level shifters and the sequencer.
+Column sink
+~~~~~~~~~~~
 
-The image is drawn from the GDS by ``doc/plot/layout.py``. The kit's DRC finds no error,
-LVS matches the schematic, and the project's own check (``make rules``) finds no N+ area
-more than 20 um from a substrate tie and no space below the wide-metal rules, in the CI run
-above. The sequencer's placed and routed block (141 x 147 um) is made by the stock flow in
-CI and is not drawn here. The level shifters have no layout yet.
+.. image:: layout_colbias.png
+
+The sink's bottom devices and their mirror reference share one row, and the cascodes
+another above it. Each row holds the sink's five fingers with the reference finger in the
+middle and a shorted dummy at each end. The power-down hold sits at the left of the cascode
+row. The three capacitors (two on the column, one on IBN) stand under the transistors
+inside a substrate tie ring, with their top plates on TopMetal2 to the COL and IBN pins.
+
+Level shifter
+~~~~~~~~~~~~~
+
+.. image:: layout_lshift.png
+
+The shifter is drawn as two mirrored halves about its centre line, each with a pull-down,
+its cross-coupled pull-up and the output inverter of its node. The input inverter sits on
+the centre line in a VDDL n-well of its own. The VSS, VDD and VDDL rails run across the
+cell on Metal1, and IN, OUT and OUTB are Metal2 pins.
+
+Pixel
+~~~~~
+
+.. image:: layout_pixel.png
+
+The pixel pitch is 5.1 um in both directions. COL, VDD and VSS run up the column on Metal2,
+and RSTB and SEL across the row on Metal3, so that pixels abut into an array. Each pixel
+holds its own substrate tie and the reset device's n-well tie. PD is a Metal1 pin at the
+follower's gate, because the photodiode is the benches' model (16 fF and a photocurrent).
+The pitch is set up the column by the select device's 4 um gate with its contact and by the
+reset device's n-well, which must end 0.62 um short of the N+ of the next pixel.
 
 Plots
 -----
