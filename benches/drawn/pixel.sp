@@ -16,11 +16,12 @@ rsel sel_drv sel 200
 rrstb rstb_drv rstb 200
 
 * photodiode: junction capacitance and a photocurrent from 2 us that takes the node down
-* by about VDD in 24 us, well past the column sink's compliance at every corner, and slowly
-* against the column's time constant of a few tens of ns
+* by about VDD in 60 us, well past the column sink's compliance at every corner. The sink
+* holds the channel's 4 pF, so the column follows with a time constant near 100 ns, and a
+* ramp of 20 us lagged so far at its start that the gain at the reset level read 10 % low.
 .param cpd=16f
 cpd pd vss {cpd}
-iphoto pd vss pwl(0 0 2u 0 2.01u {cpd * vdd / 20u})
+iphoto pd vss pwl(0 0 2u 0 2.01u {cpd * vdd / 60u})
 
 * next stage: the column sink on 1 uA from the bias generator, and the column line's load
 xdut pd col rstb sel vdd vss pixel
@@ -32,7 +33,7 @@ xwire col vss cparasitic c=1p
 .control
 save v(pd) v(col)
 shell rm -f measures.txt trace.txt
-tran 10n 26u 0 10n
+tran 10n 66u 0 10n
 meas tran col_reset find v(col) at=1.95u
 meas tran pd_reset find v(pd) at=1.95u
 echo "ramp_start 2e-6" >> measures.txt
