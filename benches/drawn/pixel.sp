@@ -17,8 +17,8 @@ rrstb rstb_drv rstb 200
 
 * photodiode: junction capacitance and a photocurrent from 2 us that takes the node down
 * by about VDD in 60 us, well past the column sink's compliance at every corner. The sink
-* holds the channel's 4 pF, so the column follows with a time constant near 100 ns, and a
-* ramp of 20 us lagged so far at its start that the gain at the reset level read 10 % low.
+* holds the channel's 4 pF, and with a ramp of 20 us the column lagged so far at the ramp's
+* start that the gain at the reset level read 0.741 in place of 0.812 at tt.
 .param cpd=16f
 cpd pd vss {cpd}
 iphoto pd vss pwl(0 0 2u 0 2.01u {cpd * vdd / 60u})
