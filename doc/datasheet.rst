@@ -11,9 +11,10 @@ feedback capacitance, precharged to the knee level, across the amplifier. Every 
 device is sg13_hv and every capacitor a cap_cmim.
 
 The channel holds a pixel (PMOS hard reset, NMOS source follower and row select), a
-cascoded column sink of about 5 uA, and the switched-capacitor core (sccore: capacitor
-array, switches, folded-cascode amplifier and comparator with its decision latch). The core
-is drawn from the kit's PCells, and every bench simulates its extracted netlist. A phase
+cascoded column sink of about 5 uA with the channel's 4 pF on the column, and the
+switched-capacitor core (sccore: capacitor array, switches, folded-cascode amplifier and
+comparator with its decision latch). Every block is drawn from the kit's PCells, and every
+bench simulates the extracted netlists. A phase
 sequencer (``logic/atalum_seq.sv``) makes the phases from a 10 MHz clock in the kit's 1.2 V
 standard cells, and one level shifter for each phase (``cells/lshift.spice``) raises it to
 VDD. A timed real-number model (``model/atalum_model.sv``) stands for the channel in the
@@ -23,11 +24,11 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit 8d851dc with an empty HOME (``signoff run`` on ``signoff/atalum.toml`` and
-``signoff/sccore.toml``). Each figure says which view made it:
+commit @CI@ with an empty HOME (``signoff run`` on each configuration in ``signoff/``). Each
+figure says which view made it:
 
-- extracted: the core from its extracted layout, with the pixel, the column sink, the
-  level shifters and the standard-cell inverters from their schematics;
+- extracted: every block from its extracted layout (the core, the pixel, the column sink,
+  the level shifters and the kit's standard-cell inverters);
 - schematic: every block from its schematic (``make schematic``, a record of the same
   cells and benches);
 - model: the real-number model with parameters from the block simulations of the model
@@ -291,7 +292,7 @@ view that the figure does not apply to or that was not run.
      - 0.54 (L)
      - –
      - not run
-     - 0.67 (L)
+     - 0.66 (L)
      - –
    * - full-scale column swing sampled, V
      - at least 1
@@ -417,13 +418,13 @@ view that the figure does not apply to or that was not run.
    * - photodiode reset noise, uV rms at the column (estimate)
      - none
      - 575
-     - 575
+     - 569
      - –
      - 523
-     - 523
+     - 517
      - –
      - 634
-     - 634
+     - 627
      - –
    * - supply current, uA
      - 60
@@ -439,21 +440,20 @@ view that the figure does not apply to or that was not run.
    * - least phase gap after the level shifters, ns
      - at least 80 (own row)
      - –
-     - 97.8
+     - 97.1
+     - –
+     - –
+     - 96.3
      - –
      - –
      - 97.3
-     - –
-     - –
-     - 97.9
      - –
 
 The schematic column is the record ``make schematic`` of commit 4251bb8 (the cells and core
 benches of the CI run's commit, run with six workers). In it the loop bench's operating point of one state at ss_cold, in range L
 with the knee engaged (Cs on the column near the bottom of the segment), landed on the
 clipped output at 0.318 V, and the bench rejects a state more than 20 mV from its level, so
-that case has no margin. The extracted column is the CI run. The level shifters and
-standard-cell inverters have no layout, so the gap row is on their schematics in that run.
+that case has no margin. The extracted column is the CI run, with every block extracted.
 The model column's transfer error is the transfer bench's measure applied to the model's
 outputs at the same points in the model bench's runs of the CI run, and its agreement is
 against the extracted core. The knee placement and the supply current are judged at tt
@@ -599,7 +599,7 @@ H). A larger swing is clipped.
      - 0.41, 0.25
      - 0.48, 0.28
 
-The figures are extracted-core figures from the CI run. The standby current is the mean
+The figures are extracted figures from the CI run. The standby current is the mean
 over 6 to 12 us after PWDN rose, with the sequencer's inverters and the level shifters on
 VDDL; at ff_hot 38.9 nA of it comes from VDDL. The first row after a wake is the channel
 bench's first row, a full-scale row that starts as soon as the wake allows after a sleep of
@@ -613,7 +613,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit 8d851dc
+histogram and the table hold every sample of the run of ``.ci/run`` on commit @CI@
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -781,22 +781,27 @@ record.
      - 0
    * - setup and hold slack, slow Liberty (1.08 V, 125 C), 5 % derate, ns
      - at least 0
-     - 78.37, 0.42
+     - 78.54, 0.41
    * - setup and hold slack, fast Liberty (1.32 V, -40 C), 5 % derate, ns
      - at least 0
-     - 79.22, 0.15
-   * - level shifter delay, rise and fall, ns (tt, ss_cold, ff_hot)
+     - 79.29, 0.14
+   * - level shifter delay to OUT, rise and fall, ns (tt, ss_cold, ff_hot)
      - –
-     - 0.47 and 2.61, 0.69 and 3.29, 0.35 and 2.41
+     - 0.50 and 3.41, 0.74 and 4.38, 0.38 and 3.10
+   * - level shifter's largest delay, ns (own row shifter_delay)
+     - at most 10
+     - 3.41, 4.38, 3.10
    * - least phase gap after the shifters at ss, 3.6 V, -20 C, VDDL 1.08 V, ns
      - at least 80
-     - 97.6 (AZ to TR)
+     - 96.7 (AZ to TR)
 
-The first five figures are from the CI run. The shifter delays are from the lshift bench in
-that run, on the shifter's schematic, and the worst case is the record ``make lshift-worst``
-of commit 62583cd. At that worst case the shifter still flips with VDDL down to 0.8 V. In
-each CI run the smallest gap lies between AZ falling and TR rising, where AZ's shifter falls
-about 2 ns later than TR's rises.
+The first six figures are from the CI run, the shifter's from its own bench on the
+extracted shifter (``signoff/lshift.toml``), which drives IN from a kit inverter on VDDL and
+loads each output with a phase's complement inverter, NMOS switch gates and 20 fF of wire.
+The worst case is the record ``make lshift-worst`` of commit 87fa585 on the extracted
+shifter. At that worst case the shifter on its schematic still flipped with VDDL down to
+0.8 V. In each CI run the smallest gap lies between AZ falling and TR rising, where AZ's
+shifter falls about 2 ns later than TR's rises.
 
 Layout
 ------
