@@ -793,13 +793,13 @@ record.
      - 3.41, 4.38, 3.10
    * - least phase gap after the shifters at ss, 3.6 V, -20 C, VDDL 1.08 V, ns
      - at least 80
-     - 96.7 (AZ to TR)
+     - 96.8 (AZ to TR)
 
 The first six figures are from the CI run, the shifter's from its own bench on the
 extracted shifter (``signoff/lshift.toml``), which drives IN from a kit inverter on VDDL and
 loads each output with a phase's complement inverter, NMOS switch gates and 20 fF of wire.
-The worst case is the record ``make lshift-worst`` of commit 87fa585 on the extracted
-shifter. At that worst case the shifter on its schematic still flipped with VDDL down to
+The worst case is the record ``make lshift-worst`` of commit 0bc540e on the extracted
+shifter and kit inverters. At that worst case the shifter on its schematic still flipped with VDDL down to
 0.8 V. In each CI run the smallest gap lies between AZ falling and TR rising, where AZ's
 shifter falls about 2 ns later than TR's rises.
 

@@ -246,7 +246,8 @@ was sized, with 22 ns rise and 34 ns fall delay.
 
 With the shifter drawn, the same record on its extracted layout (commit 87fa585, the kit
 inverters still from their netlist) gives a least gap of 96.75 ns and delays of 0.81 ns
-rising and 3.95 ns falling.
+rising and 3.95 ns falling. With the kit inverters from the kit's layout too (commit
+0bc540e) it gives 96.77 ns, 0.81 ns and 3.95 ns.
 
 Core benches on the schematic
 -----------------------------
