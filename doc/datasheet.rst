@@ -587,12 +587,12 @@ H). A larger swing is clipped.
      - 100 at tt, 1000
      - 2.6
      - 2.0
-     - 43.7
+     - 43.6
    * - first row after a wake, full scale, % of full scale, range L and H
      - 1
-     - 0.61, 0.49
-     - 0.54, 0.47
-     - 0.67, 0.49
+     - 0.61, 0.48
+     - 0.54, 0.46
+     - 0.66, 0.48
    * - linear readout, % of 1.75 V, range L and H
      - 1
      - 0.44, 0.27
@@ -601,10 +601,11 @@ H). A larger swing is clipped.
 
 The figures are extracted figures from the CI run. The standby current is the mean
 over 6 to 12 us after PWDN rose, with the sequencer's inverters and the level shifters on
-VDDL; at ff_hot 38.9 nA of it comes from VDDL. The first row after a wake is the channel
+VDDL; at ff_hot 38.8 nA of it comes from VDDL. The first row after a wake is the channel
 bench's first row, a full-scale row that starts as soon as the wake allows after a sleep of
-1 us with PWDN high, against the two-segment transfer from the dark row after it. The linear rows are the
-transfer bench's zero, half and full linear scale, with KFLAG checked low in each.
+1 us with PWDN high, against the two-segment transfer from the dark row after it. The
+linear rows are the transfer bench's zero, half and full linear scale, with KFLAG checked
+low in each.
 
 Knee placement
 --------------
@@ -839,6 +840,43 @@ wide-metal rules, in the CI run above. Each image is drawn from the GDS by
 
 The core, the column sink and nine shifters come to 73,982 um2. The sequencer's placed and
 routed block (141 x 147 um) is made by the stock flow in CI and is not drawn here.
+
+Each block besides the core has a configuration of its own (``signoff/pixel.toml``,
+``colbias.toml`` and ``lshift.toml``) with DRC, LVS, extraction and one row on the
+extracted block alone, at the three corners. These rows are the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pixel_swing: column swing below the reset level with the follower's gain within 5 %
+       of its value there, V
+     - at least 1
+     - 1.67
+     - 1.41
+     - 1.93
+   * - sink_current_at_0v4: fall of the sink's current at a column of 0.4 V against VDD less
+       1.3 V, %
+     - at most 1
+     - 0.46
+     - 0.32
+     - 0.84
+   * - shifter_delay: largest delay from IN to OUT or OUTB, ns
+     - at most 10
+     - 3.41
+     - 4.38
+     - 3.10
+
+The pixel's bench discharges a 16 fF photodiode over 60 us into the column sink (from its
+schematic) and 1 pF of line. A gain that falls by f across the swing bends the photodiode
+to column transfer by about f/8, so 5 % keeps the bend near 0.6 %, and 1 V is the swing that
+the channel's full-scale row needs. The sink's bench steps the column through 20 kohm with
+1 uA on IBN. Its current falls by 1 % at a column of 0.357, 0.334 and 0.392 V at tt, ss_cold
+and ff_hot, while the channel's full-scale column goes no lower than 0.61 V.
 
 Core
 ~~~~
