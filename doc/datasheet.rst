@@ -876,7 +876,8 @@ schematic) and 1 pF of line. A gain that falls by f across the swing bends the p
 to column transfer by about f/8, so 5 % keeps the bend near 0.6 %, and 1 V is the swing that
 the channel's full-scale row needs. The sink's bench steps the column through 20 kohm with
 1 uA on IBN. Its current falls by 1 % at a column of 0.357, 0.334 and 0.392 V at tt, ss_cold
-and ff_hot, while the channel's full-scale column goes no lower than 0.61 V.
+and ff_hot, while the channel's full-scale column goes no lower than 0.62 V (ss_cold, channel
+bench of the CI run).
 
 Core
 ~~~~

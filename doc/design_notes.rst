@@ -773,7 +773,8 @@ The sink's own row asks for its current at a column of 0.4 V within 1 % of its c
 the pixel's reset level (VDD less 1.3 V), the compliance that the cell's comment claimed.
 The first drawn sink missed it at ff_hot with 1.230 % (extracted, and 1.2299 % on the
 schematic), its 1 % point at 0.419 V. The channel itself was not hurt, because its
-full-scale column stays at 0.612 V or above. Four other cascode sizes were simulated on the
+full-scale column stays at 0.61 V or above (0.612 V at ss_cold with the first drawn sink,
+0.620 V with the one built). Four other cascode sizes were simulated on the
 schematic at the three corners (tt, ss_cold, ff_hot drop at 0.4 V):
 
 .. list-table::
