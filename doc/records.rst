@@ -1082,3 +1082,220 @@ run and 139 s in the clean run of commit 00088f6 (12.3 minutes, 68.5 CPU minutes
 deck 30.6 s, figures identical). Three times 139 s at 2.93 is 20.4 minutes, over both its 20
 and the 20-minute cap, and 17.8 minutes at the median ratio of 2.56. The channel bench is the
 one to split next, by its rows in two runs that each start from reset.
+
+The rest of the channel drawn
+-----------------------------
+
+The pixel, the column sink and the level shifter were drawn, and the kit's inverters listed
+with the kit's own layout, so every device of the channel's benches comes from an extracted
+layout. Each step was measured at tt with ``signoff sim signoff/atalum.toml BENCH --corner
+tt`` before and after it, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Bench, figure
+     - Before
+     - After
+   * - level shifter drawn
+     - lshift, least gap
+     - 97.78 ns
+     - 97.08 ns
+   * - 
+     - lshift, AZ delay rise and fall
+     - 0.47 and 2.61 ns
+     - 0.52 and 3.35 ns
+   * - 
+     - channel, error in range L
+     - 0.6083 %
+     - 0.6082 %
+   * - 
+     - standby
+     - 2.612 nA
+     - 2.610 nA
+   * - pixel drawn
+     - channel, error in range L and H
+     - 0.6083 and 0.4888 %
+     - 0.5895 and 0.4743 %
+   * - 
+     - channel, full-scale swing sampled
+     - 1.142 V
+     - 1.114 V
+   * - 
+     - noise, readout in range L and H
+     - 186.90 and 196.82 uV
+     - 186.90 and 196.82 uV
+   * - 
+     - noise, photodiode reset and PD capacitance
+     - 575.2 uV, 17.50 fF
+     - 568.9 uV, 17.89 fF
+   * - 
+     - supply
+     - 34.013 uA
+     - 34.016 uA
+   * - column capacitor moved into the sink
+     - transfer, settle, knee
+     - 0.5149 %, 3.3716 us, 5.949 mV
+     - identical
+   * - column sink drawn (4 um cascode fingers)
+     - noise, readout in range L and H
+     - 186.90 and 196.82 uV
+     - 186.82 and 196.75 uV
+   * - 
+     - channel, error in range L and H
+     - 0.6090 and 0.4888 %
+     - 0.6089 and 0.4901 %
+   * - 
+     - supply, standby
+     - 34.013 uA, 2.610 nA
+     - 34.013 uA, 2.612 nA
+   * - cascodes at 8 um fingers
+     - noise in range L, supply
+     - 186.82 uV, 34.013 uA
+     - 186.86 uV, 34.004 uA
+   * - photocurrent sized for 2.9 fF on PD
+     - channel, full-scale swing sampled
+     - 1.114 V
+     - 1.137 V
+   * - kit inverters from their layout
+     - standby
+     - 2.607 nA
+     - 2.602 nA
+
+The pixel and the first two sink rows were run on separate branches, each with the other
+blocks as they stood, so their before figures differ slightly. The channel runs of the
+pixel were made before the channel bench was split in two runs. The sink's row at 0.4 V,
+its first miss and the cascode sizes tried are in the design notes (Column sink layout and
+compliance).
+
+The blocks' own rows from the CI run below, extracted (the pixel's from ``signoff sim
+signoff/pixel.toml pixel`` after its ramp was slowed, on the same tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pixel_swing, V (gain at the reset level)
+     - 1.672 (0.812)
+     - 1.411 (0.802)
+     - 1.933 (0.819)
+   * - sink_current_at_0v4, % (1 % point, V)
+     - 0.462 (0.357)
+     - 0.320 (0.334)
+     - 0.840 (0.392)
+   * - shifter_delay, ns (OUT rise, OUT fall, OUTB rise, OUTB fall)
+     - 3.41 (0.50, 3.41, 0.87, 2.84)
+     - 4.38 (0.74, 4.38, 1.63, 3.24)
+     - 3.10 (0.38, 3.10, 0.62, 2.70)
+
+In the CI run the pixel's row failed at every corner with 0.017 to 0.019 V. Its bench had
+been written against the sink before the column capacitor moved into it: with 4 pF more on
+the column, the column lagged the 20 us ramp at its start so far that the gain at the reset
+level read 0.741 in place of 0.812 at tt, and the first chord after it read more than 5 %
+off. The ramp now takes 60 us and the row reads as above.
+
+CPU by bench with every block drawn
+-----------------------------------
+
+``time bash .ci/run`` on a clean clone of commit f8f2944, with ``shared`` beside it and an
+empty HOME: 12.8 minutes of wall time, 71.4 minutes of user and 0.9 of system CPU, 72.3 in
+all, with 29.0 s for the reference deck (30.6 s in the run of 00088f6, 68.5 CPU minutes). It
+failed on the pixel's row alone (above). Lengths of each bench's runs against the run of
+00088f6, with the channel's as the wall time of its two simulations at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Length before, min
+     - Length after, min
+     - Slowest run after, s
+     - minutes
+   * - channel
+     - 6
+     - 13.2
+     - 10.7 (18.2 of CPU)
+     - 110
+     - 20
+   * - model
+     - 9
+     - 12.3
+     - 11.1
+     - 86
+     - 19
+   * - hysteresis
+     - 6
+     - 8.1
+     - 8.5
+     - 97
+     - 20
+   * - transfer
+     - 6
+     - 7.3
+     - 7.9
+     - 89
+     - 16
+   * - loop
+     - 12
+     - 7.6
+     - 7.6
+     - 60
+     - 11
+   * - knee
+     - 60
+     - 5.5
+     - 6.5
+     - 10
+     - 3
+   * - settle (channel, core)
+     - 6, 6
+     - 2.1, 2.3
+     - 2.3, 2.8
+     - 26, 32
+     - 8, 5
+   * - lshift
+     - 3
+     - 1.6
+     - 2.0
+     - 42
+     - 7
+   * - flow
+     - 1
+     - 1.5
+     - 1.6
+     - 98
+     - 15
+   * - noise
+     - 3
+     - 1.3
+     - 1.3
+     - 27
+     - 6
+   * - standby
+     - 3
+     - 0.8
+     - 0.9
+     - 19
+     - 3
+   * - DRC of pixel, colbias, lshift
+     - 3 each
+     - –
+     - 0.3, 0.3, 0.2
+     - 8
+     - –
+   * - pixel, compliance, shifter
+     - 3 each
+     - –
+     - under 0.1 each
+     - 2
+     - 1, 1, 2
+
+The channel's slowest run fell from 139 to 110 s, so its 20 minutes now hold up to a
+machine 3.6 times slower. The flow's slowest run was 98 s, three times which at 2.93 is
+14.4 minutes, so its minutes went from 13 to 15. Every other bench's minutes are at least
+three times its slowest run here times 2.93.
