@@ -12,7 +12,9 @@ from a third reading of the plan with the built circuits. Rows 34 to 40 come fro
 a slower machine of the same kind, scratch runs of the noise bench, and a fourth reading of
 the plan's CI budget. Rows 29, 41 and 42 come from runs of the range H levers and a reading
 of the AZ event's method. Rows 30 to 33 are faults of the power-down and linear modes, found
-by reading the plan of those modes.
+by reading the plan of those modes. Rows 43 to 47 come from drawing the pixel, the column
+sink and the level shifter, from the runs of their own rows and of the channel's benches on
+them.
 
 .. list-table::
    :header-rows: 1
@@ -409,4 +411,39 @@ by reading the plan of those modes.
        the column lever counted.
      - noise at every corner in range L and model at every corner in both ranges; the
        crossing corners in the records; ``tests/charge.test``
-
+   * - 43
+     - serious
+     - The channel bench tied the channel's PWDN pin low, as every bench did before the modes,
+       so its sleep turned off only the bias currents and the first row after the wake never
+       met the holds that PWDN closes.
+     - The channel's PWDN pin follows the sequencer in the channel bench, as in the standby
+       bench.
+     - channel at every corner and range (wake_error)
+   * - 44
+     - moderate
+     - The column sink's schematic claimed its current within 1 % down to a 0.4 V column. At
+       ff_hot it fell by 1.23 % there (its 1 % point at 0.419 V), the same on the schematic
+       and the extracted sink.
+     - Cascodes of 8 um fingers, 32 times the bottom's w/l, in the reference and the sink:
+       0.84 % at ff_hot. The attempts are in the design notes.
+     - the sink's own row sink_current_at_0v4 at every corner (``signoff/colbias.toml``)
+   * - 45
+     - moderate
+     - The pixel's own bench ramped the photodiode over 20 us. With the channel's 4 pF moved
+       into the sink the column lagged the ramp's start, the gain at the reset level read
+       0.741 in place of 0.812, and the row read a swing of 0.018 V.
+     - A 60 us ramp, slow against the column.
+     - the pixel's own row pixel_swing at every corner (``signoff/pixel.toml``)
+   * - 46
+     - minor
+     - The drawn photodiode node carries 0.4 fF more than the 2.5 fF that the channel bench
+       assumed, so the full-scale row's photocurrent dropped PD about 2 % less and sampled
+       1.114 V in place of 1.142 V at tt, closer to the 1 V that the bench requires.
+     - The photocurrent is sized for 2.9 fF on PD.
+     - channel at every corner (fullscale_swing_v, which fails below 1 V)
+   * - 47
+     - minor
+     - With the blocks drawn, the sequencer's kit inverters were still simulated from the
+       kit's netlist, so every sequencer row reported a schematic cell.
+     - sg13g2_inv_1 is listed with the kit's GDS and netlist, and signoff extracts it.
+     - channel, lshift and standby at every corner
