@@ -540,10 +540,11 @@ event.
      - 75.3
      - 72.8
 
-Range L is the noise bench and range H the model bench, both on the extracted core in the CI
-run; the model bench's range L figures are the same. In range H the terms after AZ reach
+Range L is the noise bench and range H the model bench, both on the extracted core, pixel
+and column sink in the CI run; the model bench's range L figures are the same. In range H the terms after AZ reach
 the column through G1 = 2, so they are larger than in range L. At the corners between the
-locked ones range H reads at most 227 uV (ff at 3.0 V and 85 C; records). The amplifier's
+locked ones range H read at most 227 uV (ff at 3.0 V and 85 C; records, before the pixel
+and the sink were drawn). The amplifier's
 noise at AZ and in TR is counted as two independent events, which overstates its share.
 
 Modes
