@@ -78,12 +78,12 @@ Every drawn block passes the kit's DRC with no error and matches its schematic i
 the project's own check finds no N+ area more than 20 um from a substrate tie and no
 wide-metal spacing below its rule. The areas are 62,629 um2 for the core, 8,663 um2 for the
 column sink with its three capacitors, 299 um2 for a level shifter and 26 um2 for a pixel at
-a 5.1 um pitch (datasheet, Layout). The four planted faults of the channel (a column sink
-bottom ten times too wide, one ten times too short, a knee phase that opens inside the
-strobe, a power-down hold on the sink's gate line wired to VDD, each sink fault in the
-sink's schematic and layout script alike) and the
-two of the core's layout (a bottom plate without its via, a Cs unit whose top plate
-floats) are caught. `signoff/pending`, which CI prints, is empty.
+a 5.1 um pitch (datasheet, Layout; an image of each block is in `doc/layout_*.png`). The
+four planted faults of the channel are caught: a column sink bottom ten times too wide, one
+ten times too short, a knee phase that opens inside the strobe, and a power-down hold on the
+sink's gate line wired to VDD, each sink fault in the sink's schematic and layout script
+alike. So are the two of the core's layout, a bottom plate without its via and a Cs unit
+whose top plate floats. `signoff/pending`, which CI prints, is empty.
 
 ## Build and test
 
