@@ -1201,11 +1201,14 @@ off. The ramp now takes 60 us and the row reads as above.
 CPU by bench with every block drawn
 -----------------------------------
 
-``time bash .ci/run`` on a clean clone of commit f8f2944, with ``shared`` beside it and an
-empty HOME: 12.8 minutes of wall time, 71.4 minutes of user and 0.9 of system CPU, 72.3 in
-all, with 29.0 s for the reference deck (30.6 s in the run of 00088f6, 68.5 CPU minutes). It
-failed on the pixel's row alone (above). Lengths of each bench's runs against the run of
-00088f6, with the channel's as the wall time of its two simulations at once:
+``time bash .ci/run`` on a clean clone of commit 67969d3, with ``shared`` beside it and an
+empty HOME: exit 0 in 12.6 minutes of wall time, with 70.7 minutes of user and 0.8 of system
+CPU, 71.5 in all, and 27.5 s for the reference deck (30.6 s in the run of 00088f6, 68.5 CPU
+minutes). ``make check`` took 729 s, and every configuration gave SIGNOFF PASS. The run of
+commit f8f2944 before it took 72.3 CPU minutes (reference deck 29.0 s) and failed on the
+pixel's row alone (above); the channel's figures of both runs are identical. Lengths of
+each bench's runs against the run of 00088f6, with the channel's as the wall time of its
+two simulations at once:
 
 .. list-table::
    :header-rows: 1
@@ -1219,44 +1222,44 @@ failed on the pixel's row alone (above). Lengths of each bench's runs against th
    * - channel
      - 6
      - 13.2
-     - 10.7 (18.2 of CPU)
-     - 110
+     - 11.5 (19.8 of CPU)
+     - 119
      - 20
    * - model
      - 9
      - 12.3
-     - 11.1
-     - 86
+     - 11.6
+     - 93
      - 19
+   * - loop
+     - 12
+     - 7.6
+     - 8.0
+     - 66
+     - 11
    * - hysteresis
      - 6
      - 8.1
-     - 8.5
-     - 97
+     - 7.8
+     - 91
      - 20
    * - transfer
      - 6
      - 7.3
-     - 7.9
-     - 89
+     - 7.5
+     - 79
      - 16
-   * - loop
-     - 12
-     - 7.6
-     - 7.6
-     - 60
-     - 11
    * - knee
      - 60
      - 5.5
-     - 6.5
-     - 10
+     - 5.9
+     - 9
      - 3
    * - settle (channel, core)
      - 6, 6
      - 2.1, 2.3
-     - 2.3, 2.8
-     - 26, 32
+     - 1.9, 2.5
+     - 20, 30
      - 8, 5
    * - lshift
      - 3
@@ -1268,25 +1271,25 @@ failed on the pixel's row alone (above). Lengths of each bench's runs against th
      - 1
      - 1.5
      - 1.6
-     - 98
+     - 95
      - 15
    * - noise
      - 3
      - 1.3
      - 1.3
-     - 27
+     - 28
      - 6
    * - standby
      - 3
      - 0.8
      - 0.9
-     - 19
-     - 3
+     - 21
+     - 4
    * - DRC of pixel, colbias, lshift
      - 3 each
      - –
-     - 0.3, 0.3, 0.2
-     - 8
+     - 0.2 each
+     - 6
      - –
    * - pixel, compliance, shifter
      - 3 each
@@ -1295,7 +1298,9 @@ failed on the pixel's row alone (above). Lengths of each bench's runs against th
      - 2
      - 1, 1, 2
 
-The channel's slowest run fell from 139 to 110 s, so its 20 minutes now hold up to a
-machine 3.6 times slower. The flow's slowest run was 98 s, three times which at 2.93 is
-14.4 minutes, so its minutes went from 13 to 15. Every other bench's minutes are at least
-three times its slowest run here times 2.93.
+The channel's slowest run fell from 139 to 119 s, so its 20 minutes now hold up to a
+machine 3.4 times slower, and the bench costs about a fifth more CPU, because both of its
+runs simulate a wake. The flow's slowest run was 98 s in the failed run, three times which
+at 2.93 is 14.4 minutes, so its minutes went from 13 to 15, and the standby's 21 s gives
+3.1 minutes, so its minutes went from 3 to 4 after this run. Every other bench's minutes
+are at least three times its slowest run here times 2.93.
