@@ -1301,8 +1301,9 @@ two simulations at once:
 The channel's slowest run fell from 139 to 119 s, so its 20 minutes now hold up to a
 machine 3.4 times slower. The bench costs half as much CPU again (19.8 against 13.2
 minutes): both of its runs simulate a wake, which adds a fifth to the simulated time, and
-the extracted pixel, sink, shifters and inverters add the rest (at tt the two runs took
-164 s with those blocks from their schematics and 190 s extracted). The flow's slowest run was 98 s in the failed run, three times which
+the extracted pixel, sink, shifters and inverters most of the rest (at tt the two runs
+took 164 s with those blocks from their schematics, in a run while other work shared the
+machine, and 190 s extracted in this CI run). The flow's slowest run was 98 s in the failed run, three times which
 at 2.93 is 14.4 minutes, so its minutes went from 13 to 15, and the standby's 21 s gives
 3.1 minutes, so its minutes went from 3 to 4 after this run. Every other bench's minutes
 are at least three times its slowest run here times 2.93.
