@@ -24,7 +24,7 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit @CI@ with an empty HOME (``signoff run`` on each configuration in ``signoff/``). Each
+commit 67969d3 with an empty HOME (``signoff run`` on each configuration in ``signoff/``). Each
 figure says which view made it:
 
 - extracted: every block from its extracted layout (the core, the pixel, the column sink,
@@ -615,7 +615,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit @CI@
+histogram and the table hold every sample of the run of ``.ci/run`` on commit 67969d3
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -944,11 +944,11 @@ Run time
 --------
 
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
-sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so a channel
-run of four rows with the sequencer, its inverters and shifters takes under 2.5 min. The
-run of ``.ci/run`` on a clean clone of commit 8d851dc took 13.1 min of wall time on eight
-cores and 73.5 min of user and system CPU, with 31.5 s of CPU for the frozen reference deck
-that it times first. ``make check`` took 753 s, and the spec check of
-``signoff/atalum.toml`` took 689 s. The benches before the noise decks were split took
-from 68 to 79 CPU minutes on this machine from one run to the next. The table of CPU by
-bench is in the records.
+sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so the
+channel bench's longer run, a sleep, a wake and two rows with the sequencer, its inverters
+and shifters, takes about 2 min, beside its shorter run of a wake and one row. The run of
+``.ci/run`` on a clean clone of commit 67969d3 took 12.6 min of wall time on eight cores and
+71.5 min of user and system CPU, with 27.5 s of CPU for the frozen reference deck that it
+times first. ``make check`` took 729 s, and the spec check of ``signoff/atalum.toml`` took
+638 s. The speed of this machine moved by about a third from one run to the next (reference
+deck 27.5 to 37.6 s). The table of CPU by bench is in the records.
