@@ -1169,8 +1169,7 @@ pixel were made before the channel bench was split in two runs. The sink's row a
 its first miss and the cascode sizes tried are in the design notes (Column sink layout and
 compliance).
 
-The blocks' own rows from the CI run below, extracted (the pixel's from ``signoff sim
-signoff/pixel.toml pixel`` after its ramp was slowed, on the same tree):
+The blocks' own rows from the CI run of commit 67969d3 (below), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -1192,7 +1191,8 @@ signoff/pixel.toml pixel`` after its ramp was slowed, on the same tree):
      - 4.38 (0.74, 4.38, 1.63, 3.24)
      - 3.10 (0.38, 3.10, 0.62, 2.70)
 
-In the CI run the pixel's row failed at every corner with 0.017 to 0.019 V. Its bench had
+In the CI run of commit f8f2944 the pixel's row failed at every corner with 0.017 to
+0.019 V. Its bench had
 been written against the sink before the column capacitor moved into it: with 4 pF more on
 the column, the column lagged the 20 us ramp at its start so far that the gain at the reset
 level read 0.741 in place of 0.812 at tt, and the first chord after it read more than 5 %
