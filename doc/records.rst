@@ -1307,3 +1307,11 @@ machine, and 190 s extracted in this CI run). The flow's slowest run was 98 s in
 at 2.93 is 14.4 minutes, so its minutes went from 13 to 15, and the standby's 21 s gives
 3.1 minutes, so its minutes went from 3 to 4 after this run. Every other bench's minutes
 are at least three times its slowest run here times 2.93.
+
+A second clean run, of commit 5a047a3 with the standby's 4 minutes, passed in 13.3 minutes of
+wall time and 75.3 CPU minutes, with 27.9 s for the reference deck and 772 s for ``make
+check``, and every figure of every configuration identical. Its slowest runs were longer
+than in the run above, although the reference deck was not: model 119 s, channel 110 s,
+flow 100 s, noise 36 s, the core's settle 34 s and standby 24 s. At 2.93 the core's settle
+then needs 4.98 of its 5 minutes and the flow 14.65 of its 15, so their minutes went to 6
+and 16.
