@@ -1315,3 +1315,15 @@ than in the run above, although the reference deck was not: model 119 s, channel
 flow 100 s, noise 36 s, the core's settle 34 s and standby 24 s. At 2.93 the core's settle
 then needs 4.98 of its 5 minutes and the flow 14.65 of its 15, so their minutes went to 6
 and 16.
+
+A third clean run, of commit c2faa45 with those minutes, passed in 14.1 minutes of wall time
+and 80.6 CPU minutes, with 33.4 s for the reference deck and 810 s for ``make check``, and
+every figure of every configuration identical again. The machine ran about a fifth slower
+than in the first run by its reference deck. Its slowest runs were channel 138 s,
+hysteresis 110 s, model 106 s, loop 80 s and flow 91 s. Three times each at 2.93 fits its
+minutes except the channel's, 20.2 minutes against 20. The ratio of 2.93 was measured
+against this machine at its usual speed, and scaled by the reference deck (27.5 s in the
+first run) the channel's 138 s stand for 114 s, or 16.6 minutes. The three runs of the same
+tree took 71.5, 75.3 and 80.6 CPU minutes, so the total now stands at about the 80 minutes
+that the budget allows on this machine. The channel bench's second wake (about 3 CPU
+minutes) and its longer run are the first candidates for a cut.
