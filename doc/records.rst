@@ -1326,4 +1326,8 @@ against this machine at its usual speed, and scaled by the reference deck (27.5 
 first run) the channel's 138 s stand for 114 s, or 16.6 minutes. The three runs of the same
 tree took 71.5, 75.3 and 80.6 CPU minutes, so the total now stands at about the 80 minutes
 that the budget allows on this machine. The channel bench's second wake (about 3 CPU
-minutes) and its longer run are the first candidates for a cut.
+minutes) and its longer run are the first candidates for a cut. A largest step of 100 ns in
+place of 50 ns in the channel's runs gave the same figures to every printed digit and the
+same run times at tt (89 and 96 s for the wake runs, 56 and 62 s for the knee runs), because
+the clock's breakpoints, not the largest step, set the time step during the wake and the
+rows, so it was not taken.
