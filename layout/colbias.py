@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, new_layout, pcell, place, rect, shapes_on, via  # noqa: E402
+from draw import label, pcell, place, rect, shapes_on, via, write_top  # noqa: E402
 from rows import Mos, Row, band  # noqa: E402
 
 # capacitors below the transistor band, left to right, with their top-plate nets
@@ -120,11 +120,4 @@ def ring(cell, left, bottom, right, top):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: colbias.py OUTPUT.gds")
-    layout = new_layout()
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    box = cell.dbbox()
-    print(f"colbias {box.width():.1f} x {box.height():.1f} um in {sys.argv[1]}")
+    write_top(draw, sys.argv)

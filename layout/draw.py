@@ -97,3 +97,16 @@ def write_alone(cell, ports, path):
     for name, box in ports.items():
         label(cell, "Metal2", name, box.center().x, box.center().y, pin_box=box)
     cell.layout().write(path)
+
+
+def write_top(draw, arguments):
+    """Draws one block with draw(layout) and writes it to the GDS path that the command line gives."""
+    if len(arguments) != 2:
+        sys.exit(f"usage: {os.path.basename(arguments[0])} OUTPUT.gds")
+    path = arguments[1]
+    layout = new_layout()
+    cell = draw(layout)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um in {path}")

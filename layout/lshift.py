@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import new_layout, pcell, place, rect, label  # noqa: E402
+from draw import pcell, place, rect, label, write_top  # noqa: E402
 from rows import cut, snap  # noqa: E402
 
 # the q half left of x = 0, its mirror image the qb half, the input inverter on the centre line
@@ -160,10 +160,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: lshift.py OUTPUT.gds")
-    layout = new_layout()
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    print(f"lshift {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um in {sys.argv[1]}")
+    write_top(draw, sys.argv)

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import new_layout, pcell, place, rect, label, via, poly_contact  # noqa: E402
+from draw import pcell, place, rect, label, via, poly_contact, write_top  # noqa: E402
 
 import pya  # noqa: E402
 
@@ -100,10 +100,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: pixel.py OUTPUT.gds")
-    layout = new_layout()
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    print(f"pixel {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um in {sys.argv[1]}")
+    write_top(draw, sys.argv)

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import new_layout, place, rect, label, via  # noqa: E402
+from draw import place, rect, label, via, write_top  # noqa: E402
 import caparray  # noqa: E402
 import comparator  # noqa: E402
 import ota  # noqa: E402
@@ -82,10 +82,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: sccore.py OUTPUT.gds")
-    layout = new_layout()
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    print(f"sccore {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um in {sys.argv[1]}")
+    write_top(draw, sys.argv)
