@@ -111,8 +111,16 @@ test post-run {the post leaves out the reset before the ramp and prints the swin
     list [near [dict get $figures swing_v] 1.1936 0.002] [near [dict get $figures gain_reset] 0.8 1e-6] \
         [dict get $figures col_reset_v]
 } -result {1 1 2}
-test post-garbled {a trace line with two fields fails the post} -body {
-    run_post [file join $cases pixel_trace_garbled.txt] [file join $cases pixel_measures.txt]
+test post-garbled {a trace line with two fields fails the post} -setup {
+    set channel [open [file join $cases pixel_trace.txt] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lset lines 700 [join [lrange [lindex $lines 700] 0 1]]
+    set garbled [makeFile [join $lines \n] pixel_trace_garbled.txt]
+} -body {
+    run_post $garbled [file join $cases pixel_measures.txt]
+} -cleanup {
+    removeFile pixel_trace_garbled.txt
 } -returnCodes error -match glob -result {*unreadable discharge trace line*}
 test post-no-measures {a run without its measures fails the post} -body {
     run_post [file join $cases pixel_trace.txt] ""
