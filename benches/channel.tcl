@@ -18,8 +18,8 @@ set parts [dict create \
     wake [dict create sleep_until 1.05u row_count 2 first_drop 1.26 second_drop 0] \
     knee [dict create sleep_until 0.05u row_count 1 first_drop {{(0.125 + 0.075 * range_h) / 0.83}} second_drop 0]]
 
-lassign [noiseruns::deck_lines $root benches/channel/rows.sp $range_h] title body
-set runs [dict create]
+lassign [decks::lines $root benches/channel/rows.sp $range_h] title body
+set runs {}
 dict for {part settings} $parts {
     set folder [file join $directory $part]
     file delete -force $folder
@@ -37,26 +37,9 @@ dict for {part settings} $parts {
     }
     puts $channel ".end"
     close $channel
-    cd $folder
-    dict set runs $part [open |[list ngspice -b $deck >& [file join $folder run.log]] w]
-    cd $root
+    lappend runs [list $folder $deck [file join $folder run.log]]
 }
-
-# wait for both before judging either, so that no run is left behind
-set failures {}
-dict for {part pipe} $runs {
-    set log [file join $directory $part run.log]
-    if {[catch {close $pipe} message]} {
-        lappend failures "ngspice failed in the $part run: $message"
-        continue
-    }
-    if {[catch {channelruns::check $log} message]} {
-        lappend failures $message
-    }
-}
-if {[llength $failures] > 0} {
-    error [join $failures \n]
-}
+decks::run_at_once $runs channelruns::check
 
 # rows in order: full scale just after the wake, dark, below the knee. Both runs' values
 # are joined in the bench's own measures.txt, which the transfer plot reads.

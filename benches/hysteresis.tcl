@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] post measure.tcl]
+source [file join [file dirname [info script]] post decks.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set range_h $env(SIGNOFF_RANGE_H)
@@ -122,33 +123,11 @@ foreach direction {rising falling} {
     set folder [file join $directory $direction]
     file mkdir $folder
     set deck [file join $folder search.sp]
-    set log [file join $folder search.log]
     file delete [file join $folder search.rows]
     write_deck $deck $direction
-    cd $folder
-    dict set runs $direction [open |[list ngspice -b $deck >& $log] w]
-    cd $root
+    lappend runs [list $folder $deck [file join $folder search.log]]
 }
-
-# wait for both before judging either, so that no run is left behind
-set failures {}
-foreach direction {rising falling} {
-    set folder [file join $directory $direction]
-    if {[catch {close [dict get $runs $direction]} message]} {
-        lappend failures "ngspice failed on [file join $folder search.sp]: $message"
-        continue
-    }
-    set log [file join $folder search.log]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|Timestep too small|aborted).*$} $text line]} {
-        lappend failures "ngspice reported a failure in $log: $line"
-    }
-}
-if {[llength $failures] > 0} {
-    error [join $failures \n]
-}
+decks::run_at_once $runs
 
 # every row must be the one that its search asks for
 set rows 0

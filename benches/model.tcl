@@ -92,7 +92,7 @@ proc write_deck {name title body control} {
 # header and netlist; rows, where given, are the 20 us rows of the deck to convert
 proc adapt_deck {name source range {rows {}}} {
     global root
-    lassign [noiseruns::deck_lines $root $source $range] title body
+    lassign [decks::lines $root $source $range] title body
     if {[llength $rows] > 0} {
         set body [parameters::keep_rows $body $rows 20e-6]
     }
@@ -118,7 +118,7 @@ proc simulate {deck measures} {
 }
 
 proc check_log {log} {
-    noiseruns::check_log $log
+    decks::check_log $log
     set channel [open $log r]
     set text [read $channel]
     close $channel

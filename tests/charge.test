@@ -92,31 +92,4 @@ test probe-kt-c {the probe reads the charge noise kT C of a passive network} -se
     removeDirectory probe_network
 } -result {charge 1 70.5}
 
-# decks read for a command bench's run
-source [file join $here .. benches post noiseruns.tcl]
-
-test deck-lines-range {a deck's range, includes and end are set for the run} -body {
-    lassign [noiseruns::deck_lines [file join $here ..] benches/noise/core.sp 1] title body
-    list [string range $title 0 30] [lsearch -inline $body {.param range_h=*}] \
-        [lsearch -inline $body ".include [file join $here .. cells atalum.spice]"] \
-        [lsearch -inline -regexp $body {^\.end\s*$}]
-} -result [list {core on a noiseless column: the} .param\ range_h=1 ".include [file join $here .. cells atalum.spice]" {}]
-
-test deck-lines-no-range {a deck with no range_h of its own takes none} -body {
-    lassign [noiseruns::deck_lines [file join $here ..] benches/noise/column.sp ""] title body
-    list [string range $title 0 20] [lsearch -inline $body {.param range_h=*}]
-} -result {{pixel, row select and} {}}
-
-test deck-lines-range-missing {a range given to a deck that sets none fails} -body {
-    noiseruns::deck_lines [file join $here ..] benches/noise/column.sp 0
-} -returnCodes error -result {benches/noise/column.sp sets range_h 0 times, not once}
-
-test deck-lines-range-unwanted {a deck that sets a range where the run gives none fails} -body {
-    noiseruns::deck_lines [file join $here ..] benches/noise/core.sp ""
-} -returnCodes error -result {benches/noise/core.sp sets range_h, but the run gives it none}
-
-test deck-lines-missing {a missing deck fails} -body {
-    noiseruns::deck_lines [file join $here ..] benches/noise/none.sp 0
-} -returnCodes error -match glob -result {couldn't open*}
-
 cleanupTests

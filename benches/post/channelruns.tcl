@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] noiseruns.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 source [file join [file dirname [info script]] sequencer.tcl]
 
 namespace eval channelruns {
@@ -7,7 +7,7 @@ namespace eval channelruns {
 
 # a run's ngspice log: no failure, and the sequencer never went back in time
 proc channelruns::check {log} {
-    noiseruns::check_log $log
+    decks::check_log $log
     sequencer::check_cosim_log $log
 }
 

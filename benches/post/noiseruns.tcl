@@ -1,6 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [info script]] charge.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
 # The readout noise estimate from two decks on a probed copy of the cells' netlist: the
 # core on a noiseless column in one range (benches/noise/core.sp) and the whole channel's
@@ -30,40 +31,11 @@ proc noiseruns::write_netlist {netlist root folder} {
     return [list $path $count]
 }
 
-# A project deck read for a command bench's run, as {title body}: its includes from the
-# project's root, range_h set where range is given (the deck must set it once, or not at
-# all where range is empty), and no .end.
-proc noiseruns::deck_lines {root source range} {
-    set channel [open [file join $root $source] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set body {}
-    set replaced 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> included]} {
-            set line ".include [file join $root $included]"
-        } elseif {[regexp -nocase {^\.param\s+range_h\s*=} $line]} {
-            set line ".param range_h=$range"
-            incr replaced
-        } elseif {[regexp -nocase {^\.end\s*$} $line]} {
-            continue
-        }
-        lappend body $line
-    }
-    if {$range ne "" && $replaced != 1} {
-        error "$source sets range_h $replaced times, not once"
-    }
-    if {$range eq "" && $replaced != 0} {
-        error "$source sets range_h, but the run gives it none"
-    }
-    return [list [lindex $lines 0] $body]
-}
-
 # the deck source for this run, with the probe's path moved to the subcircuit that holds
 # it, read by the run's header and the probed netlist
 proc noiseruns::adapt {source root folder name netlist path range} {
     variable deck_path
-    lassign [deck_lines $root $source $range] title body
+    lassign [decks::lines $root $source $range] title body
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "$title, written by the noise runs"
@@ -99,7 +71,7 @@ proc noiseruns::estimate {root folder ranges temperature cap_factor} {
         if {[catch {exec sh -c "cd '$run' && ngspice -b '$deck' > noise.log 2>&1"} message]} {
             error "ngspice failed on $deck: $message"
         }
-        check_log [file join $run noise.log]
+        decks::check_log [file join $run noise.log]
         dict set decks $name $run
     }
 
@@ -113,16 +85,4 @@ proc noiseruns::estimate {root folder ranges temperature cap_factor} {
         lappend events $range [measure::readout_estimate $values $spectrum $range $temperature $cap_factor]
     }
     return [list events $events column $column]
-}
-
-proc noiseruns::check_log {log} {
-    if {![file exists $log]} {
-        error "no ngspice log $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted|failed!).*$} $text line]} {
-        error "ngspice reported a failure in $log: [string trim $line]"
-    }
 }
