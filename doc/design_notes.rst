@@ -818,7 +818,10 @@ the cell. The two cross-coupling wires cannot mirror each other where they cross
 channel tracks are ordered inb, q, qb, IN, an order that flips under the mirror, and each
 node sees the same neighbours as its partner. The extracted wiring adds about 5 fF to each
 latch node, and the slow edges, which are charged through the 0.3/2 um pull-ups, become
-about 28 % slower than on the schematic (3.41 against 2.65 ns at tt).
+about 28 % slower than on the schematic (3.41 against 2.65 ns at tt, shifter bench on the
+extracted and the schematic shifter). The first drawn shifter failed the kit's DRC with 34
+off-grid errors, because two wires were centred between two others and landed on 2.5 nm;
+every such centre is now snapped to the 5 nm grid.
 
 The shifter's own row bounds its largest delay, from IN at VDDL/2 to OUT or OUTB at VDD/2,
 by 10 ns, because the phases leave the sequencer 100 ns apart and the gaps after the
@@ -833,3 +836,12 @@ The sequencer's outputs reach the shifters through the kit's sg13g2_inv_1. It is
 cell of the channel's configuration with the kit's own GDS and SPICE netlist, so signoff
 extracts it too, and every device of the channel's benches comes from a layout. The
 standby current at tt read 2.602 nA with it against 2.607 nA from the kit's netlist.
+
+Knee fault patch context
+------------------------
+
+The planted fault knee_before_strobe_end was written before the reset pulse and the wake
+changed the sequencer's constants beside KN_ON. It still applied, but only with a fuzz of
+two lines (``patch --dry-run``), so a further edit nearby could have made it miss its line
+and the fault run fail for the wrong reason. The patch now carries the sequencer's current
+lines and applies with no fuzz, as every other planted fault does.
