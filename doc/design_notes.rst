@@ -745,8 +745,9 @@ pin at the follower's gate contact, since the photodiode stays the benches' mode
 
 The drawn node PD carries 0.4 fF more than the 2.5 fF that the channel bench had assumed
 for the pixel's own capacitance, so the same photocurrent dropped PD about 2 % less and the
-full-scale row sampled 1.114 V in place of 1.142 V at tt. The bench's photocurrent is sized
-for 2.9 fF on PD, and the full-scale row samples 1.137 V at tt again.
+full-scale row sampled 1.114 V in place of 1.142 V at tt (channel bench with ``signoff
+sim``, extracted pixel against its schematic). The bench's photocurrent is sized for 2.9 fF
+on PD, and the full-scale row samples 1.137 V at tt again (extracted, CI run of 67969d3).
 
 The pixel's own row measures the column swing below the reset level over which the
 follower's incremental gain stays within 5 % of its value at the reset level, with a
@@ -803,8 +804,9 @@ The drop comes from the cascode's saturation voltage on top of the tail, which s
 0.3 V (0.315 V at tt, 0.338 V at ff_hot with 8 um fingers), so a wider cascode lowers it and
 a shorter one does not help. The cascodes were widened to 8 um fingers, 32 times the bottom's
 w/l, both in the reference and in the sink. The extracted sink then reads 0.462, 0.320 and
-0.840 % at tt, ss_cold and ff_hot, and the block grows from 8,155 to 8,663 um2. The noise
-at tt (186.86 against 186.82 uV in range L) and the supply current (34.004 uA) did not move.
+0.840 % at tt, ss_cold and ff_hot (CI run of 67969d3), and the block grows from 8,155 to
+8,663 um2. The noise at tt (186.86 against 186.82 uV in range L) and the supply current
+(34.004 against 34.013 uA) hardly moved (``signoff sim`` at tt, extracted sink).
 
 Level shifter layout
 --------------------
@@ -835,7 +837,8 @@ Kit inverters from their layout
 The sequencer's outputs reach the shifters through the kit's sg13g2_inv_1. It is listed as a
 cell of the channel's configuration with the kit's own GDS and SPICE netlist, so signoff
 extracts it too, and every device of the channel's benches comes from a layout. The
-standby current at tt read 2.602 nA with it against 2.607 nA from the kit's netlist.
+standby current at tt read 2.602 nA with it against 2.607 nA from the kit's netlist
+(standby bench with ``signoff sim``, every other block extracted).
 
 Knee fault patch context
 ------------------------
