@@ -844,7 +844,8 @@ routed block (141 x 147 um) is made by the stock flow in CI and is not drawn her
 
 Each block besides the core has a configuration of its own (``signoff/pixel.toml``,
 ``colbias.toml`` and ``lshift.toml``) with DRC, LVS, extraction and one row on the
-extracted block alone, at the three corners. These rows are the project's own.
+extracted block alone, at the three corners. These rows are the project's own, and the
+figures below are extracted, from the CI run.
 
 .. list-table::
    :header-rows: 1
