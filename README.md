@@ -189,6 +189,6 @@ starts.
 | `benches/blocks/` | block decks of the first cut and their configuration |
 | `benches/crossings/`, `benches/mismatch/`, `benches/costs/` | configurations and decks of the records outside CI |
 | `layout/` | a layout script for each drawn block (the core's own blocks one file each), and the rule check |
-| `signoff/` | the configurations (the channel, and each drawn block), the locked limits, the pending list, and in `signoff/blocks/` the locked corners that the blocks' own configurations share |
+| `signoff/` | the configurations (the channel, and each drawn block), the locked limits, the pending list, and in `signoff/blocks/` a copy of the lock's corners that the blocks' own configurations share |
 | `tests/` | tests of the measurement code, the model's equations and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, records, plot generators |
