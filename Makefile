@@ -7,10 +7,11 @@ BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
 # the drawn blocks, each from its own script layout/BLOCK.py
 DRAWN := sccore pixel colbias lshift
-# Signoff workers leave a quarter of the cores (none on fewer than four) to the second
-# simulation that each channel, hysteresis and model run starts, so that a run's time-out
-# holds as the cores' count changes.
-JOBS ?= $(shell cores=$$(nproc); echo $$(( cores - cores / 4 )))
+# Signoff workers take half the cores (two at the least), and leave the rest to the second
+# simulation that each channel, hysteresis and model run starts. With three workers for
+# four cores the six channel runs, which start together, ran twelve simulations on eight
+# cores and took half as long again as alone, too near their time-out.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores / 2 > 2 ? cores / 2 : 2 )))
 
 # the layout scripts import each other; no bytecode is left beside them
 export PYTHONDONTWRITEBYTECODE := 1

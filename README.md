@@ -101,7 +101,7 @@ layouts, the project's own check of rules LU.b and the wide-metal spacing on eac
 `.ci/run` first times the frozen reference deck `tests/cases/reference.sp` (the core's
 transfer rows at tt on its schematic, never changed), and prints its CPU time beside the
 user and system CPU of the whole run, so that a run can be scaled to another machine.
-`make check` runs signoff with three workers for every four cores.
+`make check` runs signoff with one worker for every two cores (two at the least).
 
 | Target | Runs |
 |---|---|
