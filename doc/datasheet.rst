@@ -24,7 +24,7 @@ Figures
 -------
 
 Unless a figure names another run, it comes from the run of ``.ci/run`` on a clean clone of
-commit 67969d3 with an empty HOME (``signoff run`` on each configuration in ``signoff/``). Each
+commit a0492ea with an empty HOME (``signoff run`` on each configuration in ``signoff/``). Each
 figure says which view made it:
 
 - extracted: every block from its extracted layout (the core, the pixel, the column sink,
@@ -615,7 +615,7 @@ Knee placement
 
 The knee bench converts one partial row with a column ramp of 5 mV/us from 20 mV short of
 E and reads the trip point less E, on 30 fixed-seed mismatch samples a range at tt. The
-histogram and the table hold every sample of the run of ``.ci/run`` on commit 67969d3
+histogram and the table hold every sample of the run of ``.ci/run`` on commit a0492ea
 (extracted core). The limit is 30 mV at the column.
 
 .. list-table::
@@ -947,9 +947,11 @@ Run time
 One row of the extracted core takes about 5 s of CPU with a 50 ns largest step. The
 sequencer's clock reaches its bridge as a triangle whose peaks are breakpoints, so the
 channel bench's longer run, a sleep, a wake and two rows with the sequencer, its inverters
-and shifters, takes about 2 min, beside its shorter run of a wake and one row. The run of
-``.ci/run`` on a clean clone of commit 67969d3 took 12.6 min of wall time on eight cores and
-71.5 min of user and system CPU, with 27.5 s of CPU for the frozen reference deck that it
-times first. ``make check`` took 729 s, and the spec check of ``signoff/atalum.toml`` took
-638 s. The speed of this machine moved by about a third from one run to the next (reference
-deck 27.5 to 37.6 s). The table of CPU by bench is in the records.
+and shifters, takes about 1.5 min, beside its shorter run of a wake and one row. The run of
+``.ci/run`` on a clean clone of commit a0492ea took 14.8 min of wall time on eight cores and
+65.1 min of user and system CPU, with 26.4 s of CPU for the frozen reference deck that it
+times first. ``make check`` took 863 s, and the spec check of ``signoff/atalum.toml`` took
+769 s. Signoff runs one worker for every two cores, so that the second simulation of each
+channel, hysteresis and model run has a core of its own. The speed of this machine moved by
+about a third from one run to the next (reference deck 26.4 to 37.6 s). The table of CPU by
+bench is in the records.

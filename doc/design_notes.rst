@@ -848,3 +848,16 @@ changed the sequencer's constants beside KN_ON. It still applied, but only with 
 two lines (``patch --dry-run``), so a further edit nearby could have made it miss its line
 and the fault run fail for the wrong reason. The patch now carries the sequencer's current
 lines and applies with no fuzz, as every other planted fault does.
+
+Signoff workers and the channel's runs
+--------------------------------------
+
+Signoff starts every run of a bench that its workers allow at once, and with three workers
+for every four cores the six channel runs of two simulations each put twelve simulations on
+eight cores. In the CI run of commit cc1897e the wake runs took 135 to 149 s, where alone
+they take about 90 s, and three times 149 s at the slower machine's 2.93 is 21.8 minutes,
+over the channel's 20. ``make check`` now runs one worker for every two cores (two at the
+least), so every channel, hysteresis and model run has a core for its second simulation.
+In the CI run of commit a0492ea the channel's slowest run was 95 s and the hysteresis
+search's 54 s, the whole run took 65.1 CPU minutes against 70.8 to 80.6 for the same tree
+before, and its wall time grew from 12.5 to 14.8 minutes.

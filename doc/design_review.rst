@@ -12,7 +12,7 @@ from a third reading of the plan with the built circuits. Rows 34 to 40 come fro
 a slower machine of the same kind, scratch runs of the noise bench, and a fourth reading of
 the plan's CI budget. Rows 29, 41 and 42 come from runs of the range H levers and a reading
 of the AZ event's method. Rows 30 to 33 are faults of the power-down and linear modes, found
-by reading the plan of those modes. Rows 43 to 47 come from drawing the pixel, the column
+by reading the plan of those modes. Rows 43 to 48 come from drawing the pixel, the column
 sink and the level shifter, from the runs of their own rows and of the channel's benches on
 them.
 
@@ -447,3 +447,11 @@ them.
        kit's netlist, so every sequencer row reported a schematic cell.
      - sg13g2_inv_1 is listed with the kit's GDS and netlist, and signoff extracts it.
      - channel, lshift and standby at every corner
+   * - 48
+     - serious
+     - With the channel bench in two simulations a run and three signoff workers for every
+       four cores, its six runs, started together, put twelve simulations on eight cores.
+       The slowest took 149 s, and three times that at the slower machine's scale is 21.8
+       minutes, over the bench's 20.
+     - Signoff runs one worker for every two cores (two at the least).
+     - the records' bench run times of each clean CI run

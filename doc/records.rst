@@ -1331,3 +1331,81 @@ place of 50 ns in the channel's runs gave the same figures to every printed digi
 same run times at tt (89 and 96 s for the wake runs, 56 and 62 s for the knee runs), because
 the clock's breakpoints, not the largest step, set the time step during the wake and the
 rows, so it was not taken.
+
+A fourth clean run, of commit cc1897e, passed in 12.5 minutes and 70.8 CPU minutes
+(reference deck 31.0 s, ``make check`` 716 s) with the same figures, but its six channel
+runs, which signoff starts together, ran twelve simulations on eight cores: the wake runs
+took 135 to 149 s and the knee runs 98 to 103 s. Three times 149 s at 2.93 is 21.8 minutes,
+over the channel's 20. Signoff's workers were cut from three for every four cores to one for
+every two (design notes, Signoff workers and the channel's runs). The run of commit a0492ea
+then passed in 14.8 minutes of wall time and 65.1 CPU minutes, with 26.4 s for the reference
+deck, 769 s for the spec check and 863 s for ``make check``, and every figure of every
+configuration identical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Length, min
+     - Slowest run, s
+     - Three times at 2.93, min
+     - minutes
+   * - channel (wake runs 76 to 95 s, knee runs 48 to 62 s)
+     - 8.4 (13.9 of CPU)
+     - 95
+     - 13.9
+     - 20
+   * - model
+     - 11.5
+     - 98
+     - 14.4
+     - 19
+   * - loop
+     - 6.9
+     - 57
+     - 8.4
+     - 11
+   * - transfer
+     - 6.4
+     - 69
+     - 10.1
+     - 16
+   * - hysteresis
+     - 4.7
+     - 54
+     - 7.9
+     - 20
+   * - knee
+     - 5.6
+     - 8
+     - 1.2
+     - 3
+   * - flow
+     - 1.4
+     - 81
+     - 11.9
+     - 16
+   * - settle (channel, core)
+     - 1.9, 2.1
+     - 23, 24
+     - 3.4, 3.5
+     - 8, 6
+   * - lshift
+     - 1.6
+     - 34
+     - 5.0
+     - 7
+   * - noise
+     - 1.2
+     - 24
+     - 3.5
+     - 6
+   * - standby
+     - 0.7
+     - 16
+     - 2.3
+     - 4
+
+With half the cores to the workers the run took 2.3 minutes more of wall time and about 6
+CPU minutes less than the runs of the same tree with three workers for four cores, because
+the simulations no longer share cores.

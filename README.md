@@ -36,11 +36,12 @@ records. The datasheet (`doc/datasheet.rst`) is the IP's reference.
 
 Worst figure of each row over the three locked corners (tt, ss_cold at 3.0 V and -20 C,
 ff_hot at 3.6 V and 85 C) and both ranges, from the run of `.ci/run` on a clean clone of
-commit 67969d3 with an empty HOME, which took 12.6 min of wall time and 71.5 min of user and
-system CPU on eight cores, with 27.5 s for the reference deck (records, CPU by bench with
+commit a0492ea with an empty HOME, which took 14.8 min of wall time and 65.1 min of user and
+system CPU on eight cores, with 26.4 s for the reference deck (records, CPU by bench with
 every block drawn). `signoff run` gave SIGNOFF PASS on each configuration: `atalum.toml`
-(spec check 638 s, four planted faults caught), `sccore.toml` (two planted faults caught
-by LVS), and `pixel.toml`, `colbias.toml` and `lshift.toml`; `make check` took 729 s.
+(spec check 769 s, four planted faults caught), `sccore.toml` (two planted faults caught
+by LVS), and `pixel.toml`, `colbias.toml` and `lshift.toml`; `make check` took 863 s. The
+runs of commits 67969d3, 5a047a3, c2faa45 and cc1897e gave the same figures.
 Every row simulates every block from its extracted layout, the kit's inverters from the
 kit's own. The noise figures are estimates from .noise plus the kT/C of each sampling
 event. The model's figures come from the model with parameters from block simulations at
