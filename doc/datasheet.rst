@@ -152,7 +152,16 @@ Default conditions
      - 1 uA into IBN, IBA and IBC, drawn from VDD
    * - photodiode
      - 16 fF bench capacitor with its photocurrent, because the kit's antenna diode leaks
-       far more than a pixel's dark current
+       far more than a pixel's dark current. Every figure taken through the photodiode
+       comes from light integrated within one row (the channel bench's exposure window of
+       7.6 us), except the pixel's own row, whose 60 us discharge measures the column
+       against PD itself. The pixel's own leakage into PD through the reset device grows
+       steeply at hot and fast corners and pulls PD toward VDD over a longer integration,
+       such as a frame, so that a dim pixel reads darker; no figure covers that. With no
+       light, the dark row of the channel bench samples 15.5 mV of column swing at ff_hot in
+       range L and 15.6 mV in range H (extracted, ``signoff sim`` of the channel bench at
+       ff_hot on commit ab62f34); the design notes (Reset kick of the photodiode) give the
+       cause
    * - column line
      - 1 pF of kit wire load (cparasitic), which runs through the pixel array, and the
        channel's own 4 pF of cap_cmim

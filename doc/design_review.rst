@@ -455,3 +455,9 @@ them.
        minutes, over the bench's 20.
      - Signoff runs one worker for every two cores (two at the least).
      - the records' bench run times of each clean CI run
+   * - 49
+     - minor
+     - No bench integrates light beyond one row, and at hot, fast corners the reset device's
+       leakage pulls PD toward VDD over a frame, unstated in the datasheet.
+     - The datasheet's photodiode condition states both.
+     - no bench
