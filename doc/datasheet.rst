@@ -159,9 +159,8 @@ Default conditions
        steeply at hot and fast corners and pulls PD toward VDD over a longer integration,
        such as a frame, so that a dim pixel reads darker; no figure covers that. With no
        light, the dark row of the channel bench samples 15.5 mV of column swing at ff_hot in
-       range L and 15.6 mV in range H (extracted, ``signoff sim`` of the channel bench at
-       ff_hot on commit ab62f34); the design notes (Reset kick of the photodiode) give the
-       cause
+       range L and 15.6 mV in range H (extracted, ``signoff sim`` of the channel bench on
+       commit ab62f34); the design notes (Reset kick of the photodiode) give the cause
    * - column line
      - 1 pF of kit wire load (cparasitic), which runs through the pixel array, and the
        channel's own 4 pF of cap_cmim

@@ -457,7 +457,7 @@ them.
      - the records' bench run times of each clean CI run
    * - 49
      - minor
-     - No bench integrates light beyond one row, and at hot, fast corners the reset device's
-       leakage pulls PD toward VDD over a frame, unstated in the datasheet.
+     - The channel bench integrates light within one row, and at hot, fast corners the reset
+       device's leakage pulls PD toward VDD over a frame, unstated in the datasheet.
      - The datasheet's photodiode condition states both.
      - no bench
